@@ -1,0 +1,42 @@
+# Jerlo build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/jerlo.toml
+RUNS := doc/runs
+CORNER ?= tt
+
+.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak offci plots clean
+
+# run the unit tests, then every sign-off check
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# regenerate the channel's start values from its operating point at typical
+nodeset:
+	$(SIGNOFF) sim $(CONFIG) nodeset --corner tt
+	$(PYTHON) -m jerlo.nodeset build/signoff/jerlo.sim.nodeset/spec/nodeset/tt/nodes.txt ip/jerlo_channel_nodeset.inc
+
+# operating point of every device, on the schematic's names
+op-report:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim $(CONFIG) op_report --corner $(CORNER) --schematic | tee $(RUNS)/op_report_$(CORNER).txt
+
+# off-CI runs, each recorded under doc/runs
+pseudores-r recovery tstep-offset loop-settle distortion peak:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) | tee $(RUNS)/$(subst -,_,$@)_$(CORNER).txt
+
+offci: op-report pseudores-r recovery tstep-offset loop-settle distortion peak
+
+# datasheet plots, generated into doc/plots
+plots:
+	$(PYTHON) -m jerlo.plots doc/plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+* Jerlo pseudo-resistor
+.subckt jerlo_pseudores a b vps vdd vss
+
+* build the series pair, three devices a side, wells on the midpoint
+XMa1 a gate side_a1 mid sg13_hv_pmos w=0.3u l=10u $ narrow and long: femtoampere channel, small junctions on a and b
+XMa2 side_a1 gate side_a2 mid sg13_hv_pmos w=0.3u l=10u
+XMa3 side_a2 gate mid mid sg13_hv_pmos w=0.3u l=10u
+XMb1 b gate side_b1 mid sg13_hv_pmos w=0.3u l=10u
+XMb2 side_b1 gate side_b2 mid sg13_hv_pmos w=0.3u l=10u
+XMb3 side_b2 gate mid mid sg13_hv_pmos w=0.3u l=10u
+
+* follow the midpoint and shift down to the gate
+XMfollow vss mid follow follow sg13_hv_pmos w=0.3u l=1u $ 100 times the density of XMshift, so the pair runs 100 times below the replica
+XMshift shift shift follow follow sg13_hv_pmos w=30u l=1u ng=3 $ 1.7 pA/sq keeps VSD above 2 UT at fast
+XMreplica gate gate shift shift sg13_hv_pmos w=30u l=1u ng=3 $ replica diode, matches XMshift
+
+* derive the reference current from vps
+XNref pref vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
+XPref pref pref vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten 1u/10u units, 1 nA each
+XPcopy nref pref vdd vdd sg13_lv_pmos w=1u l=10u $ one unit, 1 nA
+XNref_hv nref nref vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten 1u/4u units, 100 pA each
+
+* sink the shift chain current, two units in series for 50 pA
+XNsink1 gate nref sink1 vss sg13_hv_nmos w=1u l=4u
+XNsink2 sink1 nref vss vss sg13_hv_nmos w=1u l=4u
+
+* source 100 pA: half in the follower, half down the shift chain
+XNtop ptop nref vss vss sg13_hv_nmos w=1u l=4u
+XPtop ptop ptop vdd vdd sg13_hv_pmos w=1u l=4u
+XPfollow follow ptop vdd vdd sg13_hv_pmos w=1u l=4u
+
+* add wire loads
+XCw_mid mid vss cparasitic c=2f
+XCw_gate gate vss cparasitic c=5f
+XCw_follow follow vss cparasitic c=5f
+XCw_shift shift vss cparasitic c=5f
+XCw_pref pref vss cparasitic c=5f
+XCw_nref nref vss cparasitic c=5f
+XCw_ptop ptop vss cparasitic c=5f
+XCw_sink sink1 vss cparasitic c=2f
+.ends jerlo_pseudores

@@ -1,0 +1,92 @@
+"""Design rules on the schematic netlists."""
+
+from pathlib import Path
+
+import pytest
+
+from jerlo import netlist
+from jerlo.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+IP = sorted((ROOT / "ip").glob("*.spice"))
+
+
+@pytest.fixture(scope="module")
+def design():
+    print(f"reading {len(IP)} netlists")
+    return netlist.read(IP)
+
+
+def test_every_block_is_there(design):
+    for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_ota", "jerlo_bias", "jerlo_pseudores",
+                 "jerlo_settle", "jerlo_settle_fb", "jerlo_inject"]:
+        assert name in design
+
+
+def test_mim_devices_within_the_kit_limit(design):
+    assert netlist.mim_faults(design) == []
+
+
+def test_only_kit_devices_and_own_cells(design):
+    assert netlist.element_faults(design) == []
+
+
+def test_input_nodes_see_thick_oxide_only(design):
+    assert netlist.thin_oxide_faults(design, "jerlo_channel_open", {"ninp", "ninn"}) == []
+
+
+def test_oversized_mim_is_found():
+    faults = netlist.mim_faults(netlist.read([CASES / "oversized_mim.spice"]))
+    assert len(faults) == 2
+    assert "xc1" in faults[0] and "6667" in faults[0]
+    assert "ccore1" in faults[1] and "6400" in faults[1]
+
+
+def test_ideal_elements_are_found():
+    faults = netlist.element_faults(netlist.read([CASES / "ideal_elements.spice"]))
+    assert any("vjoin" in fault for fault in faults)
+    assert any("ebuffer" in fault for fault in faults)
+    assert any("m= on the own subcircuit" in fault for fault in faults)
+    assert any("2 nodes" in fault for fault in faults)
+    assert any("unknown model nokit_nmos" in fault for fault in faults)
+    assert len(faults) == 5
+
+
+def test_thin_oxide_on_input_is_found_through_hierarchy():
+    design = netlist.read([CASES / "thin_on_input.spice"])
+    faults = netlist.thin_oxide_faults(design, "top", {"ninp"})
+    assert sorted(faults) == ["xm3: sg13_lv_pmos on ninp", "xs1.xm1: sg13_lv_nmos on ninp"]
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(NetlistError, match="no .ends"):
+        netlist.read([CASES / "unterminated.spice"])
+
+
+def test_missing_top_fails():
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        netlist.thin_oxide_faults({}, "jerlo_channel", {"ninp"})
+
+
+@pytest.mark.parametrize("text, value", [("5p", 5e-12), ("57.735u", 57.735e-6), ("1meg", 1e6), ("2", 2.0),
+                                         ("1e-3", 1e-3), ("10f", 1e-14)])
+def test_numbers(text, value):
+    assert netlist.number(text) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(NetlistError):
+        netlist.number("u5")
+
+
+def test_mim_values_at_typical():
+    assert netlist.mim_capacitance({"w": "57.735u", "l": "57.735u"}) == pytest.approx(5.00924e-12, rel=1e-5)
+    assert netlist.mim_capacitance({"w": "8.12", "l": "8.12"}, netlist.MIM_CORE) == pytest.approx(100.2e-15, rel=1e-3)
+
+
+def test_gain_capacitor_ratio_is_100(design):
+    flat = netlist.flatten(design, "jerlo_channel_open")
+    cin = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CORE and set(n) == {"ninn", "inn"})
+    cf = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CORE and set(n) == {"ninn", "out"})
+    assert cin / cf == pytest.approx(100, rel=1e-3)
