@@ -24,6 +24,7 @@ nodeset:
 
 # operating point of every device, on the schematic's names
 op-report:
+	$(PYTHON) -m jerlo.opreport --write-deck benches/op_report.sp
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) op_report --corner $(CORNER) --schematic | tee $(RUNS)/op_report_$(CORNER).txt
 

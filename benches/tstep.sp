@@ -8,10 +8,11 @@ Iref vdd iref 250n
 Vvtest vtest_src 0 0.38
 Rvtest vtest_src vtest 1k
 
-* short held, settle after the change of mode, one inj edge at 1.5 ms
-Vshort short_src 0 {vdd}
-Vsettle settle_src 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 100.01u 0)
-Vinj inj_src 0 dc 0 pwl(0 0 1.5m 0 1.50001m {vdd})
+* enter test mode from normal use as the sequencer does at its 500 kHz clock: short and settle
+* at 50 us, settle released 256 clocks later, the first inj edge 2^11 clocks after that
+Vshort short_src 0 dc 0 pwl(0 0 50u 0 50.01u {vdd})
+Vsettle settle_src 0 dc 0 pwl(0 0 50u 0 50.01u {vdd} 562u {vdd} 562.01u 0)
+Vinj inj_src 0 dc 0 pwl(0 0 4.658m 0 4.65801m {vdd})
 Rshort short_src short 1k
 Rinj inj_src inj 1k
 Rsettle settle_src settle 1k
@@ -25,7 +26,7 @@ Cload out 0 120p
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vcm) v(vtest)
-tran 1u 3.6m 0 5u
+tran 1u 6.8m 0 5u
 wrdata tstep.dat v(out) v(vcm) v(vtest)
 .endc
 .end

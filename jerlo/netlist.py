@@ -195,7 +195,7 @@ def flatten(subcircuits, top, prefix=""):
 
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
-    walk(top, {port: port for port in subcircuits[top].ports}, prefix)
+    walk(top, {port: f"{prefix}{port}" for port in subcircuits[top].ports}, prefix)
     return flat
 
 

@@ -90,8 +90,9 @@ def tstep(folder, args):
     before = args.edge - 1e-6
     step = measure.value_before(time, table["v(vtest)"], before) - measure.value_before(time, table["v(vcm)"], before)
     expected = -step * args.ratio
+    rest = measure.value_before(time, table["v(out)"], before) - measure.value_before(time, table["v(vcm)"], before)
     return {"err_pct": measure.step_error_pct(time, table["v(out)"], before, args.delay, expected),
-            "tester_step_mv": step * 1e3}
+            "tester_step_mv": step * 1e3, "out_offset_mv": abs(rest) * 1e3}
 
 
 def tran(folder, args):
@@ -135,7 +136,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jerlo.post", description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", type=Path, default=None, help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--edge", type=float, default=1.5e-3, help="tstep: time of the inj edge, s")
+    parser.add_argument("--edge", type=float, default=4.658e-3, help="tstep: time of the inj edge, s")
     parser.add_argument("--delay", type=float, default=2e-3, help="tstep: time after the edge, s")
     parser.add_argument("--ratio", type=float, default=1.0, help="tstep: Ctest/Cf as designed")
     parser.add_argument("--input", type=float, default=1e-3, help="tran: differential input amplitude, V")
