@@ -27,6 +27,7 @@ op-report:
 	$(PYTHON) -m jerlo.opreport --write-deck benches/op_report.sp
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) op_report --corner $(CORNER) --schematic | tee $(RUNS)/op_report_$(CORNER).txt
+	cat build/signoff/jerlo.sim.op_report/spec/op_report/$(CORNER)/post.log >> $(RUNS)/op_report_$(CORNER).txt
 
 # off-CI runs, each recorded under doc/runs
 pseudores-r recovery tstep-offset loop-settle distortion peak:

@@ -12,18 +12,11 @@ Vb b 0 0.28
 XR a b vps vdd 0 jerlo_pseudores
 
 .control
+set wr_singlescale
+set wr_vecnames
 echo "sweeping b from 0.23 to 0.33 V"
 dc Vb 0.23 0.33 0.001
 let ib = -i(Vb)
-let i_low = 0
-let i_high = 0
-meas dc i_low find ib at=0.279
-meas dc i_high find ib at=0.281
-if i_high - i_low > 0
-  let r_ohm = 0.002 / (i_high - i_low)
-  echo "r_ohm = $&r_ohm"
-else
-  echo "error: no current slope found at 0.28 V"
-end
+wrdata pseudores.dat ib
 .endc
 .end

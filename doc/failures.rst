@@ -17,3 +17,91 @@ Thin-oxide input shorting switch leaked into the electrodes
 Thin-oxide PMOS half of the shorting switch leaked with the pad at VDD
    A pad sweep at the fast corner found 323 pA through a minimum sg13_lv_pmos with the pad at
    1.32 V. The PMOS half is now an sg13_hv_pmos of 0.3u/0.4u, which leaks 8.4 pA there.
+
+OTA and bias distributor
+------------------------
+
+Noise of the first cut was 9.2 uVrms at typical
+   The vbn interface fixes the folding sinks' gm/ID near 14.6/V, so their gm is about 0.9 times
+   the input pair's, and their 48 um2 of thin-oxide gate gave 5.4 uVrms each. The mirror added
+   3.0 uVrms each, and its VSD of 0.12 V, below vdss, exposed the small cascodes' 1/f noise. The
+   sinks and the mirror are now stacks of copies (eight rows of 48 copies of the 1u/8u unit, six
+   36u/6u devices), which keep W/L and current with 64 times the gate area, and the cascodes are
+   larger. A six-high stack still gave 3.05 uVrms at the fast corner, and the eight-high stack
+   gives 2.85.
+
+Bias currents ran 10 % high along the mirror chain
+   Single copies at 0.7 to 0.9 V of VDS against the diode's 0.3 V showed drain-induced barrier
+   lowering, so the tail carried 2.21 uA. Stacked copies in the vbp and vbn branches bring the
+   excess to about 5 %.
+
+A resistor VCM failed the slow ceiling margin
+   rppd moves 10 % over the corners and reads high at slow, which used up the input ceiling
+   margin, and rhigh moves 33 %. VCM is now the difference of a long diode in moderate inversion
+   and a wide follower in weak inversion, whose thresholds cancel. A first sizing read 0.325 V at
+   the fast corner and was corrected by the follower's width.
+
+Pseudo-resistor and settle switches
+-----------------------------------
+
+Pseudo-resistor eight times lower at the fast corner
+   The shift and replica diodes ran at about 11 mV of VSG at ff, below one UT, so they were not
+   saturated and R fell to 2.2e12 Ohm. Their current density was raised to about 1.7 pA a square,
+   and the division moved into the follower-to-shift density ratio.
+
+Pseudo-resistor flat over corners but too low
+   R held over corners at 4e12 Ohm, under the 1.2e13 Ohm aim. The pair is now three devices a
+   side, and the shift and replica diodes are twice as wide.
+
+Release timer never fired at the fast corner
+   The thin-oxide reset NMOS leaked more than the 1 nA ramp at 70 C. It is now sg13_hv_nmos.
+
+Release delay too short
+   The mirrored timer current was 1.4 to 2 nA instead of 1 nA, because the copy and its diode sit
+   at different VSD, so the delay was 0.37 ms at ff. The timer capacitor grew from 1 to 2.3 pF.
+
+Idle current of 39 nA at the fast corner
+   A thin-oxide enable switch leaked. It is now sg13_hv_nmos, which leaves 19 nA of thin-oxide
+   inverter leakage at 70 C.
+
+Pseudo-resistor follower clips at the slow corner (open)
+   The follower chain needs two diode VSGs, 0.69 V at ss, while its diodes must stay saturated at
+   ff. At 1.08 V the chain stops tracking once OUT is more than about 0.3 V above VCM, so the
+   4 mV peak case is only partly followed at slow.
+
+Weak settle switch saturates with OUT far from ninn (open)
+   A switch of about 1 GOhm can only be subthreshold, and such a device passes at most about
+   UT/R, near 35 pA, once its VDS exceeds a few UT. When OUT sits at a rail as settle is
+   released, the switch moves it back at 0.35 V/ms through Cf. See the channel entry below.
+
+Channel
+-------
+
+No operating point with the kit's MIM wrapper on the input nodes
+   cap_cmim puts 55 mOhm in series with its top plate. Beside ninp and ninn, whose other
+   conductance is near 1e-14 S, that resistor leaves the DC matrix singular to double precision
+   (a condition number near 1e15), and gmin stepping, source stepping, the pseudo-transient
+   start, KLU and larger pivot thresholds all failed. The capacitors on ninp and ninn (Cin, Cf,
+   Ctest, Ctd) now call the wrapper's core model, cmim_core, directly. It keeps the kit's area
+   and perimeter law, temperature coefficients and corners, but not the wrapper's mismatch draw,
+   so the CMRR samples carry no MIM mismatch on those eight devices. Every other MIM is still
+   cap_cmim.
+
+False operating point with the default current tolerance
+   ngspice's abstol of 1 pA accepts any voltage on a node that moves at femtoamperes. The solver
+   then stopped with the distributor's vbn at 0.14 V, the OTA's first stage off and the
+   pseudo-resistor midpoints far from their terminals, and every analysis that followed ran on
+   that state. Removing any one block changed the outcome, which showed that Newton's start
+   decided it. The channel now carries a nodeset, generated from a converged operating point at
+   typical (make nodeset), which starts Newton next to the true solution. A tighter abstol of
+   1e-18 A gave a correct operating point but stopped transients with "timestep too small" at
+   the settle timer's edge, so it is not used.
+
+OUT does not return to VCM after settle on entering test mode (open)
+   While short and settle are asserted, ninn is held at VCM and the OTA runs open loop, so OUT
+   rails within about 100 us. After release the weak feedback switch, saturated near 35 pA,
+   brings OUT only from 1.2 V to 0.93 V before it opens. The test step itself stays linear
+   (2.7 % at 2 ms), but OUT rests 655 mV above VCM. The settle_recovery row of the project's
+   own configuration holds this case and stands in signoff/pending. A fix needs the strong
+   switch for only the first few microseconds of settle, or a feedback switch whose gate is
+   referred to the higher of its terminals.

@@ -128,8 +128,45 @@ def startup(folder, args):
     return figures
 
 
+def pseudores(folder, args):
+    table = measure.read_table(folder / "pseudores.dat", ["v-sweep", "ib"])
+    resistance = measure.zero_bias_resistance(table["v-sweep"], table["ib"], 0.28, 2.5e-3)
+    return {"r_ohm": resistance, "f_low_with_cf_hz": 1 / (2 * math.pi * resistance * 100.2e-15)}
+
+
+def recovery(folder, args):
+    figures = {}
+    for run in ("settle", "plain"):
+        table = measure.read_table(folder / f"recovery_{run}.dat", ["time", "v(out)", "v(vcm)"])
+        time, out, vcm = table["time"], table["v(out)"], table["v(vcm)"]
+        rest = measure.value_before(time, out, 0.9e-3)
+        figures[f"out_{run}_end_mv"] = (out[-1] - vcm[-1]) * 1e3
+        figures[f"out_{run}_shift_mv"] = (out[-1] - rest) * 1e3
+    return figures
+
+
+def distortion(folder, args):
+    table = measure.read_table(folder / "tran.dat", ["time", "v(out)"])
+    time, out = table["time"], table["v(out)"]
+    harmonics = [10.0 * order for order in range(2, 6)]
+    fundamental = measure.sine_amplitude(time, out, 10.0, harmonics, periods=2)
+    rest = [measure.sine_amplitude(time, out, tone, [10.0] + [h for h in harmonics if h != tone], periods=2)
+            for tone in harmonics]
+    return {"out_vpp": 2 * fundamental, "gain_db": 20 * math.log10(fundamental / args.input),
+            "thd_pct": 100 * math.sqrt(sum(value ** 2 for value in rest)) / fundamental}
+
+
+def peak(folder, args):
+    table = measure.read_table(folder / "peak.dat", ["time", "v(out)"])
+    time, out = table["time"], table["v(out)"]
+    rest = measure.value_before(time, out, 0.12)
+    return {"peak_mv": (out.max() - rest) * 1e3, "gain_db": 20 * math.log10((out.max() - rest) / 4e-3),
+            "baseline_shift_mv": (measure.value_before(time, out, 0.45) - rest) * 1e3}
+
+
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
-           "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup}
+           "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores,
+           "recovery": recovery, "distortion": distortion, "peak": peak}
 
 
 def main(argv=None):

@@ -1,0 +1,38 @@
+Jerlo recovery from a 300 mV electrode step
+* supply and reference
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 1
+Iref vdd iref 250n
+
+* 300 mV step on INP at 1 ms
+Vinp inp_src 0 dc 0 pwl(0 0 1m 0 1.001m 0.3)
+Vinn inn_src 0 0
+Rinp inp_src inp 10k noisy=0
+Rinn inn_src inn 10k noisy=0
+
+* test port idle, settle asserted by the host for 100 us at 2 ms
+Vvtest vtest_src 0 0.38
+Rvtest vtest_src vtest 1k
+Vshort short_src 0 0
+Vinj inj_src 0 0
+Vsettle settle_src 0 dc 0 pwl(0 0 2m 0 2.00001m {vdd} 2.1m {vdd} 2.10001m 0)
+Rshort short_src short 1k
+Rinj inj_src inj 1k
+Rsettle settle_src settle 1k
+
+Xdut vdd 0 inp inn out vcm iref vtest short inj settle jerlo_channel
+Cload out 0 120p
+
+.include ip/jerlo_channel.spice
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vcm)
+tran 1u 6m 0 5u
+wrdata recovery_settle.dat v(out) v(vcm)
+alter @Vsettle[pwl] = [ 0 0 6m 0 ]
+tran 1u 6m 0 5u
+wrdata recovery_plain.dat v(out) v(vcm)
+.endc
+.end

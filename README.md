@@ -1,0 +1,138 @@
+# Jerlo
+
+Jerlo is a microwatt biopotential readout channel for ECG and EEG sensor chips on the IHP SG13G2
+PDK. A capacitive-feedback stage gives 40 dB of midband gain, and its three-stage OTA with
+single-Miller-capacitor (SMC) compensation drives the 120 pF sampling capacitor of a multiplexed
+ADC directly, without a buffer. MOS pseudo-resistors set the lower band edge, a bias distributor
+works from a bench reference current and also makes the input bias voltage VCM, and a
+test-injection network lets a tester check gain with the electrodes disconnected.
+
+```
+ INP ──┬── Cin_p 2x5p ──┬── ninp ─────────────────┐
+       │                ├── Cf_p 100f ── VCM       │ +
+   short to VCM         ├── Rps_p ──── VCM      [ OTA ] out ─┬── OUT ──┬── 120 pF (ADC)
+       │                ├── settle ─── VCM         │ -    cm ─┘         │
+       │                └── Ctd 100f ── dummy plate │                    │
+ INN ──┼── Cin_n 2x5p ──┬── ninn ─────────────────┘                    │
+   short to VCM         ├── Cf_n 100f ─────────────────────────────────┤
+                        ├── Rps_n ─────────────────────────────────────┤
+                        ├── settle (weak to OUT, strong to VCM) ───────┘
+                        └── Ctest 100f ── plate ── VCM (inj low) / VTEST (inj high)
+ IREF ── bias distributor ── vbp vbpc vbn vbnc vps VCM
+```
+
+OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at VCM.
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads) at the
+typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/jerlo.toml BENCH --corner tt`. No block
+has been drawn yet. The slow and fast corners are run by CI, and their misses are listed in
+signoff/pending.
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| midband gain at 10 Hz, 120 pF | 40 dB within 0.5 dB | 39.997 dB | ac |
+| input-referred noise, 1 to 200 Hz | at most 6 uVrms (stretch 3) | 2.76 uVrms | noise |
+| phase margin, 120 pF / 10 pF | at least 55 deg (stretch 60) | 71.0 / 84.8 deg | loop |
+| supply current, IREF included | at most 8 uA | 5.60 uA | op |
+| lower band edge, 120 pF and 10 pF | at most 1 Hz | 0.038 Hz | ac |
+| upper band edge, 120 pF / 10 pF | at least 250 Hz | 25.0 / 19.7 kHz | ac |
+| CMRR at 50 Hz, 30 mismatch samples | at least 46 dB | 85.5 dB or more in 29 samples, one sample without an operating point | cmrr |
+| test-mode step error at 2 ms | within 5 % | 2.73 % | tstep |
+| whole channel in transient (main_typ) | 40 dB within 0.5 dB | 39.993 dB | tran |
+| ringing peaks, 120 pF / 10 pF | at most 4 | 3 / 2 | pulse |
+| start-up from 0 V | at most 1000 us | 785 us | startup |
+
+The CMRR samples carry the kit's MOS mismatch, but no MIM mismatch on the eight capacitors of
+the input nodes (see the design notes on the MIM core model below).
+
+## Setting up and running
+
+Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with numpy and pytest, and the project's sign-off tool `signoff`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install numpy pytest
+PATH="$PWD/build/venv/bin:$PATH" make test
+```
+
+`make test` runs the unit tests and then `signoff run signoff/jerlo.toml`, which simulates every
+bench at the three corners of the specification and the CMRR bench over 30 fixed mismatch seeds.
+`bash .ci/run` does both steps from a clean clone and prints the open items. The specification
+names scipy as well, but no measurement needs it, so it is not installed.
+
+While you design, run one bench at one corner:
+
+```
+signoff sim signoff/jerlo.toml loop --corner tt
+```
+
+## Channel ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | electrode pads, AC-coupled through Cin |
+| out | output | channel output, rests at VCM, drives the ADC's 120 pF |
+| vcm | output | input bias voltage, about 0.28 V, for the tester's step reference |
+| iref | input | 250 nA reference current drawn from vdd |
+| vtest | input | tester step level, about VCM + 100 mV |
+| short | logic input | ties inp and inn to VCM |
+| inj | logic input | moves Ctest's plate from VCM to vtest |
+| settle | logic input | closes the settle switches (host or sequencer) |
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port |
+| bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
+| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica |
+| input settle switch | ip/jerlo_settle.spice | thick-oxide NMOS from ninp to VCM, about 1 MOhm |
+| feedback settle cell | ip/jerlo_settle_fb.spice | strong switch from ninn to VCM, weak 0.8 GOhm switch to OUT held on about 0.7 ms after release |
+| test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
+| channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
+
+Every device whose gate or channel touches ninp or ninn is thick-oxide (sg13_hv_pmos or
+sg13_hv_nmos): the input pair, the pseudo-resistors, the settle switches. A 900 um2 thin-oxide
+PMOS at the input leaks about 92 pA through its gate, which would swamp the femtoampere
+pseudo-resistors, lift the lower band edge to tens of Hz and add about 50 uVrms of shot noise.
+This departs from the specification's sg13_lv device list for these devices only. The input
+shorting gates on the pads are thick-oxide too, because every thin-oxide size leaked above
+100 pA into the electrodes at the fast corner.
+
+## Design notes
+
+- The capacitors on ninp and ninn (Cin, Cf, Ctest, Ctd) call the kit's MIM core model
+  `cmim_core` directly. The `cap_cmim` wrapper puts 55 mOhm in series with the top plate, which
+  beside these femtoampere nodes leaves the DC matrix singular to double precision. The core
+  model keeps the kit's area and perimeter law and corners, but not the wrapper's mismatch draw.
+- The channel carries a nodeset (ip/jerlo_channel_nodeset.inc, generated by `make nodeset`) from
+  a converged operating point at typical. Without it Newton stops in a false state.
+- Cin/Cf is 100 with the MIM perimeter term, since Cf is drawn at 8.12 um square, and Ctest and
+  Ctd use the same geometry as Cf, so Ctest/Cf is exactly 1.
+
+The failures met during design, with their causes and fixes, are in doc/failures.rst, and the
+review of the plan is in doc/design_review.rst.
+
+## Runs outside CI
+
+These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
+with `CORNER=tt`). All were run at typical only.
+
+| target | what it shows | result at tt |
+|---|---|---|
+| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling | beta 1/116, go2/Cp2 6.0 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 6.6 (120 pF) and 2.1 (10 pF), ceiling margin 288 mV |
+| pseudores-r | one pseudo-resistor's R at zero bias from a +/-50 mV sweep | 4.36e13 Ohm, 0.036 Hz with Cf |
+| recovery | a 300 mV electrode step, with and without a host settle pulse | OUT ends 711 mV above VCM with settle and 926 mV without, 5 ms after the step |
+| tstep-offset | tstep with INP and INN 20 mV apart before short | 2.73 %, OUT resting 658 mV above VCM |
+| loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |
+| distortion | 10 Hz at 0.3 Vpp of output | 39.99 dB, THD 0.092 % |
+| peak | a 4 mV positive peak, 40 ms wide | 398.7 mV at OUT, baseline shift -3.5 mV |
+
+The recovery and tstep-offset runs show the open fault of the settle scheme: after settle, OUT
+does not return to VCM within milliseconds, because the weak feedback switch saturates near
+35 pA. The settle_recovery row of the project's own configuration holds this case.
