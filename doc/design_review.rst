@@ -44,7 +44,8 @@ not been made yet says so.
        femtoamperes, so the channel takes minutes to hours to recover.
      - costs the product its use
      - Settle switches across both pseudo-resistors, and a start-up row that waits for OUT.
-     - startup; the recovery run and tstep with unequal inputs (off CI, typical).
+     - startup; the recovery run and tstep with unequal inputs (off CI, typical). The recovery
+       run shows OUT still 711 mV above VCM 5 ms after a host settle pulse (see C2).
    * - R5
      - The noise budget used 1/f for the pseudo-resistor's input-referred density instead of
        1/f^2 and left out the noise gain.
@@ -89,14 +90,14 @@ not been made yet says so.
        compensated for, and a switch of 1 to 100 MOhm leaves almost no margin.
      - blocks startup
      - A weak switch of about 1 GOhm across the feedback pseudo-resistor.
-     - startup; the loop bench with settle asserted (off CI, typical).
+     - startup; the loop bench with settle asserted (off CI, typical), which reads 90 deg.
    * - R13
      - With the pseudo-resistor's gate bias fixed to ground, each 0.1 V of output swing lowers R
        by about a decade, so gain and lower edge move with the signal.
      - costs gain accuracy
      - The gate bias is referred to the pair's midpoint through a thick-oxide follower and
        replica inside the pseudo-resistor cell.
-     - tran; the 10 Hz distortion run at 0.3 V of swing (off CI, typical).
+     - tran; the 10 Hz distortion run at 0.3 Vpp of output (off CI, typical), 0.092 % THD.
    * - C1
      - A thick-oxide PMOS settle switch with VCM at 0.28 V can only reach a VSG of 0.28 V. At
        the slow corner it is far too weak, and at the fast corner it lands in the forbidden 1
@@ -111,7 +112,9 @@ not been made yet says so.
      - blocks startup, test_step
      - A strong switch from ninn to VCM during settle, and the weak feedback switch held on for
        about 0.6 ms after release by an on-chip delay. The input-side switch is about 1 MOhm.
-     - startup; tstep.
+     - startup; tstep; the settle_recovery row of the project's own configuration, which is
+       still missed (pending): the weak switch saturates near 35 pA, so OUT rests 655 mV above
+       VCM 4 ms after settle on entering test mode.
    * - C3
      - Settle stays asserted in an ECG product with no tester, because the sequencer holds it in
        reset and its clock is the tester's.
@@ -132,4 +135,5 @@ not been made yet says so.
      - costs gain accuracy
      - The follower and level shift are inside each pseudo-resistor cell, which has a vss port,
        and the distributor hands out a bias current instead of a gate voltage.
-     - The 4 mV peak run (off CI, typical).
+     - The 4 mV peak run (off CI, typical): 398.7 mV at OUT, 39.97 dB, baseline shift -3.5 mV.
+       At the slow corner the follower stops tracking above VCM + 0.3 V (block bench).
