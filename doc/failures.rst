@@ -102,6 +102,17 @@ OUT does not return to VCM after settle on entering test mode (open)
    rails within about 100 us. After release the weak feedback switch, saturated near 35 pA,
    brings OUT only from 1.2 V to 0.93 V before it opens. The test step itself stays linear
    (2.7 % at 2 ms), but OUT rests 655 mV above VCM. The settle_recovery row of the project's
-   own configuration holds this case and stands in signoff/pending. A fix needs the strong
-   switch for only the first few microseconds of settle, or a feedback switch whose gate is
-   referred to the higher of its terminals.
+   own configuration holds this case and stands in signoff/pending.
+
+Settle recovery, attempt 1 (not kept)
+   A second weak path was placed beside the first, with its gate referred to OUT through its
+   own replica, so that its VGS grows with OUT - ninn where the first path saturates, and both
+   paths were lengthened to keep about 0.4 GOhm near balance. At typical OUT then returned to
+   within 4.3 mV of VCM, but the channel oscillated from rail to rail. While settle was high
+   the new path closed a loop of feedback factor near 1 around the OTA, and after the path was
+   held off during settle, the same happened once it turned on after release, because either
+   path conducts strongly in one direction. The cause is general: a subthreshold switch has a
+   resistance near balance times a saturation current of about UT, so no single device is both
+   about 1 GOhm near balance and a few nanoamperes far from it. The cell was left as it was.
+   A next attempt should keep the OTA in a defined state during settle (for example with its
+   output stage held near VCM), so that OUT never leaves the weak switch's range.
