@@ -92,7 +92,7 @@ signoff sim signoff/jerlo.toml loop --corner tt
 | bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
 | pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica |
 | input settle switch | ip/jerlo_settle.spice | thick-oxide NMOS from ninp to VCM, about 1 MOhm |
-| feedback settle cell | ip/jerlo_settle_fb.spice | strong switch from ninn to VCM, weak 0.8 GOhm switch to OUT held on about 0.7 ms after release |
+| feedback settle cell | ip/jerlo_settle_fb.spice | strong switch from ninn to VCM during settle, weak subthreshold switch to OUT held on about 0.7 ms after release |
 | test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
 | channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
 
