@@ -88,9 +88,10 @@ def tstep(folder, args):
     table = measure.read_table(folder / "tstep.dat", ["time", "v(out)", "v(vcm)", "v(vtest)"])
     time = table["time"]
     before = args.edge - 1e-6
-    step = measure.value_before(time, table["v(vtest)"], before) - measure.value_before(time, table["v(vcm)"], before)
+    vcm = measure.value_before(time, table["v(vcm)"], before)
+    step = measure.value_before(time, table["v(vtest)"], before) - vcm
     expected = -step * args.ratio
-    rest = measure.value_before(time, table["v(out)"], before) - measure.value_before(time, table["v(vcm)"], before)
+    rest = measure.value_before(time, table["v(out)"], before) - vcm
     return {"err_pct": measure.step_error_pct(time, table["v(out)"], before, args.delay, expected),
             "tester_step_mv": step * 1e3, "out_offset_mv": abs(rest) * 1e3}
 
