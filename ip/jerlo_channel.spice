@@ -8,7 +8,7 @@
 Xbias vdd vss iref vbp vbpc vbn vbnc vps vcm jerlo_bias
 
 * OTA, Cm's plate on OUT
-Xota vdd vss ninp ninn drain out vbp vbpc vbn vbnc jerlo_ota
+Xota vdd vss ninp ninn drain out vbp vbpc vbn vbnc vdd jerlo_ota
 
 * Call the kit's MIM core model (w and l in um) on ninp and ninn, not its cap_cmim wrapper. The
 * wrapper's 55 mOhm plate resistor beside these femtoampere nodes leaves the DC matrix singular to

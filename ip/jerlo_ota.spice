@@ -1,5 +1,5 @@
 * Jerlo SMC OTA
-.subckt jerlo_ota vdd vss inp inn out cm vbp vbpc vbn vbnc
+.subckt jerlo_ota vdd vss inp inn out cm vbp vbpc vbn vbnc hold_n
 
 * steer the tail current through the input pair
 XMtail tail vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=8 $ eight vbp copies, 2.0 uA
@@ -62,6 +62,11 @@ XMd2 n2 n2 vss vss sg13_lv_nmos w=0.5u l=5u $ W/L one fifteenth of XMn3
 * drive the output push-pull
 XMn3 out n2 vss vss sg13_lv_nmos w=3u l=2u
 XMff out n1 vdd vdd sg13_lv_pmos w=4u l=4u ng=4 $ four XMs2 copies, 0.8 uA
+
+* Hold node 1 on the mirror's diode node while hold_n is low. Node 1 then sits at its balanced
+* voltage, so the output stage idles at its quiescent current during settle and OUT is left to
+* the settle follower instead of railing.
+XMhold n1 hold_n mir vdd sg13_lv_pmos w=1u l=0.5u $ under 0.1 V across it with the whole tail current at slow
 
 * compensate from node 1 to the output
 XCm n1 cm cap_cmim w=36.5u l=36.5u $ 2.0 pF
