@@ -6,7 +6,7 @@ CONFIG := signoff/jerlo.toml
 RUNS := doc/runs
 CORNER ?= tt
 
-.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak offci plots clean
+.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw offci plots clean
 
 # run the unit tests, then every sign-off check
 test: pytest signoff
@@ -34,7 +34,14 @@ pseudores-r recovery tstep-offset loop-settle distortion peak:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) | tee $(RUNS)/$(subst -,_,$@)_$(CORNER).txt
 
-offci: op-report pseudores-r recovery tstep-offset loop-settle distortion peak
+# MIM draw of jerlo_mim, nominal and over two mismatch seeds
+mim-draw:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim benches/mim.toml mim_draw --corner tt --samples 0 | tee $(RUNS)/mim_draw_tt.txt
+	$(SIGNOFF) sim benches/mim.toml mim_draw --corner tt --samples 2 | tee -a $(RUNS)/mim_draw_tt.txt
+	grep -h "_ff =" build/signoff/mim.sim.mim_draw/spec/mim_draw/*/run.log | paste - - - >> $(RUNS)/mim_draw_tt.txt
+
+offci: op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
 
 # datasheet plots, generated into doc/plots
 plots:

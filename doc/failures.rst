@@ -87,6 +87,21 @@ No operating point with the kit's MIM wrapper on the input nodes
    so the CMRR samples carry no MIM mismatch on those eight devices. Every other MIM is still
    cap_cmim.
 
+MIM mismatch of the input nodes not drawn in the CMRR samples (open)
+   The eight capacitors are now jerlo_mim cells, which apply the kit's own mismatch law to the
+   core model when mm_ok=1. Sign-off loads the kit's mismatch libraries for a sample and its
+   nominal libraries otherwise, and writes the same parameters into both runs. ngspice stops on
+   an undefined parameter, and a later .param overrides the kit's, so no cell can tell a sample
+   from a nominal run. The draw is therefore off by default. With it on for all 30 CMRR samples
+   at typical, CMRR read 79.7 to 107.1 dB and the gain 39.972 to 40.015 dB, and nominal runs
+   would then carry the seed-1 draw as well.
+
+First jerlo_mim cell failed with "device already exists"
+   The cell chose its drawing and plain capacitor with .if and .else. Sign-off writes a cell's
+   dot lines ahead of its elements, so both capacitors were built. The draw is now switched as
+   the kit does it, with the sigma argument of agauss set to 0 when mm_ok is not 1, which
+   returns the nominal value and takes no random number.
+
 False operating point with the default current tolerance
    ngspice's abstol of 1 pA accepts any voltage on a node that moves at femtoamperes. The solver
    then stopped with the distributor's vbn at 0.14 V, the OTA's first stage off and the

@@ -10,20 +10,18 @@ Xbias vdd vss iref vbp vbpc vbn vbnc vps vcm jerlo_bias
 * OTA, Cm's plate on OUT
 Xota vdd vss ninp ninn drain out vbp vbpc vbn vbnc vdd jerlo_ota
 
-* Call the kit's MIM core model (w and l in um) on ninp and ninn, not its cap_cmim wrapper. The
-* wrapper's 55 mOhm plate resistor beside these femtoampere nodes leaves the DC matrix singular to
-* double precision, and no operating point converges. The core model keeps the kit's area and
-* perimeter law and corners, but not the wrapper's mismatch draw.
+* Draw the capacitors on ninp and ninn as jerlo_mim, the kit's MIM core model without the
+* cap_cmim wrapper, whose 55 mOhm plate resistor leaves the DC matrix singular beside these nodes.
 
 * input capacitors, two 5 pF plates a side (3333 um2 each, under the 5625 um2 device limit)
-CCin_p1 ninp inp cmim_core w=57.735 l=57.735
-CCin_p2 ninp inp cmim_core w=57.735 l=57.735
-CCin_n1 ninn inn cmim_core w=57.735 l=57.735
-CCin_n2 ninn inn cmim_core w=57.735 l=57.735
+XCin_p1 ninp inp jerlo_mim w=57.735u l=57.735u
+XCin_p2 ninp inp jerlo_mim w=57.735u l=57.735u
+XCin_n1 ninn inn jerlo_mim w=57.735u l=57.735u
+XCin_n2 ninn inn jerlo_mim w=57.735u l=57.735u
 
 * feedback capacitors, 100.2 fF with the perimeter term so that Cin/Cf is 100
-CCf_p ninp vcm cmim_core w=8.12 l=8.12
-CCf_n ninn out cmim_core w=8.12 l=8.12
+XCf_p ninp vcm jerlo_mim w=8.12u l=8.12u
+XCf_n ninn out jerlo_mim w=8.12u l=8.12u
 
 * pseudo-resistors
 XRps_p ninp vcm vps vdd vss jerlo_pseudores

@@ -74,10 +74,10 @@ XMplate_vcm_n plate vcm_gate_n vcm vss sg13_lv_nmos w=0.3u l=0.13u $ 3 to 11 kOh
 XMplate_vcm_p plate vcm_gate_p vcm vdd sg13_lv_pmos w=0.3u l=0.13u
 XMplate_test_n plate test_gate_n vtest vss sg13_lv_nmos w=0.3u l=0.13u $ 3 to 11 kOhm over corners, plate settles in ns
 XMplate_test_p plate test_gate_p vtest vdd sg13_lv_pmos w=0.3u l=0.13u
-* Ctest and Ctd sit on ninn and ninp, so they call the MIM core model as Cin and Cf do.
+* Ctest and Ctd sit on ninn and ninp, so they are jerlo_mim cells as Cin and Cf are.
 * Draw Ctest and Ctd with exactly the geometry of Cf, because the kit's edge term adds 1.3 fF
 * to the 100 fF core and only a matched geometry keeps Ctest/Cf at 1.
-CCtest ninn plate cmim_core w=8.12 l=8.12 $ 100 fF, the Cf unit
+XCtest ninn plate jerlo_mim w=8.12u l=8.12u $ 100 fF, the Cf unit
 XCw_plate plate vss cparasitic c=10f
 
 * Hold the dummy plate at vcm
@@ -85,7 +85,7 @@ XMdummy_vcm_n dummy_plate vdd vcm vss sg13_lv_nmos w=0.3u l=0.13u $ copy of the 
 XMdummy_vcm_p dummy_plate vss vcm vdd sg13_lv_pmos w=0.3u l=0.13u
 XMdummy_test_n dummy_plate vss vtest vss sg13_lv_nmos w=0.3u l=0.13u $ copy of the plate switch, always off
 XMdummy_test_p dummy_plate vdd vtest vdd sg13_lv_pmos w=0.3u l=0.13u
-CCtd ninp dummy_plate cmim_core w=8.12 l=8.12 $ 100 fF, copy of Ctest
+XCtd ninp dummy_plate jerlo_mim w=8.12u l=8.12u $ 100 fF, copy of Ctest
 XCw_dummy_plate dummy_plate vss cparasitic c=10f
 
 * Wire the OTA inputs

@@ -9,6 +9,9 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "
                "rppd", "rsil", "rhigh"}
 THICK_OXIDE = {"sg13_hv_nmos", "sg13_hv_pmos"}
 MIM_CORE = "cmim_core"
+MIM_CELL = "jerlo_mim"
+MIM_MODELS = ("cap_cmim", MIM_CORE, MIM_CELL)
+PARAMETER = r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -86,8 +89,8 @@ def parse(text):
 
 def _instance(words, index):
     joined = " ".join(words)
-    params = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", joined)}
-    positional = re.sub(r"\w+\s*=\s*\S+", "", joined).split()
+    params = {key.lower(): value for key, value in re.findall(PARAMETER, joined)}
+    positional = re.sub(PARAMETER, "", joined).split()
     name = positional[0].lower()
     if name[0] == "x":
         if len(positional) < 3:
@@ -116,16 +119,18 @@ def read(paths):
 # design rules
 
 def mim_faults(subcircuits):
-    """Every cap_cmim above the kit's largest device."""
+    """Every MIM device above the kit's largest, jerlo_mim instances included."""
     faults = []
     for subcircuit in subcircuits.values():
         for instance in subcircuit.instances:
-            if instance.model not in ("cap_cmim", MIM_CORE):
+            if instance.model not in MIM_MODELS:
+                continue
+            if subcircuit.name == MIM_CELL:
                 continue
             try:
                 area = _mim_area_um2(instance)
             except KeyError:
-                faults.append(f"{subcircuit.name}.{instance.name}: cap_cmim without w and l")
+                faults.append(f"{subcircuit.name}.{instance.name}: {instance.model} without w and l")
                 continue
             if area > MIM_AREA_LIMIT_UM2:
                 faults.append(f"{subcircuit.name}.{instance.name}: {area:.0f} um2 above {MIM_AREA_LIMIT_UM2:.0f}")
@@ -133,18 +138,20 @@ def mim_faults(subcircuits):
 
 
 def _mim_area_um2(instance):
-    # the wrapper takes metres, the core model micrometres
-    scale = 1e12 if instance.model == "cap_cmim" else 1.0
+    # the wrapper and jerlo_mim take metres, the core model micrometres
+    scale = 1.0 if instance.model == MIM_CORE else 1e12
     return number(instance.params["w"]) * number(instance.params["l"]) * scale
 
 
 def element_faults(subcircuits):
-    """Ideal elements, unknown models and m= on the project's own subcircuits."""
+    """Ideal elements, unknown models, bare MIM core models and m= on the project's own subcircuits."""
     faults = []
     for subcircuit in subcircuits.values():
         for instance in subcircuit.instances:
             where = f"{subcircuit.name}.{instance.name}"
             if instance.model == MIM_CORE:
+                if subcircuit.name != MIM_CELL:
+                    faults.append(f"{where}: {MIM_CORE} outside {MIM_CELL}, so without the mismatch draw")
                 continue
             if instance.name[0] != "x":
                 faults.append(f"{where}: a plain SPICE element, where only kit devices and own cells may stand")
@@ -181,13 +188,13 @@ def thin_oxide_faults(subcircuits, top, nodes):
 
 
 def flatten(subcircuits, top, prefix=""):
-    """Kit-device instances of a cell, each as (path, model, nodes, params) with flat node names."""
+    """Kit-device and jerlo_mim instances of a cell, each as (path, model, nodes, params) with flat node names."""
     flat = []
 
     def walk(name, mapping, path):
         for instance in subcircuits[name].instances:
             nodes = [mapping.get(node, f"{path}{node}") for node in instance.nodes]
-            if instance.model in subcircuits:
+            if instance.model in subcircuits and instance.model != MIM_CELL:
                 ports = subcircuits[instance.model].ports
                 walk(instance.model, dict(zip(ports, nodes)), f"{path}{instance.name}.")
             else:
@@ -201,6 +208,6 @@ def flatten(subcircuits, top, prefix=""):
 
 def mim_capacitance(params, model="cap_cmim", area_density=1.5e-15, perimeter_density=40e-18):
     """A MIM's value at typical from its w and l (area and perimeter terms of the kit's model)."""
-    scale = 1e6 if model == "cap_cmim" else 1.0
+    scale = 1.0 if model == MIM_CORE else 1e6
     width, length = number(params["w"]) * scale, number(params["l"]) * scale
     return area_density * width * length + perimeter_density * 2 * (width + length)

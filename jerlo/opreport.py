@@ -107,7 +107,7 @@ def node_load(flat, devices, node):
     for path, model, nodes, params in flat:
         if model == "cparasitic" and node in nodes:
             capacitance += netlist.number(params["c"])
-        elif model in ("cap_cmim", netlist.MIM_CORE) and node in nodes:
+        elif model in netlist.MIM_MODELS and node in nodes:
             capacitance += netlist.mim_capacitance(params, model)
         elif model.startswith("sg13_") and node in nodes[:3]:
             device = devices[path[len(PREFIX):]] if path.startswith(PREFIX) else devices[path]
@@ -133,7 +133,7 @@ def report(devices, nodes, vdd):
     # feedback factor at ninn
     _, input_node = node_load(flat, devices, PREFIX + "ninn")
     feedback = sum(netlist.mim_capacitance(params, model) for path, model, nodes, params in flat
-                   if model in ("cap_cmim", netlist.MIM_CORE) and PREFIX + "ninn" in nodes and PREFIX + "out" in nodes)
+                   if model in netlist.MIM_MODELS and PREFIX + "ninn" in nodes and PREFIX + "out" in nodes)
     beta = feedback / input_node
 
     # SMC quantities

@@ -20,7 +20,7 @@ def design():
 
 def test_every_block_is_there(design):
     for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_ota", "jerlo_bias", "jerlo_pseudores",
-                 "jerlo_settle", "jerlo_settle_fb", "jerlo_inject"]:
+                 "jerlo_settle", "jerlo_settle_fb", "jerlo_inject", "jerlo_mim"]:
         assert name in design
 
 
@@ -38,9 +38,19 @@ def test_input_nodes_see_thick_oxide_only(design):
 
 def test_oversized_mim_is_found():
     faults = netlist.mim_faults(netlist.read([CASES / "oversized_mim.spice"]))
-    assert len(faults) == 2
+    assert len(faults) == 3
     assert "xc1" in faults[0] and "6667" in faults[0]
     assert "ccore1" in faults[1] and "6400" in faults[1]
+    assert "oversized_input.xcin1" in faults[2] and "6667" in faults[2]
+
+
+def test_input_nodes_carry_eight_mim_cells(design):
+    flat = netlist.flatten(design, "jerlo_channel_open")
+    on_inputs = [(path, model) for path, model, nodes, _ in flat
+                 if model in netlist.MIM_MODELS and {"ninp", "ninn"} & set(nodes)]
+    print(f"{len(on_inputs)} capacitors on ninp and ninn")
+    assert len(on_inputs) == 8
+    assert all(model == netlist.MIM_CELL for _, model in on_inputs)
 
 
 def test_ideal_elements_are_found():
@@ -50,7 +60,8 @@ def test_ideal_elements_are_found():
     assert any("m= on the own subcircuit" in fault for fault in faults)
     assert any("2 nodes" in fault for fault in faults)
     assert any("unknown model nokit_nmos" in fault for fault in faults)
-    assert len(faults) == 5
+    assert any("ideal.cbare: cmim_core outside jerlo_mim" in fault for fault in faults)
+    assert len(faults) == 6
 
 
 def test_thin_oxide_on_input_is_found_through_hierarchy():
@@ -83,10 +94,19 @@ def test_garbled_number_fails():
 def test_mim_values_at_typical():
     assert netlist.mim_capacitance({"w": "57.735u", "l": "57.735u"}) == pytest.approx(5.00924e-12, rel=1e-5)
     assert netlist.mim_capacitance({"w": "8.12", "l": "8.12"}, netlist.MIM_CORE) == pytest.approx(100.2e-15, rel=1e-3)
+    assert netlist.mim_capacitance({"w": "8.12u", "l": "8.12u"}, netlist.MIM_CELL) == pytest.approx(100.2e-15, rel=1e-3)
 
 
 def test_gain_capacitor_ratio_is_100(design):
     flat = netlist.flatten(design, "jerlo_channel_open")
-    cin = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CORE and set(n) == {"ninn", "inn"})
-    cf = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CORE and set(n) == {"ninn", "out"})
+    cin = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CELL and set(n) == {"ninn", "inn"})
+    cf = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CELL and set(n) == {"ninn", "out"})
     assert cin / cf == pytest.approx(100, rel=1e-3)
+
+
+def test_braced_expression_is_one_parameter():
+    subcircuits = netlist.parse(".subckt cell a b\nC1 a b cmim_core w={w*1e6} scale={1 + (x - 1)/sqrt(w)}\n.ends\n")
+    instance = subcircuits["cell"].instances[0]
+    assert instance.model == netlist.MIM_CORE
+    assert instance.nodes == ["a", "b"]
+    assert instance.params["scale"] == "{1 + (x - 1)/sqrt(w)}"
