@@ -6,7 +6,7 @@ CONFIG := signoff/jerlo.toml
 RUNS := doc/runs
 CORNER ?= tt
 
-.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw offci plots clean
+.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw crossings offci plots clean
 
 # run the unit tests, then every sign-off check
 test: pytest signoff
@@ -40,6 +40,21 @@ mim-draw:
 	$(SIGNOFF) sim benches/mim.toml mim_draw --corner tt --samples 0 | tee $(RUNS)/mim_draw_tt.txt
 	$(SIGNOFF) sim benches/mim.toml mim_draw --corner tt --samples 2 | tee -a $(RUNS)/mim_draw_tt.txt
 	grep -h "_ff =" build/signoff/mim.sim.mim_draw/spec/mim_draw/*/run.log | paste - - - >> $(RUNS)/mim_draw_tt.txt
+
+# block benches at the crossings of supply, temperature and process, recorded under doc/runs
+CROSSINGS := slow_cold fast_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := bias ota pseudores_r settle inject
+comma := ,
+space := $(empty) $(empty)
+
+crossings:
+	@mkdir -p $(RUNS)
+	@status=0; \
+	$(SIGNOFF) run benches/crossings.toml -j 2 -v > $(RUNS)/crossings.txt 2>&1 || status=1; \
+	$(PYTHON) -m jerlo.crossings build/signoff/crossings/spec --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
+	    --corners $(subst $(space),$(comma),$(CROSSINGS)) >> $(RUNS)/crossings.txt || status=1; \
+	cat $(RUNS)/crossings.txt; \
+	exit $$status
 
 offci: op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
 

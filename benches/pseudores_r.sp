@@ -5,18 +5,22 @@ pseudo-resistor zero-bias resistance
 Ivps vdd vps 10n
 XNvps vps vps 0 0 sg13_lv_nmos w=1u l=10u
 
-* apply the supply and hold a at vcm
+* apply the supply and hold a and b at vcm
 Vdd vdd 0 {vdd}
 Va a 0 0.28
-Vb b 0 0.28
+Vb b 0 dc 0.28 ac 1
 XR a b vps vdd 0 jerlo_pseudores
 
 .control
 set wr_singlescale
 set wr_vecnames
-echo "sweeping b from 0.23 to 0.33 V"
-dc Vb 0.23 0.33 0.001
-let ib = -i(Vb)
-wrdata pseudores.dat ib
+* Take R from the small-signal admittance at zero bias rather than from a DC sweep. Newton
+* failed at scattered points of a sweep 25 mV either side of VCM, and ngspice took them from
+* a transient start, while the one operating point at zero bias converges.
+echo "admittance of b at zero bias"
+op
+ac dec 1 1m 100m
+let yb = -i(Vb)
+wrdata pseudores.dat real(yb) imag(yb)
 .endc
 .end

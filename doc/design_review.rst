@@ -38,7 +38,8 @@ not been made yet says so.
        lower edge reaches 18 Hz and the test step droops 20 % in 2 ms.
      - blocks band_low, noise, test_step
      - Thick-oxide gate-biased pair whose bias comes from a replica fed by a copy of IREF.
-     - The pseudo-resistor bench (R from a 50 mV sweep); ac and tstep at every corner.
+     - The pseudo-resistor bench (R from its admittance at zero bias); ac and tstep at every
+       corner; the pseudores rows of the crossings (make crossings).
    * - R4
      - After power-up, an overload or a change of test mode the input nodes move only at
        femtoamperes, so the channel takes minutes to hours to recover.
@@ -58,7 +59,8 @@ not been made yet says so.
        input common mode can pass the input pair's ceiling.
      - costs margin
      - VCM of about 0.28 V made from IREF, and a ceiling margin of at least 75 mV.
-     - The operating-point report's ceiling margin; tran at every corner.
+     - The operating-point report's ceiling margin; tran at every corner; the ceiling_margin
+       row of the crossings (make crossings).
    * - R7
      - A 10 pF cap_cmim is 6667 um2, above the kit's largest device of 5625 um2.
      - layout impossible

@@ -53,6 +53,23 @@ Pseudo-resistor flat over corners but too low
    R held over corners at 4e12 Ohm, under the 1.2e13 Ohm aim. The pair is now three devices a
    side, and the shift and replica diodes are twice as wide.
 
+Precharge switch above 0.4 MOhm at the slow crossings (open)
+   With settle high and its node near VCM, jerlo_settle reads 1.68 MOhm at ss, 1.08 V, 0 C
+   (with typical and with bcs passives), against the 0.4 MOhm that keeps the input node's time
+   constant under 5 us. It reads 0.67 MOhm at ff, 1.08 V, 70 C and 0.31 MOhm at ff, 1.32 V,
+   70 C. The 0.3u/5u thick-oxide NMOS has its gate at VDD and its source near 0.28 V, so at the
+   slow crossing little overdrive is left above the thick-oxide threshold. At the same gate
+   drive it needs about 4.2 times its W/L. The settle cells are being redesigned, so the cell
+   was not changed here, and the precharge_ron row of benches/crossings.toml holds the case.
+
+Pseudo-resistor bench took operating points from a transient start
+   The bench swept b from 0.23 to 0.33 V with a held at 0.28 V. At ss, 1.08 V, 0 C Newton failed
+   at 9 of the 101 points, all more than 30 mV above a, and ngspice took them from a transient
+   start. A sweep of 25 mV either side of VCM still failed at two points at typical. R is now
+   the inverse of the real part of b's small-signal admittance, from one operating point at zero
+   bias, which Newton reaches at every crossing and at typical. It reads 4.31e13 Ohm at typical,
+   against 4.32e13 Ohm from the slope of the narrow sweep.
+
 Release timer never fired at the fast corner
    The thin-oxide reset NMOS leaked more than the 1 nA ramp at 70 C. It is now sg13_hv_nmos.
 

@@ -279,13 +279,10 @@ def average(time, values, start, stop):
     return float(_trapezoid(np.interp(grid, time, values), grid) / (stop - start))
 
 
-def zero_bias_resistance(volts, amps, at, span):
-    """Small-signal resistance at one bias from a swept I-V, by a line fitted within +/- span."""
-    volts = _increasing(volts, "voltage")
-    keep = np.abs(volts - at) <= span * (1 + 1e-9)
-    if keep.sum() < 3:
-        raise MeasureError(f"fewer than three points within {span:g} V of {at:g} V")
-    slope = np.polyfit(volts[keep], np.asarray(amps, dtype=float)[keep], 1)[0]
-    if slope <= 0:
-        raise MeasureError(f"the current falls as the voltage rises ({slope:.3g} S), so this is no resistor")
-    return float(1 / slope)
+def resistance_from_admittance(freq, admittance):
+    """Small-signal resistance from an admittance sweep, read at its lowest frequency."""
+    freq = _increasing(freq, "frequency")
+    conductance = float(np.real(np.asarray(admittance))[0])
+    if conductance <= 0:
+        raise MeasureError(f"the conductance at {freq[0]:g} Hz is {conductance:.3g} S, so this is no resistor")
+    return 1 / conductance

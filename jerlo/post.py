@@ -130,8 +130,8 @@ def startup(folder, args):
 
 
 def pseudores(folder, args):
-    table = measure.read_table(folder / "pseudores.dat", ["v-sweep", "ib"])
-    resistance = measure.zero_bias_resistance(table["v-sweep"], table["ib"], 0.28, 2.5e-3)
+    table = _ac_table(folder, "pseudores.dat", ["yb"])
+    resistance = measure.resistance_from_admittance(table["frequency"], _complex(table, "yb"))
     return {"r_ohm": resistance, "f_low_with_cf_hz": 1 / (2 * math.pi * resistance * 100.2e-15)}
 
 

@@ -242,17 +242,17 @@ def test_average_known():
         measure.average(time, time, 0.5, 2)
 
 
-def test_zero_bias_resistance_known():
-    volts = np.linspace(0.23, 0.33, 101)
-    amps = 1e-14 * np.sinh((volts - 0.28) / 0.026) * 0.026 / 2.6
-    assert measure.zero_bias_resistance(volts, amps, 0.28, 2.5e-3) == pytest.approx(2.6e14, rel=0.01)
-    with pytest.raises(MeasureError, match="no resistor"):
-        measure.zero_bias_resistance(volts, -amps, 0.28, 2.5e-3)
-    with pytest.raises(MeasureError, match="fewer than three"):
-        measure.zero_bias_resistance(volts, amps, 0.5, 2.5e-3)
-
-
 def test_integrated_noise_band_end_between_points():
     freq = np.logspace(0, np.log10(199.5), 47)
     density = np.full_like(freq, 2e-7)
     assert measure.integrated_rms(freq, density, 1, 200) == pytest.approx(2e-7 * math.sqrt(199), rel=1e-4)
+
+
+def test_resistance_from_admittance_known():
+    freq = np.array([1e-3, 1e-2, 1e-1])
+    admittance = 1 / 4.3e13 + 2j * np.pi * freq * 10e-15
+    assert measure.resistance_from_admittance(freq, admittance) == pytest.approx(4.3e13, rel=1e-9)
+    with pytest.raises(MeasureError, match="no resistor"):
+        measure.resistance_from_admittance(freq, -admittance)
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.resistance_from_admittance(freq[::-1], admittance)

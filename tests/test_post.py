@@ -139,3 +139,18 @@ def test_startup_stuck_output_fails(tmp_path):
 def test_main_reports_a_failure(tmp_path, capsys):
     assert post.main(["tran", "--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_pseudores_from_admittance(tmp_path):
+    freq = np.array([1e-3, 1e-2, 1e-1])
+    write_table(tmp_path / "pseudores.dat", {"frequency": freq, "real(yb)": np.full_like(freq, 1 / 4.3e13),
+                                             "imag(yb)": 2 * np.pi * freq * 10e-15})
+    figures = post.pseudores(tmp_path, arguments())
+    assert figures["r_ohm"] == pytest.approx(4.3e13)
+    assert figures["f_low_with_cf_hz"] == pytest.approx(1 / (2 * math.pi * 4.3e13 * 100.2e-15))
+
+
+def test_pseudores_garbled_file_fails(tmp_path):
+    (tmp_path / "pseudores.dat").write_text(" frequency real(yb) imag(yb)\n 1e-3 2e-14 x\n 1e-2 2e-14 1e-16\n")
+    with pytest.raises(MeasureError):
+        post.pseudores(tmp_path, arguments())

@@ -130,13 +130,58 @@ with `CORNER=tt`). All were run at typical only.
 | target | what it shows | result at tt |
 |---|---|---|
 | op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling | beta 1/116, go2/Cp2 6.0 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 6.6 (120 pF) and 2.1 (10 pF), ceiling margin 288 mV |
-| pseudores-r | one pseudo-resistor's R at zero bias from a +/-50 mV sweep | 4.36e13 Ohm, 0.036 Hz with Cf |
+| pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | 4.31e13 Ohm, 0.037 Hz with Cf |
 | recovery | a 300 mV electrode step, with and without a host settle pulse | OUT ends 711 mV above VCM with settle and 926 mV without, 5 ms after the step |
 | tstep-offset | tstep with INP and INN 20 mV apart before short | 2.73 %, OUT resting 658 mV above VCM |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |
 | distortion | 10 Hz at 0.3 Vpp of output | 39.99 dB, THD 0.092 % |
 | peak | a 4 mV positive peak, 40 ms wide | 398.7 mV at OUT, baseline shift -3.5 mV |
 
+| mim-draw | two 5009.2 fF jerlo_mim plates with mm_ok=1 and one 100.2 fF unit with the draw off, nominal and over two mismatch seeds | 5008.2 and 5010.0 fF (nominal and seed 1), 5008.6 and 5007.9 fF (seed 2); 100.2 fF in every run |
+
 The recovery and tstep-offset runs show the open fault of the settle scheme: after settle, OUT
 does not return to VCM within milliseconds, because the weak feedback switch saturates near
 35 pA. The settle_recovery row of the project's own configuration holds this case.
+
+## Block benches at the crossings
+
+Before the corners count as closed, each block's shortest bench is run once at the crossings of
+the specification's ranges. `make crossings` runs benches/crossings.toml, a configuration of
+its own outside signoff/ so that CI does not run it, and records the verdict and every figure in
+doc/runs/crossings.txt. The target fails when a row is missed or when any operating point came
+from ngspice's transient start.
+
+| crossing | process | supply | temperature | passives | why |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | 0 C | typical | least headroom and switch drive |
+| fast_hot_low | ff | 1.08 V | 70 C | typical | most leakage with the least gate drive |
+| ss_passives_bcs | ss | 1.08 V | 0 C | bcs | slow transistors at their own hard case |
+| ff_passives_wcs | ff | 1.32 V | 70 C | wcs | most leakage and the lowest pseudo-resistance |
+
+The design has no kit resistor, and its capacitors only set timing that these DC benches do
+not see, so the passive crossings take the supply and temperature that are hardest for their
+transistors. For these benches ss_passives_bcs therefore reads exactly as slow_cold.
+
+| bench | deck | figures |
+|---|---|---|
+| bias | benches/block_bias.sp | vbn, vbp, vps and VCM from an operating point, supply current with IREF from a transient |
+| ota | benches/block_ota.sp | the OTA and distributor with OUT fed back to the inverting input: node 1, node 2, offset, ceiling margin |
+| pseudores_r | benches/pseudores_r.sp | R at zero bias |
+| settle | benches/block_settle.sp | jerlo_settle's on-resistance with settle high, node near VCM |
+| inject | benches/block_inject.sp | the shorting switch's on-resistance near VCM, and its off current into a pad at 0 V and at VDD |
+
+The feedback settle cell (jerlo_settle_fb) is being redesigned and has no crossing bench yet.
+The rows are the project's own, and each gives its reason in its `about`.
+
+| row | limit | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| bias_current | 0.94 to 1.56 uA | 1.267 | 1.334 | 1.267 | 1.366 |
+| ceiling_margin | at least 75 mV | 102.7 | 255.5 | 102.7 | 488.1 |
+| ota_offset | within 1.2 mV | 0.020 | 0.153 | 0.020 | 0.151 |
+| pseudores_low, pseudores_high | 1.2e13 to 1e15 Ohm | 4.59e13 | 2.20e13 | 4.59e13 | 2.17e13 |
+| precharge_ron | at most 0.4 MOhm, slow crossings | 1.68 (missed) | | 1.68 (missed) | |
+| short_ron | at most 1000 kOhm, slow crossings | 56.4 | | 56.4 | |
+| short_leakage | at most 100 pA, fast crossings | | 7.8 | | 8.4 |
+
+Every operating point of these runs was reached by Newton. The precharge switch misses its row
+at both slow crossings (see doc/failures.rst).
