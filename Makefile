@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/jerlo.toml
 RUNS := doc/runs
 CORNER ?= tt
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: test pytest signoff nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak offci plots clean
+.PHONY: test pytest signoff layout layout-rules layout-png nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak offci plots clean
 
 # run the unit tests, then every sign-off check
 test: pytest signoff
@@ -14,8 +17,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ota.toml
+
+# draw the OTA with the kit's PCells
+layout:
+	$(KLAYOUT) -zz -r layout/jerlo_ota.py
+
+# measure the latch-up and wide-line spacing rules on the drawn OTA
+layout-rules: layout
+	@mkdir -p $(RUNS)
+	$(PYTHON) -m jerlo.layout_rules build/layout/jerlo_ota.gds | tee $(RUNS)/layout_rules_ota.txt
+
+# render the drawn OTA into doc/ota_layout.png
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/render.py
 
 # regenerate the channel's start values from its operating point at typical
 nodeset:

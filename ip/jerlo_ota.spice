@@ -71,15 +71,4 @@ XMhold n1 hold_n mir vdd sg13_lv_pmos w=1u l=0.5u $ under 0.1 V across it with t
 * compensate from node 1 to the output
 XCm n1 cm cap_cmim w=36.5u l=36.5u $ 2.0 pF
 
-* add wire and bottom-plate loads
-XCw_tail tail vss cparasitic c=10f
-XCw_fold_p fold_p vss cparasitic c=10f
-XCw_fold_n fold_n vss cparasitic c=10f
-XCw_src_p src_p vss cparasitic c=3f
-XCw_src_n src_n vss cparasitic c=3f
-XCw_mir mir vss cparasitic c=10f
-XCw_n1 n1 vss cparasitic c=10f
-XCw_n2m n2m vss cparasitic c=3f
-XCw_n2 n2 vss cparasitic c=5f
-XCw_cm cm vss cparasitic c=200f
 .ends jerlo_ota

@@ -55,7 +55,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 signoff/pending.
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install numpy pytest
+python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
 PATH="$PWD/build/venv/bin:$PATH" make test
 ```
 
