@@ -116,3 +116,46 @@ Settle recovery, attempt 1 (not kept)
    about 1 GOhm near balance and a few nanoamperes far from it. The cell was left as it was.
    A next attempt should keep the OTA in a defined state during settle (for example with its
    output stage held near VCM), so that OUT never leaves the weak switch's range.
+
+OTA layout
+----------
+
+Via pads made notches on the Metal2 tracks
+   The first draw put square 0.38 um pads on every Metal2 and Metal3 via. On a 0.3 um track two
+   such pads closer than 0.21 um left a notch between them, and the kit's deck found 28 M2.b
+   errors, most where a tie's via met the first stub of its row. Pads now follow their metal's
+   direction (0.5 by 0.3 um on Metal2 and Metal4, 0.3 by 0.5 um on Metal3), so they add no notch
+   and never make a line wider than 0.39 um, and each tie carries a Metal2 track over its whole
+   length.
+
+The n-well tie of the input pair lacked its thick-oxide enclosure
+   The n-well under the pair ended 0.6 um below its last tie, short of the 0.62 um that NW.e1
+   asks for a tie inside ThickGateOx. The wells now reach 0.9 um past their last tie.
+
+Cm's top plate floated at the first extraction
+   The Metal4 strip from Cm's top plate met the n1 trunk above the trunk's end, so LVS found the
+   plate on a net of its own. The n1 trunk now runs up to that strip. The planted layout fault
+   (tests/faults/cm_top_plate_via.patch) removes the via at this joint again.
+
+Long tracks loaded node 1 and node 2
+   With every row starting at the left edge, the tracks of the small second-stage devices ran
+   some 400 um to the trunks, and Magic found 268 fF on n1, 223 fF on n2 and 203 fF on out
+   against the 10, 5 and 50 fF of the estimated loads. Every row now ends at the trunks, the
+   second-stage and output NMOS sit in a row of their own above their PMOS loads, and the trunks
+   of n1, n2, n2m and out lie nearest the rows. The extraction now gives 55 fF on n1, 19 fF on
+   n2 and 11 fF on out.
+
+The channel finds no operating point with the extracted OTA (open)
+   With the layout key of jerlo_ota set in signoff/jerlo.toml, the ac and loop benches lose
+   Newton, gmin stepping and source stepping at typical, and ngspice's transient fallback ends
+   in the false state described above (vbn near 0.13 V, the tail at VDD). The figures of those
+   runs (ac gain -95.5 dB, loop phase margin 90.4 and 80.7 deg) describe that state and are no
+   result. The OTA alone converges by Newton in its own bench, and gives 104.9 dB there against
+   105.0 dB on the schematic. Runs of the channel deck by hand show that the split of the input
+   pair decides it: with each side drawn as one device of 96 fingers the channel converges
+   directly, and with one side split into two devices of 48 fingers, or both into 8, 24 or 96
+   devices, it does not. An itl1 of 2000 found the operating point for the first draw of the
+   layout, but not for the final one, whose netlist differs only in wiring capacitance and device
+   order. An abstol of 1e-15 or 1e-18 A, a gmin of 1e-15 S, KLU and looser pivoting did not help.
+   The nodeset comes from the schematic, and the femtoampere nodes leave it too narrow a start
+   for a netlist whose pair is split, which Magic's always is (one device a finger).

@@ -109,8 +109,13 @@ def wide_spacing(layout, cell, layer, width, run, space):
                                       None, projection, None)
 
     violations = pairs(space).count()
-    near = [pair.distance() * layout.dbu for pair in pairs(max(2 * space, space + 1.0)).each()]
+    near = [pair.distance() * layout.dbu for pair in pairs(search_range(space)).each()]
     return {"violations": violations, "smallest_um": min(near) if near else None}
+
+
+def search_range(space):
+    """How far beside a wide line the smallest space is looked for."""
+    return max(2 * space, space + 1.0)
 
 
 def measure(path):
@@ -139,7 +144,8 @@ def main(argv=None):
         figures = spacing[rule]
         smallest = "none" if figures["smallest_um"] is None else f"{figures['smallest_um']:.3f}"
         key = rule.replace(".", "_").lower()
-        print(f"{rule}: at least {space} um beside lines wider than {width} um over a run above {run} um")
+        print(f"{rule}: at least {space} um beside lines wider than {width} um over a run above {run} um,"
+              f" smallest space looked for up to {search_range(space):g} um")
         print(f"{key}_violations = {figures['violations']}")
         print(f"{key}_smallest_um = {smallest}")
     return 0

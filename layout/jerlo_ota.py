@@ -27,16 +27,16 @@ def box(layer, left, bottom, right, top_edge):
     top.shapes(LAYERS[layer]).insert(db.DBox(left, bottom, right, top_edge))
 
 
-def square(layer, x, y, size, height=None):
+def centred(layer, x, y, size, height=None):
     height = size if height is None else height
     box(layer, x - size / 2, y - height / 2, x + size / 2, y + height / 2)
 
 
 def via(level, x, y):
     """Via from Metal<level> to Metal<level+1> with pads on both metals."""
-    square("Via%d" % level, x, y, 0.19)
+    centred("Via%d" % level, x, y, 0.19)
     for metal in (level, level + 1):
-        square(METALS[metal - 1], x, y, *PADS[metal - 1])
+        centred(METALS[metal - 1], x, y, *PADS[metal - 1])
 
 
 def stack(low, high, x, y):
@@ -48,7 +48,7 @@ class Unit:
     """One PCell transistor whose fingers share a gate bar, a drain bar and a source bar."""
 
     def __init__(self, kind, finger, length, fingers, drain, gate, source):
-        self.kind, self.finger, self.length, self.fingers = kind, finger, length, fingers
+        self.finger = finger
         self.nets = {"d": drain, "g": gate, "s": source}
         params = {"w": "%gu" % (finger * fingers), "l": "%gu" % length, "ng": str(fingers)}
         self.cell = layout.cell(layout.add_pcell_variant(kit, kit.layout().pcell_id(kind), params))
@@ -68,7 +68,7 @@ class Unit:
         gate_left, gate_right = x + self.gates[0][0], x + self.gates[-1][1]
         box("GatPoly", gate_left, y + height + 0.15, gate_right, y + height + 0.65)
         for left, right in self.gates:
-            square("Cont", x + (left + right) / 2, y + height + 0.4, 0.16)
+            centred("Cont", x + (left + right) / 2, y + height + 0.4, 0.16)
         gate_x = x + self.width + 0.6
         box("Metal1", x + (self.gates[0][0] + self.gates[0][1]) / 2 - 0.13, y + height + 0.27,
             gate_x + 0.145, y + height + 0.53)
@@ -93,11 +93,11 @@ class Unit:
 class Block:
     """Rows of units, each over a channel of Metal2 tracks that Metal3 trunks join at the right."""
 
-    def __init__(self):
+    def __init__(self, right):
         self.tracks = {}
         self.y = 0.0
-        self.right = 0.0
-        self.group_right = 0.0
+        self.right = right
+        self.group_left = right
 
     def row(self, units, tie, tie_net, gap=UNIT_GAP):
         tallest = max(unit.finger for unit in units)
@@ -106,8 +106,13 @@ class Block:
         nets = list(dict.fromkeys(nets)) + [tie_net]
         track_y = {net: bottom - 1.2 - TRACK_PITCH * index for index, net in enumerate(nets)}
 
+        # Align every row on the right, next to the trunks, to keep the tracks of the small
+        # devices short. Their nets (n1, n2, out) are the ones where wiring capacitance counts.
+        start = self.right - sum(unit.width + gap + 0.6 for unit in units)
+        self.group_left = min(self.group_left, start)
+
         # place the units and drop their stubs onto the tracks
-        x = 0.0
+        x = start
         for unit in units:
             ends = unit.place(x, bottom)
             for terminal, (stub_x, stub_y) in ends.items():
@@ -116,14 +121,11 @@ class Block:
                 via(2, stub_x, track_y[net])
                 self.tracks.setdefault(net, []).append((track_y[net], stub_x))
             x += unit.width + gap + 0.6
-        self.right = max(self.right, x)
-        self.group_right = max(self.group_right, x)
 
         # run the tie under its own track
         tie_y = track_y[tie_net]
-        self.tie(tie, -0.5, tie_y, x - gap)
+        self.tie(tie, start - 0.5, tie_y, x - gap)
         self.y = tie_y - 1.7
-        return bottom, x
 
     def tie(self, kind, left, y, right):
         box("Activ", left, y - 0.3, right, y + 0.3)
@@ -132,20 +134,21 @@ class Block:
         box("Metal1", left, y - 0.2, right, y + 0.2)
         count = int((right - left - 0.3) / 0.5)
         for index in range(count + 1):
-            square("Cont", left + 0.15 + index * 0.5, y, 0.16)
+            centred("Cont", left + 0.15 + index * 0.5, y, 0.16)
         for index in range(int((right - left - 0.4) / 3.0) + 1):
             via(1, left + 0.2 + index * 3.0, y)
         box("Metal2", left, y - WIRE / 2, right, y + WIRE / 2)
 
     def gap(self, space):
         self.y -= space
-        self.group_right = 0.0
+        self.group_left = self.right
 
 
 def trunks(tracks, left):
     """Join each net's tracks with one Metal3 trunk; return {net: trunk x}."""
     places = {}
-    for index, net in enumerate(sorted(tracks)):
+    nearest = ["n1", "n2", "n2m", "out", "fold_p", "fold_n"]
+    for index, net in enumerate(nearest + sorted(set(tracks) - set(nearest))):
         x = left + index * TRUNK_PITCH
         places[net] = x
         ys = sorted({y for y, _ in tracks[net]})
@@ -169,7 +172,14 @@ def pmos_hv(finger, length, fingers, drain, gate, source):
     return Unit("pmosHV", finger, length, fingers, drain, gate, source)
 
 
-block = Block()
+# size the block on its widest row, six folding sink units
+sink = Unit("nmos", 1, 8, 8, "fold_p", "vbn", "vss")
+block = Block(6 * (sink.width + UNIT_GAP + 0.6))
+
+# place the second stage and output NMOS on top, beside their PMOS loads
+block.row([nmos(2, 2, 1, "n2m", "n2m", "vss"), nmos(2, 2, 1, "n2", "n2m", "vss"),
+           nmos(0.5, 5, 1, "n2", "n2", "vss"), nmos(3, 2, 1, "out", "n2", "vss")], "ptap", "vss")
+block.gap(3.0)
 
 # place the PMOS side: tail, second stage loads, cascodes, mirror stacks
 pmos_top = block.y
@@ -182,7 +192,7 @@ for stage in range(6, 0, -1):
     side_p = ("src_p" if stage == 6 else "mir_p_%d" % stage, "mir", "vdd" if stage == 1 else "mir_p_%d" % (stage - 1))
     side_n = ("src_n" if stage == 6 else "mir_n_%d" % stage, "mir", "vdd" if stage == 1 else "mir_n_%d" % (stage - 1))
     block.row([pmos(6, 6, 2, *net) for net in (side_p, side_n) * 3], "ntap", "vdd")
-pmos_bottom, pmos_right = block.y + 0.5, block.group_right
+pmos_bottom, pmos_left = block.y + 0.5, block.group_left
 
 # place the input pair common-centroid, dummies at the row ends
 block.gap(3.0)
@@ -193,13 +203,11 @@ for index in range(4):
     units = [pmos_hv(10, 0.95, 4, *({"A": ("fold_p", "inp", "tail"), "B": ("fold_n", "inn", "tail")}[side]))
              for side in pattern]
     block.row([pmos_hv(10, 0.95, 2, *dummy)] + units + [pmos_hv(10, 0.95, 2, *dummy)], "ntap", "tail")
-pair_bottom, pair_right = block.y + 0.5, block.group_right
+pair_bottom, pair_left = block.y + 0.5, block.group_left
 
-# place the NMOS side: cascodes and second stage, then the folding sinks interdigitated
+# place the NMOS side: cascodes, then the folding sinks interdigitated
 block.gap(3.0)
-block.row([nmos(8, 4, 1, "n1", "vbnc", "fold_p"), nmos(8, 4, 1, "mir", "vbnc", "fold_n"),
-           nmos(2, 2, 1, "n2m", "n2m", "vss"), nmos(2, 2, 1, "n2", "n2m", "vss"),
-           nmos(0.5, 5, 1, "n2", "n2", "vss"), nmos(3, 2, 1, "out", "n2", "vss")], "ptap", "vss")
+block.row([nmos(8, 4, 1, "n1", "vbnc", "fold_p"), nmos(8, 4, 1, "mir", "vbnc", "fold_n")], "ptap", "vss")
 for stage in range(8, 0, -1):
     side_p = ("fold_p" if stage == 8 else "fold_p_%d" % stage, "vbn", "vss" if stage == 1 else "fold_p_%d" % (stage - 1))
     side_n = ("fold_n" if stage == 8 else "fold_n_%d" % stage, "vbn", "vss" if stage == 1 else "fold_n_%d" % (stage - 1))
@@ -207,9 +215,9 @@ for stage in range(8, 0, -1):
     block.row([nmos(1, 8, 8, *net) for net in (side_n, side_p) * 3], "ptap", "vss")
 
 # draw the wells over the PMOS rows and thick oxide over the pair
-box("NWell", -1.5, pmos_bottom, pmos_right, pmos_top + 1.0)
-box("NWell", -1.5, pair_bottom, pair_right, pair_top + 1.0)
-box("ThickGateOx", -1.5, pair_bottom, pair_right, pair_top + 1.0)
+box("NWell", pmos_left - 1.5, pmos_bottom, block.right, pmos_top + 1.0)
+box("NWell", pair_left - 1.5, pair_bottom, block.right, pair_top + 1.0)
+box("ThickGateOx", pair_left - 1.5, pair_bottom, block.right, pair_top + 1.0)
 
 # join the tracks on trunks
 trunk_left = block.right + 3.0
@@ -224,7 +232,7 @@ cap_x, cap_y = trunk_right + 6.0, pmos_top - side - 10.0
 top.insert(db.DCellInstArray(cap, db.DTrans(cap_x, cap_y)))
 box("TopMetal1", cap_x + side / 2 - 2.0, cap_y + side - 1.0, cap_x + side / 2 + 2.0, cap_y + side + 6.0)
 box("Metal5", cap_x + side / 2 - 1.5, cap_y + side + 2.5, cap_x + side / 2 + 1.5, cap_y + side + 5.5)
-square("TopVia1", cap_x + side / 2, cap_y + side + 4.0, 0.42)
+centred("TopVia1", cap_x + side / 2, cap_y + side + 4.0, 0.42)
 via(4, cap_x + side / 2, cap_y + side + 4.0)
 box("Metal4", places["n1"] - 0.15, cap_y + side + 3.85, cap_x + side / 2, cap_y + side + 4.15)
 via(3, places["n1"], cap_y + side + 4.0)

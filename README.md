@@ -26,9 +26,10 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads) at the
-typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/jerlo.toml BENCH --corner tt`. No block
-has been drawn yet. The slow and fast corners are run by CI, and their misses are listed in
-signoff/pending.
+typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/jerlo.toml BENCH --corner tt`, and was
+measured before the OTA was drawn. The slow and fast corners are run by CI, and their misses are
+listed in signoff/pending. The channel on the extracted OTA has no operating point yet (see OTA
+layout below).
 
 | row | limit | figure | bench |
 |---|---|---|---|
@@ -49,8 +50,9 @@ the input nodes (see the design notes on the MIM core model below).
 
 ## Setting up and running
 
-Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy and pytest, and the project's sign-off tool `signoff`. Only a run whose last line is
+Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout,
+Python 3 with numpy, pytest and the klayout module (from PyPI), and the project's sign-off tool
+`signoff`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
@@ -59,8 +61,10 @@ python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
 PATH="$PWD/build/venv/bin:$PATH" make test
 ```
 
-`make test` runs the unit tests and then `signoff run signoff/jerlo.toml`, which simulates every
-bench at the three corners of the specification and the CMRR bench over 30 fixed mismatch seeds.
+`make test` runs the unit tests, draws the OTA (`make layout`, which needs KLayout) and then runs
+`signoff run signoff/jerlo.toml`, which simulates every bench at the three corners of the
+specification and the CMRR bench over 30 fixed mismatch seeds, and `signoff run signoff/ota.toml`,
+which signs off the drawn OTA on its own.
 `bash .ci/run` does both steps from a clean clone and prints the open items. The specification
 names scipy as well, but no measurement needs it, so it is not installed.
 
@@ -117,6 +121,55 @@ shorting gates on the pads are thick-oxide too, because every thin-oxide size le
 
 The failures met during design, with their causes and fixes, are in doc/failures.rst, and the
 review of the plan is in doc/design_review.rst.
+
+## OTA layout
+
+The OTA is drawn by layout/jerlo_ota.py, a klayout.db script that places the kit's PCells
+(library SG13_dev) and wires them with rectangles. `make layout` writes
+build/layout/jerlo_ota.gds, and `make layout-png` renders doc/ota_layout.png. Every row of
+transistors sits over a channel of Metal2 tracks, one a net, with a substrate or n-well tie
+under the last track. Each transistor drops Metal3 stubs from its gate, drain and source bars
+onto the tracks, and Metal3 trunks at the right join the tracks of each net. Every row ends at
+the trunks, and the ports are labelled on their trunks in Metal3.
+
+| group | devices | arrangement |
+|---|---|---|
+| second stage | XMm2d, XMm2o, XMd2, XMn3 | one NMOS row above the PMOS well, beside their loads |
+| PMOS | XMtail, XMl2, XMs2, XMff, XMhold; XMcasp_p/n; the mirror stacks | one n-well on vdd; cascodes in 2-finger units ABBA; each mirror stage one row of 2-finger units ABABAB |
+| input pair | XMin_p, XMin_n | own n-well on tail under thick oxide; four rows of twelve 4-finger units, ABBAABBAABBA and BAABBAABBAAB, with a 2-finger dummy (gate, drain, source on tail) at each row end |
+| NMOS | XMcasn_p/n; the folding sink stacks | each stack stage in two rows of 8-finger units, ABABAB over BABABA |
+| Cm | XCm | one cmim of 36.5 um square beside the trunks, top plate to n1 through TopMetal1 |
+
+`signoff run signoff/ota.toml` checks the layout with the kit's DRC deck on one thread, matches it
+against ip/jerlo_ota.spice, and runs the row below on the extracted netlist at the corners of
+the specification. Its planted fault, tests/faults/cm_top_plate_via.patch, removes the via
+between Cm's top plate and node 1, which LVS must catch.
+
+| item | result |
+|---|---|
+| DRC, kit deck | no error |
+| LVS | match |
+| area | 501 x 326 um (0.163 mm2) |
+| open-loop gain at 10 Hz, 120 pF, at least 80 dB (ota_gain) | 104.9 dB (tt), 103.9 dB (slow), 103.8 dB (fast) |
+| planted fault | caught by LVS |
+| wiring on n1, n2, out (Magic, C only) | 55, 19, 11 fF |
+
+The ota_gain bench biases the OTA from jerlo_bias and closes its DC loop from OUT to INN through a
+1.4 MOhm rhigh with a 7 pF MIM from INN to ground. The gain is OUT over INP - INN at 10 Hz.
+
+`make layout-rules` measures two of the kit's rules on the drawn OTA with jerlo/layout_rules.py
+and records them in doc/runs/layout_rules_ota.txt. LU.b asks that every part of an N+ area in
+the substrate lie within 20 um of a substrate tie. The wide-line rules ask for the larger spaces
+beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, Mn.f, TM2.bR).
+
+| rule | figure on the OTA |
+|---|---|
+| LU.b | farthest N+ point 12.4 um from a tie, no area beyond 20 um |
+| M1.e, M2.e to M5.e, M2.f to M5.f, TM2.bR | no violation |
+
+With the layout key of jerlo_ota set in signoff/jerlo.toml, the channel's benches simulate the
+extracted OTA. At typical its DC solve then fails and ngspice's transient fallback ends in a false
+state, so the channel's rows are open on the drawn OTA (doc/failures.rst).
 
 ## Runs outside CI
 
