@@ -150,8 +150,8 @@ The channel finds no operating point with the extracted OTA (open)
    Newton, gmin stepping and source stepping at typical, and ngspice's transient fallback ends
    in the false state described above (vbn near 0.13 V, the tail at VDD). The figures of those
    runs (ac gain -95.5 dB, loop phase margin 90.4 and 80.7 deg) describe that state and are no
-   result. The OTA alone converges by Newton in its own bench, and gives 104.9 dB there against
-   105.0 dB on the schematic. Runs of the channel deck by hand show that the split of the input
+   result. The OTA alone reaches its operating point without the fallback in its own bench
+   (ota_gain), and gives 105.0 dB of gain at 10 Hz there, as the schematic does. Runs of the channel deck by hand show that the split of the input
    pair decides it: with each side drawn as one device of 96 fingers the channel converges
    directly, and with one side split into two devices of 48 fingers, or both into 8, 24 or 96
    devices, it does not. An itl1 of 2000 found the operating point for the first draw of the

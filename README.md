@@ -150,7 +150,7 @@ between Cm's top plate and node 1, which LVS must catch.
 | DRC, kit deck | no error |
 | LVS | match |
 | area | 501 x 326 um (0.163 mm2) |
-| open-loop gain at 10 Hz, 120 pF, at least 80 dB (ota_gain) | 104.9 dB (tt), 103.9 dB (slow), 103.8 dB (fast) |
+| open-loop gain at 10 Hz, 120 pF, at least 80 dB (ota_gain) | 105.0 dB (tt), 104.0 dB (slow), 103.9 dB (fast) |
 | planted fault | caught by LVS |
 | wiring on n1, n2, out (Magic, C only) | 55, 19, 11 fF |
 
