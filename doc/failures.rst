@@ -157,5 +157,7 @@ The channel finds no operating point with the extracted OTA (open)
    devices, it does not. An itl1 of 2000 found the operating point for the first draw of the
    layout, but not for the final one, whose netlist differs only in wiring capacitance and device
    order. An abstol of 1e-15 or 1e-18 A, a gmin of 1e-15 S, KLU and looser pivoting did not help.
-   The nodeset comes from the schematic, and the femtoampere nodes leave it too narrow a start
-   for a netlist whose pair is split, which Magic's always is (one device a finger).
+   Newton also failed from the state of a start-up transient at 0.65 ms, where vbn was 0.302 V
+   and ninp and ninn sat within 0.1 mV of VCM, so the start alone does not explain it. The cause
+   is not found. Magic extracts the pair as one device a finger, so the drawn OTA always meets
+   this case.

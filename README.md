@@ -52,9 +52,8 @@ the input nodes (see the design notes on the MIM core model below).
 
 Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout,
 Python 3 with numpy, pytest and the klayout module (from PyPI), and the project's sign-off tool
-`signoff`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+`signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
@@ -155,7 +154,7 @@ between Cm's top plate and node 1, which LVS must catch.
 | wiring on n1, n2, out (Magic, C only) | 55, 19, 11 fF |
 
 The ota_gain bench biases the OTA from jerlo_bias and closes its DC loop from OUT to INN through a
-1.4 MOhm rhigh with a 7 pF MIM from INN to ground. The gain is OUT over INP - INN at 10 Hz.
+rhigh of about 1.4 MOhm with a 7 pF MIM from INN to ground. The gain is OUT over INP - INN at 10 Hz.
 
 `make layout-rules` measures two of the kit's rules on the drawn OTA with jerlo/layout_rules.py
 and records them in doc/runs/layout_rules_ota.txt. LU.b asks that every part of an N+ area in
