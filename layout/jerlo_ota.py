@@ -177,11 +177,13 @@ sink = Unit("nmos", 1, 8, 8, "fold_p", "vbn", "vss")
 block = Block(6 * (sink.width + UNIT_GAP + 0.6))
 
 # place the second stage and output NMOS on top, beside their PMOS loads
+print("jerlo_ota: placing the second stage")
 block.row([nmos(2, 2, 1, "n2m", "n2m", "vss"), nmos(2, 2, 1, "n2", "n2m", "vss"),
            nmos(0.5, 5, 1, "n2", "n2", "vss"), nmos(3, 2, 1, "out", "n2", "vss")], "ptap", "vss")
 block.gap(3.0)
 
 # place the PMOS side: tail, second stage loads, cascodes, mirror stacks
+print("jerlo_ota: placing the PMOS rows")
 pmos_top = block.y
 block.row([pmos(2, 8, 8, "tail", "vbp", "vdd"), pmos(2, 8, 1, "n2", "vbp", "vdd"),
            pmos(1, 4, 1, "n2m", "n1", "vdd"), pmos(1, 4, 4, "out", "n1", "vdd"),
@@ -195,6 +197,7 @@ for stage in range(6, 0, -1):
 pmos_bottom, pmos_left = block.y + 0.5, block.group_left
 
 # place the input pair common-centroid, dummies at the row ends
+print("jerlo_ota: placing the input pair")
 block.gap(3.0)
 pair_top = block.y
 dummy = ("tail", "tail", "tail")
@@ -206,6 +209,7 @@ for index in range(4):
 pair_bottom, pair_left = block.y + 0.5, block.group_left
 
 # place the NMOS side: cascodes, then the folding sinks interdigitated
+print("jerlo_ota: placing the NMOS rows")
 block.gap(3.0)
 block.row([nmos(8, 4, 1, "n1", "vbnc", "fold_p"), nmos(8, 4, 1, "mir", "vbnc", "fold_n")], "ptap", "vss")
 for stage in range(8, 0, -1):
@@ -220,6 +224,7 @@ box("NWell", pair_left - 1.5, pair_bottom, block.right, pair_top + 1.0)
 box("ThickGateOx", pair_left - 1.5, pair_bottom, block.right, pair_top + 1.0)
 
 # join the tracks on trunks
+print("jerlo_ota: wiring %d nets and Cm" % len(block.tracks))
 trunk_left = block.right + 3.0
 places = trunks(block.tracks, trunk_left)
 places["cm"] = max(places.values()) + TRUNK_PITCH
