@@ -151,13 +151,14 @@ The channel finds no operating point with the extracted OTA (open)
    in the false state described above (vbn near 0.13 V, the tail at VDD). The figures of those
    runs (ac gain -95.5 dB, loop phase margin 90.4 and 80.7 deg) describe that state and are no
    result. The OTA alone reaches its operating point without the fallback in its own bench
-   (ota_gain), and gives 105.0 dB of gain at 10 Hz there, as the schematic does. Runs of the channel deck by hand show that the split of the input
-   pair decides it: with each side drawn as one device of 96 fingers the channel converges
-   directly, and with one side split into two devices of 48 fingers, or both into 8, 24 or 96
-   devices, it does not. An itl1 of 2000 found the operating point for the first draw of the
-   layout, but not for the final one, whose netlist differs only in wiring capacitance and device
-   order. An abstol of 1e-15 or 1e-18 A, a gmin of 1e-15 S, KLU and looser pivoting did not help.
-   Newton also failed from the state of a start-up transient at 0.65 ms, where vbn was 0.302 V
-   and ninp and ninn sat within 0.1 mV of VCM, so the start alone does not explain it. The cause
-   is not found. Magic extracts the pair as one device a finger, so the drawn OTA always meets
-   this case.
+   (ota_gain), and gives 105.0 dB of gain at 10 Hz there, as the schematic does.
+
+   Runs of the channel deck by hand show that the split of the input pair decides it. With each
+   side drawn as one device of 96 fingers, or as two of 48, the channel converges directly. With
+   only one side split into two devices, or both into 8, 24 or 96 devices, it does not. An itl1
+   of 2000 found the operating point for the first draw of the layout, but not for the final
+   one, whose netlist differs only in wiring capacitance and device order. An abstol of 1e-15 or
+   1e-18 A, a gmin of 1e-15 S, KLU and looser pivoting did not help. Newton also failed from the
+   state of a start-up transient at 0.65 ms, where vbn was 0.302 V and ninp and ninn sat within
+   0.1 mV of VCM, so the start alone does not explain it. The cause is not found. Magic extracts
+   the pair as one device a finger, so the drawn OTA always meets this case.
