@@ -18,8 +18,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run $(CONFIG)
 
 # draw the OTA with the kit's PCells
 layout:

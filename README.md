@@ -60,10 +60,10 @@ python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
 PATH="$PWD/build/venv/bin:$PATH" make test
 ```
 
-`make test` runs the unit tests, draws the OTA (`make layout`, which needs KLayout) and then runs
-`signoff run signoff/jerlo.toml`, which simulates every bench at the three corners of the
-specification and the CMRR bench over 30 fixed mismatch seeds, and `signoff run signoff/ota.toml`,
-which signs off the drawn OTA on its own.
+`make test` runs the unit tests, draws the OTA (`make layout`, which needs KLayout), signs off the
+drawn OTA on its own with `signoff run signoff/ota.toml`, and then runs `signoff run
+signoff/jerlo.toml`, which simulates every bench at the three corners of the specification and
+the CMRR bench over 30 fixed mismatch seeds.
 `bash .ci/run` does both steps from a clean clone and prints the open items. The specification
 names scipy as well, but no measurement needs it, so it is not installed.
 
