@@ -289,3 +289,33 @@ def zero_bias_resistance(volts, amps, at, span):
     if slope <= 0:
         raise MeasureError(f"the current falls as the voltage rises ({slope:.3g} S), so this is no resistor")
     return float(1 / slope)
+
+
+def crossing(time, values, level, rising, start=0.0):
+    """First time after start at which the waveform crosses a level in one direction, interpolated."""
+    time = _increasing(time, "time")
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for index in edges:
+        if above[index + 1] != rising or time[index + 1] <= start:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        at = float(time[index] + fraction * (time[index + 1] - time[index]))
+        if at >= start:
+            return at
+    way = "rising" if rising else "falling"
+    raise MeasureError(f"no {way} crossing of {level:.4g} after {start:g} s")
+
+
+def crossings(time, values, level, rising):
+    """Every crossing of a level in one direction, in order."""
+    found = []
+    start = -math.inf
+    while True:
+        try:
+            at = crossing(time, values, level, rising, start)
+        except MeasureError:
+            return found
+        found.append(at)
+        start = np.nextafter(at, math.inf)

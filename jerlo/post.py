@@ -165,9 +165,119 @@ def peak(folder, args):
             "baseline_shift_mv": (measure.value_before(time, out, 0.45) - rest) * 1e3}
 
 
+def settle_ctl(folder, args):
+    dc = ["pre_a_dc", "pre_n_a_dc", "hold_a_dc", "hold_n_a_dc", "pre_b_dc", "pre_n_b_dc", "hold_b_dc", "hold_n_b_dc"]
+    names = ["time", "v(vdd_a)", "v(settle_a)", "v(short_a)", "v(pre_a)", "v(hold_a)", "i(vctl_a)", "i(vctl_b)",
+             "v(vdd_c)", "v(pre_c)"] + dc
+    table = measure.read_table(folder / "settle_ctl.dat", names)
+    time = table["time"]
+    vdd = float(np.median(table["v(vdd_a)"]))
+    half = vdd / 2
+    settle, short, pre, hold = (table[f"v({name}_a)"] for name in ("settle", "short", "pre", "hold"))
+
+    # find the events of the stimulus
+    settle_falls = measure.crossings(time, settle, half, rising=False)
+    if len(settle_falls) < 3:
+        raise MeasureError(f"the bench gives {len(settle_falls)} settle pulses, not three")
+    short_rise = measure.crossing(time, short, half, rising=True)
+    short_fall = measure.crossing(time, short, half, rising=False, start=short_rise)
+
+    # time the pulses after both short edges
+    figures = {}
+    for edge, name in ((short_rise, "rise"), (short_fall, "fall")):
+        if measure.value_before(time, pre, edge + 5e-6) < half:
+            raise MeasureError(f"pre is not high 5 us after the {name} of short")
+        figures[f"pulse_{name}_us"] = (measure.crossing(time, pre, half, rising=False, start=edge) - edge) * 1e6
+
+    # time hold from each fall of pre
+    holds = {}
+    for start, name in ((settle_falls[0], "settle"), (short_rise, "rise"), (short_fall, "fall"),
+                        (settle_falls[2], "restart")):
+        pre_end = measure.crossing(time, pre, half, rising=False, start=start - 1e-6)
+        holds[name] = measure.crossing(time, hold, half, rising=False, start=pre_end) - pre_end
+    if measure.crossing(time, hold, half, rising=False, start=settle_falls[1]) < settle_falls[2]:
+        raise MeasureError("hold fell before the settle pulse that should have restarted it")
+    figures.update({f"hold_{name}_us": value * 1e6 for name, value in holds.items()})
+    figures["hold_min_us"] = min(holds.values()) * 1e6
+    figures["hold_max_us"] = max(holds.values()) * 1e6
+
+    # read the levels at the operating point
+    figures["pre_dc_v"] = max(float(table[name][0]) for name in ("pre_a_dc", "pre_b_dc"))
+    figures["hold_dc_v"] = max(float(table[name][0]) for name in ("hold_a_dc", "hold_b_dc"))
+    figures["pre_n_dc_v"] = min(float(table[name][0]) for name in ("pre_n_a_dc", "pre_n_b_dc"))
+    figures["hold_n_dc_v"] = min(float(table[name][0]) for name in ("hold_n_a_dc", "hold_n_b_dc"))
+
+    # take the idle current from the end of the record
+    window = (time[-1] - 0.1 * (time[-1] - settle_falls[2]), time[-1])
+    if measure.value_before(time, hold, window[0]) > half:
+        raise MeasureError("hold is still high in the idle window")
+    figures["idle_na"] = -measure.average(time, table["i(vctl_a)"], *window) * 1e9
+    figures["idle_short_high_na"] = -measure.average(time, table["i(vctl_b)"], *window) * 1e9
+
+    # check pre after the power-up ramp
+    powered = measure.crossing(time, table["v(vdd_c)"], 0.95 * vdd, rising=True)
+    keep = (time >= powered) & (time <= powered + 100e-6)
+    if keep.sum() < 3:
+        raise MeasureError("too few points after the power-up ramp")
+    figures["powerup_pre_v"] = float(table["v(pre_c)"][keep].min())
+    return figures
+
+
+def follower(folder, args):
+    outs = [f"v(out_{index})" for index in range(1, 5)]
+    names = ["time", "v(vdd_f)", "v(vcm)", *outs, "v(out_l)", "i(vfol_load)"]
+    table = measure.read_table(folder / "follower.dat", names)
+    time, vcm = table["time"], table["v(vcm)"]
+    enable, load = args.enable_at, args.load_at
+    target = measure.value_before(time, vcm, load - 1e-6)
+
+    # time the approach from 0 V and from vdd, 120 pF then 10 pF
+    figures = {}
+    peaks = {"120p": 0, "10p": 0}
+    for vector, load_name, start_name in zip(outs, ("120p", "120p", "10p", "10p"), ("0v", "vdd", "0v", "vdd")):
+        out = table[vector]
+        step = target - measure.value_before(time, out, enable)
+        if abs(step) < 0.1:
+            raise MeasureError(f"{vector} starts only {step * 1e3:.1f} mV from VCM, so the bench did not precharge it")
+        settled = measure.settle_time(time[time <= load], out[time <= load], target, 5e-3, start=enable)
+        figures[f"settle_{start_name}_{load_name}_us"] = settled * 1e6
+        peaks[load_name] = max(peaks[load_name], measure.ringing_peaks(time, out, enable, load, step))
+    figures["peaks_120p"] = peaks["120p"]
+    figures["peaks_10p"] = peaks["10p"]
+
+    # hold VCM against the OTA's idle output stage
+    out = table["v(out_l)"]
+    errors = {}
+    for name, at in (("idle", load), ("source", args.sink_at), ("sink", time[-1])):
+        errors[name] = (measure.value_before(time, out, at - 1e-6) - measure.value_before(time, vcm, at - 1e-6)) * 1e3
+    figures.update({f"err_{name}_mv": value for name, value in errors.items()})
+    figures["err_mv"] = max(abs(value) for value in errors.values())
+
+    # take the supply current on and off
+    supply = -table["i(vfol_load)"]
+    figures["idd_on_ua"] = measure.average(time, supply, load - 0.5 * (load - enable), load) * 1e6
+    figures["idd_off_na"] = measure.average(time, supply, 0.1 * enable, 0.9 * enable) * 1e9
+    return figures
+
+
+def follower_off(folder, args):
+    sweep = measure.read_table(folder / "follower_leak.dat", ["v-sweep", "v(vdd_f)", "i(vforce)", "i(vfol)"])
+    out, vdd = sweep["v-sweep"], float(np.median(sweep["v(vdd_f)"]))
+    keep = (out >= 0.05 - 1e-9) & (out <= vdd - 0.1 + 1e-9)
+    if keep.sum() < 10 or out[keep].max() < vdd - 0.11:
+        raise MeasureError(f"the sweep does not cover 0.05 V to vdd - 0.1 V ({vdd - 0.1:.3f} V)")
+    leak = sweep["i(vforce)"][keep]
+    cap = measure.read_table(folder / "follower_cap.dat", ["frequency", "real(i(vforce))", "imag(i(vforce))"])
+    farads = np.abs(cap["imag(i(vforce))"]) / (2 * math.pi * cap["frequency"])
+    return {"leak_pa": float(np.abs(leak).max()) * 1e12, "leak_at_v": float(out[keep][np.argmax(np.abs(leak))]),
+            "out_cap_ff": float(farads.mean()) * 1e15,
+            "idd_off_na": float(np.abs(sweep["i(vfol)"][keep]).max()) * 1e9}
+
+
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
            "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores,
-           "recovery": recovery, "distortion": distortion, "peak": peak}
+           "recovery": recovery, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
+           "follower": follower, "follower_off": follower_off}
 
 
 def main(argv=None):
@@ -181,6 +291,9 @@ def main(argv=None):
     parser.add_argument("--step-at", type=float, default=300e-6, help="pulse: time of the input step, s")
     parser.add_argument("--kick-at", type=float, default=1.5e-3, help="pulse: time of the ADC connection, s")
     parser.add_argument("--kick", type=float, default=50e-3, help="pulse: precharge distance of the ADC, V")
+    parser.add_argument("--enable-at", type=float, default=10e-6, help="follower: time of the en edge, s")
+    parser.add_argument("--load-at", type=float, default=150e-6, help="follower: time the OTA load starts sourcing, s")
+    parser.add_argument("--sink-at", type=float, default=250e-6, help="follower: time the OTA load turns to sinking, s")
     args = parser.parse_args(argv)
     folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if folder is None:

@@ -256,3 +256,16 @@ def test_integrated_noise_band_end_between_points():
     freq = np.logspace(0, np.log10(199.5), 47)
     density = np.full_like(freq, 2e-7)
     assert measure.integrated_rms(freq, density, 1, 200) == pytest.approx(2e-7 * math.sqrt(199), rel=1e-4)
+
+
+def test_crossings_in_both_directions():
+    time = np.linspace(0, 1, 1001)
+    wave = np.sin(2 * np.pi * 2 * time)
+    assert measure.crossings(time, wave, 0.0, rising=False) == pytest.approx([0.25, 0.75], abs=1e-6)
+    assert measure.crossing(time, wave, 0.5, rising=True, start=0.3) == pytest.approx(0.5 + 1 / 24, abs=1e-4)
+
+
+def test_missing_crossing_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.crossing(time, np.zeros_like(time), 0.5, rising=True)

@@ -139,3 +139,127 @@ def test_startup_stuck_output_fails(tmp_path):
 def test_main_reports_a_failure(tmp_path, capsys):
     assert post.main(["tran", "--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def logic(time, intervals, vdd=1.2):
+    level = np.zeros_like(time)
+    for start, stop in intervals:
+        level[(time >= start) & (time < stop)] = vdd
+    return level
+
+
+def settle_ctl_files(path, pulse=175e-6, hold=800e-6, restart=True, settle_pulses=3):
+    time = np.linspace(0, 7.2e-3, 14401)
+    settle = [(20e-6, 80e-6), (5.0e-3, 5.05e-3), (5.5e-3, 5.55e-3)][:settle_pulses]
+    short = [(1.5e-3, 3.2e-3)]
+    pre = settle + [(1.5e-3, 1.5e-3 + pulse), (3.2e-3, 3.2e-3 + pulse)]
+    hold_on = [(start, stop + hold) for start, stop in pre]
+    if not restart:
+        hold_on[1] = (5.0e-3, 5.05e-3 + 0.3e-3)
+    columns = {"time": time, "v(vdd_a)": np.full_like(time, 1.2), "v(settle_a)": logic(time, settle),
+               "v(short_a)": logic(time, short), "v(pre_a)": logic(time, pre), "v(hold_a)": logic(time, hold_on),
+               "i(Vctl_a)": np.full_like(time, -5e-9), "i(Vctl_b)": np.full_like(time, -7e-9),
+               "v(vdd_c)": np.minimum(time / 10e-6, 1) * 1.2, "v(pre_c)": logic(time, [(2e-6, 200e-6)])}
+    for name in ("pre", "hold"):
+        for cell in ("a", "b"):
+            columns[f"{name}_{cell}_dc"] = np.full_like(time, 1e-6)
+            columns[f"{name}_n_{cell}_dc"] = np.full_like(time, 1.2)
+    write_table(path / "settle_ctl.dat", columns)
+
+
+def test_settle_ctl_known(tmp_path):
+    settle_ctl_files(tmp_path)
+    figures = post.settle_ctl(tmp_path, arguments())
+    assert figures["pulse_rise_us"] == pytest.approx(175, abs=1)
+    assert figures["pulse_fall_us"] == pytest.approx(175, abs=1)
+    for name in ("settle", "rise", "fall", "restart"):
+        assert figures[f"hold_{name}_us"] == pytest.approx(800, abs=1)
+    assert figures["idle_na"] == pytest.approx(5, rel=1e-6)
+    assert figures["idle_short_high_na"] == pytest.approx(7, rel=1e-6)
+    assert figures["pre_dc_v"] == pytest.approx(1e-6)
+    assert figures["powerup_pre_v"] == pytest.approx(1.2)
+
+
+def test_settle_ctl_without_restart_fails(tmp_path):
+    settle_ctl_files(tmp_path, restart=False)
+    with pytest.raises(MeasureError, match="restarted"):
+        post.settle_ctl(tmp_path, arguments())
+
+
+def test_settle_ctl_missing_pulse_fails(tmp_path):
+    settle_ctl_files(tmp_path, settle_pulses=1)
+    with pytest.raises(MeasureError, match="settle pulses"):
+        post.settle_ctl(tmp_path, arguments())
+
+
+def follower_files(path, tau=2e-6, ring=False, offset=3e-3):
+    time = np.linspace(0, 350e-6, 35001)
+    vcm = np.full_like(time, 0.27)
+    after = np.clip(time - 10e-6, 0, None)
+    approach = np.exp(-after / tau)
+    columns = {"time": time, "v(vdd_f)": np.full_like(time, 1.2), "v(vcm)": vcm}
+    for index, start in enumerate((0.0, 1.2, 0.0, 1.2), start=1):
+        shape = approach * np.cos(2 * np.pi * after / (4 * tau)) if ring and index > 2 else approach
+        columns[f"v(out_{index})"] = 0.27 + (start - 0.27) * shape
+    load = np.where(time < 150e-6, 0.0, np.where(time < 250e-6, offset, -offset))
+    columns["v(out_l)"] = 0.27 + load
+    columns["i(Vfol_load)"] = np.where(time < 10e-6, -0.3e-9, -4.5e-6)
+    write_table(path / "follower.dat", columns)
+
+
+def follower_arguments():
+    return arguments(enable_at=10e-6, load_at=150e-6, sink_at=250e-6)
+
+
+def test_follower_known(tmp_path):
+    follower_files(tmp_path)
+    figures = post.follower(tmp_path, follower_arguments())
+    assert figures["settle_0v_120p_us"] == pytest.approx(2 * math.log(0.27 / 5e-3), rel=0.01)
+    assert figures["settle_vdd_120p_us"] == pytest.approx(2 * math.log(0.93 / 5e-3), rel=0.01)
+    assert figures["peaks_120p"] == 0 and figures["peaks_10p"] == 0
+    assert figures["err_source_mv"] == pytest.approx(3, rel=1e-3)
+    assert figures["err_sink_mv"] == pytest.approx(-3, rel=1e-3)
+    assert figures["idd_on_ua"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["idd_off_na"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_follower_counts_ringing(tmp_path):
+    follower_files(tmp_path, ring=True)
+    assert post.follower(tmp_path, follower_arguments())["peaks_10p"] >= 2
+
+
+def test_follower_without_precharge_fails(tmp_path):
+    follower_files(tmp_path)
+    text = (tmp_path / "follower.dat").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(out_2)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "2.7e-01"
+    (tmp_path / "follower.dat").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError, match="precharge"):
+        post.follower(tmp_path, follower_arguments())
+
+
+def follower_off_files(path, top=1.32, leak=1e-12):
+    out = np.arange(0.05, top + 1e-9, 0.01)
+    write_table(path / "follower_leak.dat", {"v-sweep": out, "v(vdd_f)": np.full_like(out, 1.32),
+                                             "i(Vforce)": -leak * out, "i(Vfol)": np.full_like(out, -0.2e-9)})
+    freq = np.array([50e3, 125e3, 200e3])
+    write_table(path / "follower_cap.dat", {"frequency": freq, "real(i(Vforce))": np.zeros(3),
+                                            "imag(i(Vforce))": -2 * np.pi * freq * 30e-15})
+
+
+def test_follower_off_known(tmp_path):
+    follower_off_files(tmp_path)
+    figures = post.follower_off(tmp_path, arguments())
+    assert figures["leak_pa"] == pytest.approx(1.22, rel=1e-3)
+    assert figures["leak_at_v"] == pytest.approx(1.22, abs=1e-6)
+    assert figures["out_cap_ff"] == pytest.approx(30, rel=1e-6)
+    assert figures["idd_off_na"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_follower_off_short_sweep_fails(tmp_path):
+    follower_off_files(tmp_path, top=0.8)
+    with pytest.raises(MeasureError, match="sweep"):
+        post.follower_off(tmp_path, arguments())
