@@ -28,6 +28,8 @@ wrdata follower_leak.dat v(vdd_f) i(Vforce) i(Vfol)
 
 * read the capacitance that the off follower adds to OUT
 ac lin 3 50k 200k
-wrdata follower_cap.dat i(Vforce)
+let current_real = real(i(Vforce))
+let current_imag = imag(i(Vforce))
+wrdata follower_cap.dat current_real current_imag
 .endc
 .end

@@ -75,7 +75,7 @@ set hold_b_dc = "$&hold_b_op"
 set hold_n_b_dc = "$&hold_n_b_op"
 
 save v(vdd_a) v(settle_a) v(short_a) v(pre_a) v(pre_n_a) v(hold_a) v(hold_n_a) i(Vctl_a) i(Vctl_b) v(vdd_c) v(pre_c) v(pre_n_c)
-tran 0.5u 7.2m
+tran 0.3u 7.2m
 let pre_a_dc = $pre_a_dc + 0 * time
 let pre_n_a_dc = $pre_n_a_dc + 0 * time
 let hold_a_dc = $hold_a_dc + 0 * time

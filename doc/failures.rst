@@ -116,3 +116,35 @@ Settle recovery, attempt 1 (not kept)
    about 1 GOhm near balance and a few nanoamperes far from it. The cell was left as it was.
    A next attempt should keep the OTA in a defined state during settle (for example with its
    output stage held near VCM), so that OUT never leaves the weak switch's range.
+
+Settle control and follower
+---------------------------
+
+Hold time outside 0.6 to 0.9 ms at the corners
+   The first hold timer sensed its ramp with an inverter near half the supply. The vps copies
+   carry about 30 % more at fast than at slow, and the MIM moves 10 % the other way, so the
+   hold ran 0.65 ms at fast, 0.92 ms at slow and 0.62 ms at fast with 1.08 V. The ramp is now
+   sensed by a thick-oxide NMOS with a weak PMOS load. Its threshold, 0.58 to 0.71 V, is lowest
+   where the current is highest, which narrows the spread from a ratio of 1.48 to 1.34.
+
+Idle current of 70 nA at the fast corner
+   Every thin-oxide NMOS in the control logic leaked 2 to 7 nA at 70 C with its gate at 0 V. All
+   logic NMOS are now sg13_hv_nmos, which leak about 1 pA each there. The thin-oxide PMOS were
+   kept, because they leak under 40 pA.
+
+Control transient stops at an internal edge at the slow corner (open)
+   The first control, with cap_cmim on its ramp nodes, stopped with "timestep too small" where
+   the pulse after a falling short edge ended. The ramp nodes now use cmim_core, the ramp
+   detectors have weak loads with no floating node, and the bench steps at most 0.3 us, and
+   every block-bench run passes. Copies of the bench at the slow corner with step limits of 0.3
+   to 2 us still stopped at an internal edge (a pulse end or the hold end) in 2 of 8 runs, at
+   typical and at fast with 1.08 V in none of 8. The failure stayed with thin-oxide logic, with
+   the enable switches removed, with a Schmitt first stage and with a plain diode in place of
+   the distributor's vps line, and ngspice names a supply or bias node each time. abstol=1e-13 or
+   rshunt=1e14 let the one failing case tried run to its end, but neither was adopted.
+
+Follower missed 5 mV against the OTA's 0.5 uA
+   A single-stage class-AB follower holds OUT within the load current over its transconductance,
+   and at 4 uA that gave 13.5 mV for 0.5 uA at typical. A preamplifier with cross-coupled loads,
+   a gain of about 12, now drives the output pair, and the error is 2.8 to 3.7 mV over the
+   corners.

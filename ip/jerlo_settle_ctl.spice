@@ -9,9 +9,10 @@ XNshort short_n short vss vss sg13_hv_nmos w=0.5u l=2u
 XPshort_buf short_buf short_n vdd vdd sg13_lv_pmos w=0.5u l=2u
 XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 
-* Call the kit's MIM core model (w and l in um) on the three ramp nodes. The cap_cmim wrapper's
-* 55 mOhm plate resistor beside these nanoampere nodes stopped the transient with "timestep too
-* small" where the ramp crossed the inverter threshold.
+* Call the kit's MIM core model (w and l in um) on the ramp nodes and their first stages, not the
+* cap_cmim wrapper with its 55 mOhm plate resistor. The first stages carry 20 fF each to slow
+* their edges. Without either, single runs stopped with "timestep too small" where a ramp crossed
+* its threshold.
 
 * Time the pulse after a rising edge of short. The ramp node is held at vdd while short is low
 * and discharged by one 10 nA copy of the vps diode once short is high, so no clock is needed
@@ -20,8 +21,10 @@ XMrise_reset rise short_buf vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide: th
 XMrise_enable rise short_buf rise_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMrise_sink rise_sink vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
 CCrise rise vss cmim_core w=57 l=57 $ 4.9 pF: 140 to 210 us to the inverter threshold
-XPrise_1 rise_1 rise vdd vdd sg13_lv_pmos w=0.3u l=4u $ long channels limit the crossbar current on the slow ramp
-XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=0.3u l=4u
+XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u
+XPrise_load rise_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
+XPrise_gate rise_1 short_n rise_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while short is low
+CCrise_1 rise_1 vss cmim_core w=3.6 l=3.6 $ 20 fF
 XPrise_2 rise_2 rise_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNrise_2 rise_2 rise_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -36,8 +39,10 @@ XMfall_reset fall short_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ matched to the ri
 XMfall_enable fall short_n fall_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMfall_sink fall_sink vps vss vss sg13_lv_nmos w=1u l=10u
 CCfall fall vss cmim_core w=57 l=57
-XPfall_1 fall_1 fall vdd vdd sg13_lv_pmos w=0.3u l=4u
-XNfall_1 fall_1 fall vss vss sg13_hv_nmos w=0.3u l=4u
+XNfall_1 fall_1 fall vss vss sg13_hv_nmos w=1u l=1u
+XPfall_load fall_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+XPfall_gate fall_1 short_buf fall_top vdd sg13_lv_pmos w=0.5u l=0.5u
+CCfall_1 fall_1 vss cmim_core w=3.6 l=3.6
 XPfall_2 fall_2 fall_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNfall_2 fall_2 fall_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -74,8 +79,9 @@ CCtimer_b timer vss cmim_core w=53 l=53 $ 4.2 pF
 * current rises by about a third from the slow corner to the fast one, and a threshold that
 * falls with it keeps the hold within 0.6 to 0.9 ms at every corner and supply.
 XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
-XPtimer_gate timer_top pre vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
-XPtimer_load timer_1 vss timer_top vdd sg13_lv_pmos w=0.15u l=10u $ weak load
+XPtimer_load timer_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
+XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
+CCtimer_1 timer_1 vss cmim_core w=3.6 l=3.6
 XPtimer_2 timer_2 timer_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNtimer_2 timer_2 timer_1 vss vss sg13_hv_nmos w=0.3u l=2u
 XPtimer_3 timer_3 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u

@@ -267,8 +267,8 @@ def follower_off(folder, args):
     if keep.sum() < 10 or out[keep].max() < vdd - 0.11:
         raise MeasureError(f"the sweep does not cover 0.05 V to vdd - 0.1 V ({vdd - 0.1:.3f} V)")
     leak = sweep["i(vforce)"][keep]
-    cap = measure.read_table(folder / "follower_cap.dat", ["frequency", "real(i(vforce))", "imag(i(vforce))"])
-    farads = np.abs(cap["imag(i(vforce))"]) / (2 * math.pi * cap["frequency"])
+    cap = measure.read_table(folder / "follower_cap.dat", ["frequency", "current_real", "current_imag"])
+    farads = np.abs(cap["current_imag"]) / (2 * math.pi * cap["frequency"])
     return {"leak_pa": float(np.abs(leak).max()) * 1e12, "leak_at_v": float(out[keep][np.argmax(np.abs(leak))]),
             "out_cap_ff": float(farads.mean()) * 1e15,
             "idd_off_na": float(np.abs(sweep["i(vfol)"][keep]).max()) * 1e9}

@@ -246,8 +246,8 @@ def follower_off_files(path, top=1.32, leak=1e-12):
     write_table(path / "follower_leak.dat", {"v-sweep": out, "v(vdd_f)": np.full_like(out, 1.32),
                                              "i(Vforce)": -leak * out, "i(Vfol)": np.full_like(out, -0.2e-9)})
     freq = np.array([50e3, 125e3, 200e3])
-    write_table(path / "follower_cap.dat", {"frequency": freq, "real(i(Vforce))": np.zeros(3),
-                                            "imag(i(Vforce))": -2 * np.pi * freq * 30e-15})
+    write_table(path / "follower_cap.dat", {"frequency": freq, "current_real": np.zeros(3),
+                                            "current_imag": -2 * np.pi * freq * 30e-15})
 
 
 def test_follower_off_known(tmp_path):

@@ -94,6 +94,8 @@ signoff sim signoff/jerlo.toml loop --corner tt
 | input settle switch | ip/jerlo_settle.spice | thick-oxide NMOS from ninp to VCM, about 1 MOhm |
 | feedback settle cell | ip/jerlo_settle_fb.spice | strong switch from ninn to VCM during settle, weak subthreshold switch to OUT held on about 0.7 ms after release |
 | test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
+| settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, and stretches it into hold |
+| settle follower | ip/jerlo_follower.spice | drives OUT to VCM while enabled, thick-oxide switch to OUT |
 | channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
 
 Every device whose gate or channel touches ninp or ninn is thick-oxide (sg13_hv_pmos or
@@ -103,6 +105,67 @@ pseudo-resistors, lift the lower band edge to tens of Hz and add about 50 uVrms 
 This departs from the specification's sg13_lv device list for these devices only. The input
 shorting gates on the pads are thick-oxide too, because every thin-oxide size leaked above
 100 pA into the electrodes at the fast corner.
+
+## Settle control and follower
+
+Two cells for the two-phase settle are built and checked on their own block benches. The
+channel does not instantiate them yet.
+
+The settle control raises pre while settle is high and for a pulse after every edge of short,
+without a clock. Each pulse is timed by a MIM ramp that a 10 nA copy of the vps diode discharges
+from vdd, and it ends when the ramp falls below the threshold of a thick-oxide NMOS with a weak
+load. Hold follows pre and stays high while a second ramp, held at vdd by pre and discharged at
+5 nA by two stacked vps copies, is above the same kind of threshold. A new pre recharges that ramp,
+so the hold restarts. The detector threshold is lowest at the fast corner, where the vps copies
+carry the most current, which keeps the hold time inside its window over the corners. The cell
+contains no latch, so its operating point is unique for every input state, and with settle low
+and short steady every ramp sits at a rail and no branch carries current.
+
+| port | direction | function |
+|---|---|---|
+| settle, short | logic input | settle request, input short |
+| vps | bias | 10 nA line of the distributor, gates only |
+| pre, pre_n | logic output | high while settle is high and for a pulse after each edge of short |
+| hold, hold_n | logic output | high while pre is high and for 0.6 to 0.9 ms after pre falls |
+
+The follower drives OUT to VCM while en is high. A PMOS preamplifier with cross-coupled loads
+(a differential gain of about 12) drives a 1:6 PMOS pair whose small side feeds a 1:6 NMOS mirror.
+With OUT far above VCM the mirror sinks six times the 2.5 uA tail, and with OUT below VCM the pair
+sources the whole tail, so OUT reaches VCM from either rail in about 13 us with 120 pF. OUT is
+the only high-impedance node, so the load sets the dominant pole at 10 pF as well as at 120 pF.
+While en is low the bias branch and the tail are cut and a thick-oxide NMOS separates the output
+stage from OUT, so only that switch and a preamplifier gate touch OUT.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | |
+| vcm | input | target voltage, gate only |
+| out | output | channel output |
+| en, en_n | logic input | enable and its complement |
+| vbn | bias | 250 nA NMOS diode line of the distributor |
+
+Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the crossing is
+`--corner fast --at vdd=1.08`):
+
+| figure | tt | slow | fast | fast, 1.08 V |
+|---|---|---|---|---|
+| pre pulse after a rising / falling short edge, us | 209.5 / 209.5 | 183.6 / 183.6 | 220.1 / 220.1 | 169.6 / 169.6 |
+| hold after pre falls (settle, both pulses, restart), us | 811.7 to 811.8 | 689.1 to 689.2 | 867.5 to 867.5 | 647.3 to 647.3 |
+| pre and hold at the operating point, uV | 0.3 and 0.06 | 0.06 and 0.004 | 2.7 and 1.7 | 3.0 and 2.4 |
+| idle current of the control, short low / high, nA | 0.78 / 0.78 | 0.16 / 0.16 | 4.27 / 4.26 | 2.36 / 2.36 |
+| pre after the 10 us power-up ramp, V | 1.152 | 1.032 | 1.282 | 1.033 |
+| follower, time to within 5 mV from 0 V / vdd, 120 pF, us | 12.3 / 9.0 | 12.7 / 8.7 | 12.9 / 11.1 | 13.6 / 9.9 |
+| follower, the same with 10 pF, us | 1.28 / 1.11 | 1.47 / 1.19 | 1.26 / 1.14 | 1.36 / 1.16 |
+| follower ringing peaks, 120 pF / 10 pF | 0 / 1 | 0 / 1 | 0 / 0 | 0 / 0 |
+| OUT - VCM idle, sourcing 0.5 uA, sinking 0.5 uA, mV | 0.01, 2.60, -2.83 | 0.74, 3.68, -2.54 | -0.87, 1.57, -3.49 | -0.85, 1.70, -3.61 |
+| follower supply current, enabled, uA | 4.19 | 3.74 | 4.60 | 4.27 |
+| follower off: largest OUT leakage over 0.05 V to vdd - 0.1 V, pA | 1.12 | 0.19 | 10.4 | 7.55 |
+| follower off: capacitance on OUT, fF | 3.98 | 3.97 | 3.56 | 3.62 |
+| follower off: supply current, nA | 0.07 | 0.009 | 1.25 | 1.08 |
+
+The settle_ctl bench steps at most 0.3 us. At the slow corner, copies of it with step limits
+between 0.3 and 2 us stopped with "timestep too small" at an internal edge in about one run in
+four, as doc/failures.rst records.
 
 ## Design notes
 
