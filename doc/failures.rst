@@ -132,16 +132,17 @@ Idle current of 70 nA at the fast corner
    logic NMOS are now sg13_hv_nmos, which leak about 1 pA each there. The thin-oxide PMOS were
    kept, because they leak under 40 pA.
 
-Control transient stops at an internal edge at the slow corner (open)
+Control transient stops at an internal edge (open)
    The first control, with cap_cmim on its ramp nodes, stopped with "timestep too small" where
    the pulse after a falling short edge ended. The ramp nodes now use cmim_core, the ramp
-   detectors have weak loads with no floating node, and the bench steps at most 0.3 us, and
-   every block-bench run passes. Copies of the bench at the slow corner with step limits of 0.3
-   to 2 us still stopped at an internal edge (a pulse end or the hold end) in 2 of 8 runs, at
-   typical and at fast with 1.08 V in none of 8. The failure stayed with thin-oxide logic, with
-   the enable switches removed, with a Schmitt first stage and with a plain diode in place of
-   the distributor's vps line, and ngspice names a supply or bias node each time. abstol=1e-13 or
-   rshunt=1e14 let the one failing case tried run to its end, but neither was adopted.
+   detectors have weak loads with no floating node, the bench steps at most 0.3 us, and the
+   block-bench runs at the four corners pass. Copies of the bench with step limits of 0.3, 0.4,
+   0.5, 0.6, 0.7, 0.8, 1 and 2 us still stopped at an internal edge (a pulse end or the hold end)
+   in 2 of 8 runs at slow and 1 of 8 at fast, and in none at typical or at fast with 1.08 V. The
+   failure stayed with thin-oxide logic, with the enable switches removed, with a Schmitt first
+   stage and with a plain diode in place of the distributor's vps line, and ngspice named a
+   supply or bias node each time. abstol=1e-13 or rshunt=1e14 let the one failing case tried run
+   to its end, but neither was adopted.
 
 Follower missed 5 mV against the OTA's 0.5 uA
    A single-stage class-AB follower holds OUT within the load current over its transconductance,

@@ -9,10 +9,9 @@ XNshort short_n short vss vss sg13_hv_nmos w=0.5u l=2u
 XPshort_buf short_buf short_n vdd vdd sg13_lv_pmos w=0.5u l=2u
 XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 
-* Call the kit's MIM core model (w and l in um) on the ramp nodes and their first stages, not the
-* cap_cmim wrapper with its 55 mOhm plate resistor. The first stages carry 20 fF each to slow
-* their edges. Without either, single runs stopped with "timestep too small" where a ramp crossed
-* its threshold.
+* Call the kit's MIM core model (w and l in um) on the ramp nodes and the detector outputs. With
+* the cap_cmim wrapper's 55 mOhm plate resistor beside these nanoampere nodes, the transient
+* stopped with "timestep too small" where a pulse ended.
 
 * Time the pulse after a rising edge of short. The ramp node is held at vdd while short is low
 * and discharged by one 10 nA copy of the vps diode once short is high, so no clock is needed
@@ -20,8 +19,8 @@ XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 XMrise_reset rise short_buf vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide: thin-oxide leakage would bend the 10 nA ramp at fast
 XMrise_enable rise short_buf rise_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMrise_sink rise_sink vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
-CCrise rise vss cmim_core w=57 l=57 $ 4.9 pF: 140 to 210 us to the inverter threshold
-XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u
+CCrise rise vss cmim_core w=57 l=57 $ 4.9 pF: 170 to 220 us to the detector threshold
+XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u $ detector, as for the hold below
 XPrise_load rise_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPrise_gate rise_1 short_n rise_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while short is low
 CCrise_1 rise_1 vss cmim_core w=3.6 l=3.6 $ 20 fF
@@ -73,11 +72,11 @@ XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
 XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
 CCtimer_a timer vss cmim_core w=53 l=53 $ 4.2 pF
-CCtimer_b timer vss cmim_core w=53 l=53 $ 4.2 pF
+CCtimer_b timer vss cmim_core w=53 l=53 $ 4.2 pF: 0.65 to 0.87 ms to the detector threshold
 
 * Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
 * current rises by about a third from the slow corner to the fast one, and a threshold that
-* falls with it keeps the hold within 0.6 to 0.9 ms at every corner and supply.
+* falls with it keeps the hold inside 0.6 to 0.9 ms at every corner and supply.
 XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
 XPtimer_load timer_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd

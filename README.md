@@ -163,9 +163,9 @@ Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the
 | follower off: capacitance on OUT, fF | 3.98 | 3.97 | 3.56 | 3.62 |
 | follower off: supply current, nA | 0.07 | 0.009 | 1.25 | 1.08 |
 
-The settle_ctl bench steps at most 0.3 us. At the slow corner, copies of it with step limits
-between 0.3 and 2 us stopped with "timestep too small" at an internal edge in about one run in
-four, as doc/failures.rst records.
+The settle_ctl bench steps at most 0.3 us. Copies of it with other step limits between 0.3 and
+2 us still stop with "timestep too small" at an internal edge in some runs at the slow and fast
+corners, as doc/failures.rst records.
 
 ## Design notes
 
