@@ -286,3 +286,43 @@ def resistance_from_admittance(freq, admittance):
     if conductance <= 0:
         raise MeasureError(f"the conductance at {freq[0]:g} Hz is {conductance:.3g} S, so this is no resistor")
     return 1 / conductance
+def zero_bias_resistance(volts, amps, at, span):
+    """Small-signal resistance at one bias from a swept I-V, by a line fitted within +/- span."""
+    volts = _increasing(volts, "voltage")
+    keep = np.abs(volts - at) <= span * (1 + 1e-9)
+    if keep.sum() < 3:
+        raise MeasureError(f"fewer than three points within {span:g} V of {at:g} V")
+    slope = np.polyfit(volts[keep], np.asarray(amps, dtype=float)[keep], 1)[0]
+    if slope <= 0:
+        raise MeasureError(f"the current falls as the voltage rises ({slope:.3g} S), so this is no resistor")
+    return float(1 / slope)
+
+
+def crossing(time, values, level, rising, start=0.0):
+    """First time after start at which the waveform crosses a level in one direction, interpolated."""
+    time = _increasing(time, "time")
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for index in edges:
+        if above[index + 1] != rising or time[index + 1] <= start:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        at = float(time[index] + fraction * (time[index + 1] - time[index]))
+        if at >= start:
+            return at
+    way = "rising" if rising else "falling"
+    raise MeasureError(f"no {way} crossing of {level:.4g} after {start:g} s")
+
+
+def crossings(time, values, level, rising):
+    """Every crossing of a level in one direction, in order."""
+    found = []
+    start = -math.inf
+    while True:
+        try:
+            at = crossing(time, values, level, rising, start)
+        except MeasureError:
+            return found
+        found.append(at)
+        start = np.nextafter(at, math.inf)
