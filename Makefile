@@ -1,5 +1,6 @@
 # Jerlo build and sign-off
 
+VENV := build/venv
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/jerlo.toml
@@ -9,15 +10,26 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: test pytest signoff layout layout-rules layout-png nodeset op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw crossings offci plots clean
+# The benches' measurement scripts run as python3 from the project's own environment.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: demo test pytest signoff hold-r layout layout-rules layout-png op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw crossings offci clean
+
+# run the whole channel in transient at typical and print its gain
+demo: $(VENV)
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
 # run the unit tests, then every sign-off check
 test: pytest signoff
 
-pytest:
+$(VENV):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest klayout
+
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: $(VENV) layout
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -34,22 +46,24 @@ layout-rules: layout
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/render.py
 
-# regenerate the channel's start values from its operating point at typical
-nodeset:
-	$(SIGNOFF) sim $(CONFIG) nodeset --corner tt
-	$(PYTHON) -m jerlo.nodeset build/signoff/jerlo.sim.nodeset/spec/nodeset/tt/nodes.txt ip/jerlo_channel_nodeset.inc
-
 # operating point of every device, on the schematic's names
 op-report:
 	$(PYTHON) -m jerlo.opreport --write-deck benches/op_report.sp
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) op_report --corner $(CORNER) --schematic | tee $(RUNS)/op_report_$(CORNER).txt
-	cat build/signoff/jerlo.sim.op_report/spec/op_report/$(CORNER)/post.log >> $(RUNS)/op_report_$(CORNER).txt
+	cat build/signoff/jerlo.sim.op_report/spec/op_report/$(CORNER)/command.log >> $(RUNS)/op_report_$(CORNER).txt
+	$(SIGNOFF) sim $(CONFIG) hold_r --corner $(CORNER) | tee -a $(RUNS)/op_report_$(CORNER).txt
 
 # off-CI runs, each recorded under doc/runs
 pseudores-r recovery tstep-offset loop-settle distortion peak:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) | tee $(RUNS)/$(subst -,_,$@)_$(CORNER).txt
+
+# hold path resistance at the three corners and the crossing fast and hot at 1.08 V
+hold-r:
+	@mkdir -p $(RUNS)
+	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) hold_r --corner $$corner; done | tee $(RUNS)/hold_r.txt
+	$(SIGNOFF) sim $(CONFIG) hold_r --corner fast --at vdd=1.08 | tee -a $(RUNS)/hold_r.txt
 
 # MIM draw of jerlo_mim, nominal and over two mismatch seeds
 mim-draw:
@@ -73,11 +87,7 @@ crossings:
 	cat $(RUNS)/crossings.txt; \
 	exit $$status
 
-offci: op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
-
-# datasheet plots, generated into doc/plots
-plots:
-	$(PYTHON) -m jerlo.plots doc/plots
+offci: op-report hold-r pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
 
 clean:
 	rm -rf build

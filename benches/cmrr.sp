@@ -24,6 +24,10 @@ Xdut vdd 0 inp inn out vcm iref vtest short inj settle jerlo_channel
 Cload out 0 120p
 
 .include ip/jerlo_channel.spice
+
+* Draw the input-node MIM mismatch. This deck only runs as mismatch samples.
+.param jerlo_mim_draw=1
+
 .control
 set wr_singlescale
 set wr_vecnames

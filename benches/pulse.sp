@@ -24,7 +24,9 @@ Xdut vdd 0 inp inn out vcm iref vtest short inj settle jerlo_channel
 Cwire out 0 2p
 
 * ADC sampling capacitor behind its multiplexer switch, away from 1.40 to 1.50 ms and
-* precharged 50 mV above OUT meanwhile, as another channel would leave it
+* precharged meanwhile 50 mV above VCM, where OUT rests, as another channel would leave it.
+* The precharge follows VCM and not OUT, so it closes no loop around OUT through the leakage
+* of the open switch.
 Cload sample 0 {cload}
 XMadc_n out adc_on sample 0 sg13_lv_nmos w=10u l=0.13u
 XMadc_p out adc_off sample vdd sg13_lv_pmos w=20u l=0.13u
@@ -32,7 +34,7 @@ Vadc_on adc_on_src 0 dc {vdd} pwl(0 {vdd} 1.4m {vdd} 1.40001m 0 1.5m 0 1.50001m 
 Vadc_off adc_off_src 0 dc 0 pwl(0 0 1.4m 0 1.40001m {vdd} 1.5m {vdd} 1.50001m 0)
 Radc_on adc_on_src adc_on 1k
 Radc_off adc_off_src adc_off 1k
-Bprecharge precharge_src 0 v = v(out) + 0.05
+Bprecharge precharge_src 0 v = v(vcm) + 0.05
 Rprecharge precharge_src precharge 1k
 XMpre_n precharge pre_on sample 0 sg13_lv_nmos w=10u l=0.13u
 XMpre_p precharge pre_off sample vdd sg13_lv_pmos w=20u l=0.13u

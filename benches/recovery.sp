@@ -4,18 +4,18 @@ Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Iref vdd iref 250n
 
-* 300 mV step on INP at 1 ms
-Vinp inp_src 0 dc 0 pwl(0 0 1m 0 1.001m 0.3)
+* 300 mV step on INP at 1.5 ms, positive in the first run and negative in the second
+Vinp inp_src 0 dc 0 pwl(0 0 1.5m 0 1.501m 0.3)
 Vinn inn_src 0 0
 Rinp inp_src inp 10k noisy=0
 Rinn inn_src inn 10k noisy=0
 
-* test port idle, settle asserted by the host for 100 us at 2 ms
+* test port idle, settle asserted by the host for 100 us at 2.5 ms, after the step has railed OUT
 Vvtest vtest_src 0 0.38
 Rvtest vtest_src vtest 1k
 Vshort short_src 0 0
 Vinj inj_src 0 0
-Vsettle settle_src 0 dc 0 pwl(0 0 2m 0 2.00001m {vdd} 2.1m {vdd} 2.10001m 0)
+Vsettle settle_src 0 dc 0 pwl(0 0 2.5m 0 2.50001m {vdd} 2.6m {vdd} 2.60001m 0)
 Rshort short_src short 1k
 Rinj inj_src inj 1k
 Rsettle settle_src settle 1k
@@ -29,10 +29,10 @@ Cload out 0 120p
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vcm)
-tran 1u 6m 0 5u
-wrdata recovery_settle.dat v(out) v(vcm)
-alter @Vsettle[pwl] = [ 0 0 6m 0 ]
-tran 1u 6m 0 5u
-wrdata recovery_plain.dat v(out) v(vcm)
+tran 1u 1 0 50u
+wrdata recovery_positive.dat v(out) v(vcm)
+alter @Vinp[pwl] = [ 0 0 1.5m 0 1.501m -0.3 ]
+tran 1u 1 0 50u
+wrdata recovery_negative.dat v(out) v(vcm)
 .endc
 .end

@@ -29,8 +29,10 @@ Cload out 0 120p
 set wr_singlescale
 set wr_vecnames
 
-* take the final values from an operating point with settle low
+* Take the final values from an operating point with settle low, solved at the tolerance and
+* from the start values that the run script gives, then restore the default for the transient.
 op
+option vntol=1e-6
 let final_out = v(out)
 let final_vcm = v(vcm)
 let final_idd = i(Vdd)

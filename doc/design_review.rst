@@ -139,3 +139,102 @@ not been made yet says so.
        and the distributor hands out a bias current instead of a gate voltage.
      - The 4 mV peak run (off CI, typical): 398.7 mV at OUT, 39.97 dB, baseline shift -3.5 mV.
        At the slow corner the follower stops tracking above VCM + 0.3 V (block bench).
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed against the requirements, and the settling, input-capacitor and
+operating-point parts of the plan were revised and read once more (cases S1 to S5). Each row
+names the run that covers it. Runs named with a bench and a corner come from
+`signoff sim signoff/jerlo.toml BENCH --corner C` on this landing, with the OTA drawn and
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No channel bench reached its operating point by Newton at the slow corner, at 0 C, at
+       70 C or at 1.08 V, because the start values were taken at typical. ac found no passband
+       and noise read 5e8 uVrms at slow, and CMRR seed 28 had no operating point.
+     - blocks every row at slow
+     - The nodeset is gone. Every channel bench first solves its operating point by Newton in a
+       run of its own, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV are tried in
+       turn where Newton misses), and then runs from that point. A mismatch sample starts that
+       solve from the nominal operating point of its corner (doc/failures.rst).
+     - Every channel bench at tt, slow and fast, and cmrr and tstep over 30 samples, with no
+       fallback. The points between the corners are not run yet.
+   * - L2
+     - At the fast corner tran read 33.0 dB and the 10 Hz output grew over 300 ms.
+     - blocks main_corners
+     - The cause was the start state: the transient fallback left the pseudo-resistor chains
+       away from rest. From the Newton operating point tran reads 39.996 dB at fast, with the
+       50 Hz common mode kept in the bench.
+     - tran at fast.
+   * - L3
+     - Settle leaves OUT 488 to 655 mV above VCM, which also spoils test_step at slow and fast.
+     - blocks settle_recovery
+     - The two-phase settle (S1 to S5) is built as blocks with block benches, not yet in the
+       channel. test_step now holds at every corner from the Newton start (0.30 % to 2.73 %).
+     - settle_recovery, still missed (pending); tstep at every corner.
+   * - L4
+     - The eight capacitors on ninp and ninn carried no mismatch.
+     - hides a CMRR failure
+     - jerlo_mim draws the kit's MIM mismatch once per instance when jerlo_mim_draw is 1,
+       which the cmrr deck sets; it only runs as mismatch samples.
+     - cmrr over 30 samples on the extracted OTA: 69.9 to 73.6 dB; `make mim-draw`.
+   * - L5
+     - startup stopped at slow with "timestep too small" at the settle timer's edge.
+     - blocks startup
+     - Transient benches retry with a smaller maximum step, and then with the trapezoidal
+       method, where ngspice stops on its step control. At slow the run now finishes, but OUT
+       has not returned, which is the settle_recovery fault.
+     - startup at every corner (pending at slow).
+   * - L6
+     - The pseudo-resistor's follower stops tracking above VCM + 0.3 V at slow.
+     - costs gain accuracy at slow
+     - Not mended yet.
+     - The 4 mV peak run was made at typical only.
+   * - L7
+     - The README's set-up was two raw commands, and `make plots` named a missing module.
+     - costs the user's first run
+     - `make demo` sets up and runs the whole channel at typical and prints its gain; `make
+       test` runs the tests. The plots target waits for the datasheet.
+     - The README.
+   * - S1
+     - The release step is 117 Vos, against about 0.2 V of swing below VCM, and the hold path
+       must lie between 1 and 2 GOhm for the 20 mV check at 4 ms.
+     - blocks settle_recovery
+     - jerlo_hold: a T of two thick-oxide NMOS biased from a replica fed by a vps copy. The
+       operating-point report prints Vos and the release step.
+     - hold_r: 1.46, 1.50 and 1.45 GOhm at tt, slow and fast, 1.57 GOhm at fast and 1.08 V
+       (`make hold-r`); Vos and the step in `make op-report`.
+   * - S2
+     - OUT tied to VCM during settle hangs 120 pF on the VCM generator.
+     - blocks startup, test-mode entry
+     - jerlo_follower drives OUT to VCM while settle is high, and the OTA holds node 1 on its
+       mirror node (XMhold), so the output stage idles.
+     - follower block bench at every corner; XMhold is in the drawn OTA, tied off in the
+       channel until the settle is wired.
+   * - S3
+     - Unequal precharge of ninp and ninn.
+     - blocks startup and settle_recovery at slow
+     - One matched strong switch cell on both inputs is planned.
+     - Not built yet.
+   * - S4
+     - The pseudo-resistor midpoints keep their charge through settle.
+     - baseline walk after an overload
+     - A reset switch from each midpoint to VCM was tried in the channel. Its charge moved the
+       midpoint by 30 to 100 mV at release, which relaxes over about 0.1 s (doc/failures.rst).
+     - Not kept; open.
+   * - S5
+     - A reset while short is high drops short with no settle after it.
+     - blocks the exit from test mode
+     - jerlo_settle_ctl raises pre for 170 to 220 us after every edge of short, without a
+       clock.
+     - settle_ctl block bench at every corner; not in the channel yet.

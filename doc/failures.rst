@@ -104,14 +104,13 @@ No operating point with the kit's MIM wrapper on the input nodes
    so the CMRR samples carry no MIM mismatch on those eight devices. Every other MIM is still
    cap_cmim.
 
-MIM mismatch of the input nodes not drawn in the CMRR samples (open)
-   The eight capacitors are now jerlo_mim cells, which apply the kit's own mismatch law to the
-   core model when mm_ok=1. Sign-off loads the kit's mismatch libraries for a sample and its
-   nominal libraries otherwise, and writes the same parameters into both runs. ngspice stops on
-   an undefined parameter, and a later .param overrides the kit's, so no cell can tell a sample
-   from a nominal run. The draw is therefore off by default. With it on for all 30 CMRR samples
-   at typical, CMRR read 79.7 to 107.1 dB and the gain 39.972 to 40.015 dB, and nominal runs
-   would then carry the seed-1 draw as well.
+MIM mismatch of the input nodes not drawn in the CMRR samples
+   The eight capacitors are jerlo_mim cells, which apply the kit's own mismatch law to the core
+   model when mm_ok=1. Sign-off loads the kit's mismatch libraries for a sample and its nominal
+   libraries otherwise, and writes the same parameters into both runs, so no cell can tell a
+   sample from a nominal run. mm_ok now follows a global parameter, jerlo_mim_draw, which
+   ip/jerlo_mim.spice sets to 0 and the cmrr deck, which only runs as mismatch samples, sets to
+   1 after its includes. Over the 30 samples at typical CMRR reads 79.7 dB or more.
 
 First jerlo_mim cell failed with "device already exists"
    The cell chose its drawing and plain capacitor with .if and .else. Sign-off writes a cell's
@@ -128,6 +127,43 @@ False operating point with the default current tolerance
    typical (make nodeset), which starts Newton next to the true solution. A tighter abstol of
    1e-18 A gave a correct operating point but stopped transients with "timestep too small" at
    the settle timer's edge, so it is not used.
+   The nodeset is gone since: it carried nowhere from typical, and it stopped Newton at slow.
+
+No operating point by Newton away from typical
+   At slow, at 0 C, at 70 C and at 1.08 V every channel bench fell back to ngspice's transient
+   start. The input nodes see about 1e-14 S, while the input pair's gates carry the kit's gate
+   resistance of a few ohms. The current through that resistor is computed from two almost
+   equal node voltages, so its round-off moves the input nodes by tenths of a millivolt at each
+   Newton step, and OUT follows them through the loop. Newton therefore never met the default
+   test of 1 uV, and gmin and source stepping folded back on the way. These did not help: an
+   abstol of 1e-15 to 1e-18 A, a gmin of 1e-16 to 1e-20 S, larger itl1 and itl2, more gmin and
+   source steps, KLU, other pivot thresholds, start values at the design VCM, and start values
+   from the settled state or from a start-up transient at rest. A pseudo-resistor follower run at
+   10 nA in place of 50 pA did not help either, and with an ideal gate bias the channel still
+   failed, so the pseudo-resistor's picoampere bias was not the cause; it was put back.
+
+   Every channel bench now runs through jerlo/spicerun.py. It first solves the operating point
+   alone, by Newton, accepted at 3 mV of node change, and tries 1 mV, 10 mV and 0.3 mV in turn
+   where Newton misses. A small-signal deck then runs from that point as start values at the
+   same tolerance, and a transient deck from it as initial conditions at the default tolerance.
+   The cost is one extra ngspice run of a few seconds per bench, and input nodes and OUT known
+   to about a millivolt at the operating point. At slow the operating point has ninp 1.0 mV
+   below VCM and ninn 2 mV below OUT, with vbn and the tail at their design values. The same
+   start cured the fast corner's tran, which read 33.0 dB from the fallback and now reads
+   39.996 dB.
+
+Transients stop with "timestep too small" at slow timer ramps
+   The settle timer's ramp and, in the channel with the new settle control, every pulse and hold
+   ramp, stopped some runs with "timestep too small" and a NaN at the supply node. The runs that
+   stop change with the step limit, the integration method and the tolerances, and no setting
+   passed at every corner. spicerun repeats such a run with the maximum step times 0.45 and 0.2,
+   and last with the trapezoidal method; every retry is printed in the run's command.log.
+   Backward Euler is never used, because it would damp the ringing that the pulse bench counts.
+
+Precharge of the ADC capacitor followed OUT in the pulse bench
+   A behavioural source held the sampling capacitor 50 mV above OUT. Through the leakage of the
+   open multiplexer switch it closed a loop around OUT, and at fast no operating point was
+   found. The precharge now follows VCM, where OUT rests.
 
 OUT does not return to VCM after settle on entering test mode (open)
    While short and settle are asserted, ninn is held at VCM and the OTA runs open loop, so OUT
@@ -177,23 +213,14 @@ Long tracks loaded node 1 and node 2
    of n1, n2, n2m and out lie nearest the rows. The extraction now gives 55 fF on n1, 19 fF on
    n2 and 11 fF on out.
 
-The channel finds no operating point with the extracted OTA (open)
-   With the layout key of jerlo_ota set in signoff/jerlo.toml, the ac and loop benches lose
-   Newton, gmin stepping and source stepping at typical, and ngspice's transient fallback ends
-   in the false state described above (vbn near 0.13 V, the tail at VDD). The figures of those
-   runs (ac gain -95.5 dB, loop phase margin 90.4 and 80.7 deg) describe that state and are no
-   result. The OTA alone reaches its operating point without the fallback in its own bench
-   (ota_gain), and gives 105.0 dB of gain at 10 Hz there, as the schematic does.
+The channel found no operating point with the extracted OTA
+   With the layout key of jerlo_ota set, the ac and loop benches lost Newton at typical and the
+   transient fallback ended in a false state (vbn near 0.13 V, the tail at VDD). Magic extracts
+   the input pair as one device a finger, and each finger brings its own gate resistor beside
+   the femtoampere input nodes, which is the round-off described under the channel above. With
+   the operating point solved alone at 3 mV, every channel bench runs on the extracted OTA at
+   every corner.
 
-   Runs of the channel deck by hand show that the split of the input pair decides it. With each
-   side drawn as one device of 96 fingers, or as two of 48, the channel converges directly. With
-   only one side split into two devices, or both into 8, 24 or 96 devices, it does not. An itl1
-   of 2000 found the operating point for the first draw of the layout, but not for the final
-   one, whose netlist differs only in wiring capacitance and device order. An abstol of 1e-15 or
-   1e-18 A, a gmin of 1e-15 S, KLU and looser pivoting did not help. Newton also failed from the
-   state of a start-up transient at 0.65 ms, where vbn was 0.302 V and ninp and ninn sat within
-   0.1 mV of VCM, so the start alone does not explain it. The cause is not found. Magic extracts
-   the pair as one device a finger, so the drawn OTA always meets this case.
 Settle control and follower
 ---------------------------
 
@@ -226,3 +253,14 @@ Follower missed 5 mV against the OTA's 0.5 uA
    and at 4 uA that gave 13.5 mV for 0.5 uA at typical. A preamplifier with cross-coupled loads,
    a gain of about 12, now drives the output pair, and the error is 2.8 to 3.7 mV over the
    corners.
+
+Two-phase settle in the channel (not kept yet)
+   The precharge pair, midpoint resets, the OTA's node-1 hold, the control, the follower and the
+   hold path were wired into the channel once. Three faults kept it out of this landing. The
+   control's ramps stopped the channel's transients with a NaN at the supply at most step
+   sequences tried, although the same control passes its own block bench. The midpoint reset
+   switch moved the pseudo-resistor midpoints by 30 to 100 mV at release through its channel
+   charge, and those relax over about 0.1 s; a half-size dummy on pre_n overshot by 45 mV. At the
+   fast corner the pseudo-resistor midpoints then ran away to 1.06 V within 0.4 ms after release,
+   where the chain is off and the gate follows above the midpoint. The blocks stay in ip/ with
+   their block benches, and the channel keeps the first settle scheme.

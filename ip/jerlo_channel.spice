@@ -42,8 +42,6 @@ XCw_ninn ninn vss cparasitic c=20f
 XCw_vcm vcm vss cparasitic c=30f
 XCw_out out vss cparasitic c=50f
 XCw_drain drain vss cparasitic c=10f
-* start values for the operating point
-.include ip/jerlo_channel_nodeset.inc
 .ends jerlo_channel_open
 
 .subckt jerlo_channel vdd vss inp inn out vcm iref vtest short inj settle

@@ -9,9 +9,9 @@ XNshort short_n short vss vss sg13_hv_nmos w=0.5u l=2u
 XPshort_buf short_buf short_n vdd vdd sg13_lv_pmos w=0.5u l=2u
 XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 
-* Call the kit's MIM core model (w and l in um) on the ramp nodes and the detector outputs. With
-* the cap_cmim wrapper's 55 mOhm plate resistor beside these nanoampere nodes, the transient
-* stopped with "timestep too small" where a pulse ended.
+* Draw the ramp capacitors as jerlo_mim, the kit's MIM core without the cap_cmim wrapper. With
+* the wrapper's 55 mOhm plate resistor beside these nanoampere nodes the transient stopped with
+* "timestep too small" where a pulse ended.
 
 * Time the pulse after a rising edge of short. The ramp node is held at vdd while short is low
 * and discharged by one 10 nA copy of the vps diode once short is high, so no clock is needed
@@ -19,11 +19,11 @@ XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 XMrise_reset rise short_buf vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide: thin-oxide leakage would bend the 10 nA ramp at fast
 XMrise_enable rise short_buf rise_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMrise_sink rise_sink vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
-CCrise rise vss cmim_core w=57 l=57 $ 4.9 pF: 170 to 220 us to the detector threshold
+XCrise rise vss jerlo_mim w=57u l=57u $ 4.9 pF: 170 to 220 us to the detector threshold
 XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u $ detector, as for the hold below
 XPrise_load rise_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPrise_gate rise_1 short_n rise_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while short is low
-CCrise_1 rise_1 vss cmim_core w=3.6 l=3.6 $ 20 fF
+XCrise_1 rise_1 vss jerlo_mim w=3.6u l=3.6u $ 20 fF
 XPrise_2 rise_2 rise_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNrise_2 rise_2 rise_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -37,11 +37,11 @@ XNpulse_rise_b pulse_rise_mid rise_2 vss vss sg13_hv_nmos w=0.5u l=1u
 XMfall_reset fall short_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ matched to the rising timer
 XMfall_enable fall short_n fall_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMfall_sink fall_sink vps vss vss sg13_lv_nmos w=1u l=10u
-CCfall fall vss cmim_core w=57 l=57
+XCfall fall vss jerlo_mim w=57u l=57u
 XNfall_1 fall_1 fall vss vss sg13_hv_nmos w=1u l=1u
 XPfall_load fall_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 XPfall_gate fall_1 short_buf fall_top vdd sg13_lv_pmos w=0.5u l=0.5u
-CCfall_1 fall_1 vss cmim_core w=3.6 l=3.6
+XCfall_1 fall_1 vss jerlo_mim w=3.6u l=3.6u
 XPfall_2 fall_2 fall_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNfall_2 fall_2 fall_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -71,8 +71,8 @@ XMhold_reset timer pre_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide agains
 XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
 XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
-CCtimer_a timer vss cmim_core w=53 l=53 $ 4.2 pF
-CCtimer_b timer vss cmim_core w=53 l=53 $ 4.2 pF: 0.65 to 0.87 ms to the detector threshold
+XCtimer_a timer vss jerlo_mim w=53u l=53u $ 4.2 pF
+XCtimer_b timer vss jerlo_mim w=53u l=53u $ 4.2 pF: 0.65 to 0.87 ms to the detector threshold
 
 * Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
 * current rises by about a third from the slow corner to the fast one, and a threshold that
@@ -80,7 +80,7 @@ CCtimer_b timer vss cmim_core w=53 l=53 $ 4.2 pF: 0.65 to 0.87 ms to the detecto
 XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
 XPtimer_load timer_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
-CCtimer_1 timer_1 vss cmim_core w=3.6 l=3.6
+XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u
 XPtimer_2 timer_2 timer_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNtimer_2 timer_2 timer_1 vss vss sg13_hv_nmos w=0.3u l=2u
 XPtimer_3 timer_3 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
@@ -110,4 +110,26 @@ XCw_pre pre vss cparasitic c=5f
 XCw_pre_n pre_n vss cparasitic c=5f
 XCw_hold hold vss cparasitic c=5f
 XCw_hold_n hold_n vss cparasitic c=5f
+XCw_fall_1 fall_1 vss cparasitic c=2f
+XCw_fall_2 fall_2 vss cparasitic c=2f
+XCw_fall_sink fall_sink vss cparasitic c=2f
+XCw_fall_top fall_top vss cparasitic c=2f
+XCw_hold_mid hold_mid vss cparasitic c=2f
+XCw_hold_x hold_x vss cparasitic c=2f
+XCw_pre_mid_a pre_mid_a vss cparasitic c=2f
+XCw_pre_mid_b pre_mid_b vss cparasitic c=2f
+XCw_pulse_fall_mid pulse_fall_mid vss cparasitic c=2f
+XCw_pulse_fall_n pulse_fall_n vss cparasitic c=2f
+XCw_pulse_rise_mid pulse_rise_mid vss cparasitic c=2f
+XCw_pulse_rise_n pulse_rise_n vss cparasitic c=2f
+XCw_rise_1 rise_1 vss cparasitic c=2f
+XCw_rise_2 rise_2 vss cparasitic c=2f
+XCw_rise_sink rise_sink vss cparasitic c=2f
+XCw_rise_top rise_top vss cparasitic c=2f
+XCw_timer_1 timer_1 vss cparasitic c=2f
+XCw_timer_2 timer_2 vss cparasitic c=2f
+XCw_timer_3 timer_3 vss cparasitic c=2f
+XCw_timer_mid timer_mid vss cparasitic c=2f
+XCw_timer_sink timer_sink vss cparasitic c=2f
+XCw_timer_top timer_top vss cparasitic c=2f
 .ends jerlo_settle_ctl

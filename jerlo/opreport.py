@@ -167,6 +167,11 @@ def report(devices, nodes, vdd):
     figures["vcm_v"] = vcm
     figures["input_ceiling_v"] = ceiling
     figures["ceiling_margin_mv"] = (ceiling - vcm) * 1e3
+
+    # offset and the step it gives at the release of the settle switches
+    offset = nodes["xdut.xcore.ninn"] - nodes["xdut.xcore.ninp"]
+    figures["vos_mv"] = offset * 1e3
+    figures["release_step_mv"] = offset / beta * 1e3
     return figures
 
 

@@ -135,14 +135,24 @@ def pseudores(folder, args):
     return {"r_ohm": resistance, "f_low_with_cf_hz": 1 / (2 * math.pi * resistance * 100.2e-15)}
 
 
+def hold(folder, args):
+    table = _ac_table(folder, "hold.dat", ["yb"])
+    resistance = measure.resistance_from_admittance(table["frequency"], _complex(table, "yb"))
+    return {"r_hold_gohm": resistance * 1e-9, "tau_with_cf_us": resistance * 100.2e-15 * 1e6}
+
+
 def recovery(folder, args):
     figures = {}
-    for run in ("settle", "plain"):
+    for run in ("positive", "negative"):
         table = measure.read_table(folder / f"recovery_{run}.dat", ["time", "v(out)", "v(vcm)"])
-        time, out, vcm = table["time"], table["v(out)"], table["v(vcm)"]
-        rest = measure.value_before(time, out, 0.9e-3)
-        figures[f"out_{run}_end_mv"] = (out[-1] - vcm[-1]) * 1e3
-        figures[f"out_{run}_shift_mv"] = (out[-1] - rest) * 1e3
+        time, offset = table["time"], table["v(out)"] - table["v(vcm)"]
+        if time[-1] < args.release + 0.5:
+            raise MeasureError(f"the {run} run ends at {time[-1]:g} s, before its last check")
+        at_4ms = measure.value_before(time, offset, args.release + 4e-3)
+        figures[f"{run}_rest_mv"] = measure.value_before(time, offset, args.step_at) * 1e3
+        figures[f"{run}_4ms_mv"] = at_4ms * 1e3
+        figures[f"{run}_end_mv"] = offset[-1] * 1e3
+        figures[f"{run}_walk_mv"] = (offset[-1] - at_4ms) * 1e3
     return figures
 
 
@@ -275,7 +285,7 @@ def follower_off(folder, args):
 
 
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
-           "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores,
+           "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
            "follower": follower, "follower_off": follower_off}
 
@@ -288,7 +298,8 @@ def main(argv=None):
     parser.add_argument("--delay", type=float, default=2e-3, help="tstep: time after the edge, s")
     parser.add_argument("--ratio", type=float, default=1.0, help="tstep: Ctest/Cf as designed")
     parser.add_argument("--input", type=float, default=1e-3, help="tran: differential input amplitude, V")
-    parser.add_argument("--step-at", type=float, default=300e-6, help="pulse: time of the input step, s")
+    parser.add_argument("--step-at", type=float, default=300e-6, help="pulse, recovery: time of the input step, s")
+    parser.add_argument("--release", type=float, default=2.6e-3, help="recovery: time settle falls, s")
     parser.add_argument("--kick-at", type=float, default=1.5e-3, help="pulse: time of the ADC connection, s")
     parser.add_argument("--kick", type=float, default=50e-3, help="pulse: precharge distance of the ADC, V")
     parser.add_argument("--enable-at", type=float, default=10e-6, help="follower: time of the en edge, s")

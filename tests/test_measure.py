@@ -248,7 +248,6 @@ def test_integrated_noise_band_end_between_points():
     assert measure.integrated_rms(freq, density, 1, 200) == pytest.approx(2e-7 * math.sqrt(199), rel=1e-4)
 
 
-<<<<<<< HEAD
 def test_resistance_from_admittance_known():
     freq = np.array([1e-3, 1e-2, 1e-1])
     admittance = 1 / 4.3e13 + 2j * np.pi * freq * 10e-15
@@ -257,7 +256,8 @@ def test_resistance_from_admittance_known():
         measure.resistance_from_admittance(freq, -admittance)
     with pytest.raises(MeasureError, match="rise strictly"):
         measure.resistance_from_admittance(freq[::-1], admittance)
-=======
+
+
 def test_crossings_in_both_directions():
     time = np.linspace(0, 1, 1001)
     wave = np.sin(2 * np.pi * 2 * time)
@@ -269,4 +269,3 @@ def test_missing_crossing_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError, match="no rising crossing"):
         measure.crossing(time, np.zeros_like(time), 0.5, rising=True)
->>>>>>> settlectl

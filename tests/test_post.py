@@ -154,6 +154,48 @@ def test_pseudores_garbled_file_fails(tmp_path):
     (tmp_path / "pseudores.dat").write_text(" frequency real(yb) imag(yb)\n 1e-3 2e-14 x\n 1e-2 2e-14 1e-16\n")
     with pytest.raises(MeasureError):
         post.pseudores(tmp_path, arguments())
+
+
+def test_recovery_reads_both_signs(tmp_path):
+    time = np.concatenate([np.linspace(0, 10e-3, 10001), np.linspace(11e-3, 1.0, 200)])
+    vcm = np.full_like(time, 0.27)
+    positive = vcm + np.where(time <= 1.5e-3, 0.001, np.where(time <= 6.6e-3, 0.2, 0.02 + 0.01 * time))
+    negative = vcm - np.where(time <= 1.5e-3, 0.0, 0.05)
+    for name, out in (("positive", positive), ("negative", negative)):
+        write_table(tmp_path / f"recovery_{name}.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
+    figures = post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
+    assert figures["positive_rest_mv"] == pytest.approx(1.0)
+    assert figures["positive_4ms_mv"] == pytest.approx(200.0)
+    assert figures["positive_end_mv"] == pytest.approx(30.0)
+    assert figures["positive_walk_mv"] == pytest.approx(-170.0)
+    assert figures["negative_4ms_mv"] == pytest.approx(-50.0)
+
+
+def test_recovery_too_short_fails(tmp_path):
+    time = np.linspace(0, 0.1, 101)
+    for name in ("positive", "negative"):
+        write_table(tmp_path / f"recovery_{name}.dat", {"time": time, "v(out)": time, "v(vcm)": time})
+    with pytest.raises(MeasureError, match="before its last check"):
+        post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
+
+
+def test_hold_path_from_admittance(tmp_path):
+    freq = np.array([1e-3, 1e-2, 1e-1])
+    write_table(tmp_path / "hold.dat", {"frequency": freq, "real(yb)": np.full_like(freq, 1 / 1.5e9),
+                                        "imag(yb)": 2 * np.pi * freq * 5e-15})
+    figures = post.hold(tmp_path, arguments())
+    assert figures["r_hold_gohm"] == pytest.approx(1.5)
+    assert figures["tau_with_cf_us"] == pytest.approx(1.5e9 * 100.2e-15 * 1e6)
+
+
+def test_hold_path_with_negative_conductance_fails(tmp_path):
+    freq = np.array([1e-3, 1e-2])
+    write_table(tmp_path / "hold.dat", {"frequency": freq, "real(yb)": np.full_like(freq, -1e-9),
+                                        "imag(yb)": np.zeros_like(freq)})
+    with pytest.raises(MeasureError, match="no resistor"):
+        post.hold(tmp_path, arguments())
+
+
 def logic(time, intervals, vdd=1.2):
     level = np.zeros_like(time)
     for start, stop in intervals:

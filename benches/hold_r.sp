@@ -1,0 +1,24 @@
+Jerlo hold path resistance
+.option gmin=1e-18 abstol=1e-19 reltol=1e-5
+
+* bias from the distributor
+Vdd vdd 0 {vdd}
+Iref vdd iref 250n
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+
+* hold both ends at vcm, path enabled
+Va a 0 0.28
+Vb b 0 dc 0.28 ac 1
+Vhold hold 0 {vdd}
+Vhold_n hold_n 0 0
+XH a b a hold hold_n vps vdd 0 jerlo_hold
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 1 1m 100m
+let yb = -i(Vb)
+wrdata hold.dat real(yb) imag(yb)
+.endc
+.end

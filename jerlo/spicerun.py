@@ -1,0 +1,223 @@
+"""Jerlo transient decks, started from a Newton operating point and run with a step-control retry."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CHANNEL = "ip/jerlo_channel.spice"
+CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
+FAILURES = re.compile(r"Transient op|Timestep too small|^\s*Error\b|simulation\(s\) aborted|interrupted", re.I | re.M)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SOURCE = re.compile(r"(?im)^v\S*\s+(\S+)\s+(\S+)")
+IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.I)
+
+# The operating point is accepted at about a millivolt of node-voltage change. The input nodes
+# see about 1e-14 S beside the input pair's gate resistance, so round-off moves them by tenths
+# of a millivolt at each Newton step and the default 1 uV test is never met. Which tolerance
+# Newton meets first differs from corner to corner, so these are tried in turn. A mismatch
+# sample starts from the nominal operating point of its corner, solved the same way in a run
+# of its own, because from no start most samples missed every tolerance.
+OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
+
+# The kit's MOS stop some transients with "timestep too small" and a NaN at the supply where a
+# slow timer ramp crosses a logic threshold, at step sequences that no one set of options avoids
+# at every corner. Such a run is repeated with a smaller maximum step, and each retry is printed.
+# The trapezoidal method comes last, since it rings on capacitor currents such as the supply's,
+# and backward Euler is never tried, since it damps the circuit's own ringing.
+RETRIES = ((None, 1.0), (None, 0.45), (None, 0.2), ("method=trap", 0.2))
+
+
+class RunError(Exception):
+    """A deck that gives no usable run."""
+
+
+def compose(deck, header, netlist, root):
+    """The deck with the sign-off header, the cells and the channel top in place of its own include."""
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise RunError("the deck has no title line")
+    include = re.compile(rf"(?im)^\.include\s+{re.escape(CHANNEL)}\s*$")
+    body = "\n".join(lines[1:])
+    if not include.search(body):
+        raise RunError(f"the deck does not include {CHANNEL}")
+    files = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(root) / CHANNEL}"']
+    body = include.sub(lambda match: "\n".join(files), body, count=1)
+    return lines[0] + "\n" + body + ("\n" if not body.endswith("\n") else "")
+
+
+def seconds_of(word):
+    match = re.fullmatch(r"(?i)([-+\d.e]+)([fpnum]?)s?", word)
+    if not match:
+        raise RunError(f"unreadable time {word}")
+    return float(match[1]) * UNITS.get(match[2].lower(), 1.0)
+
+
+def smaller_steps(text, factor):
+    """The deck with the maximum step of each transient scaled by factor (given, or its default)."""
+    def scale(match):
+        words = [word for word in match[2].split() if word.lower() != "uic"]
+        if len(words) < 2:
+            raise RunError(f"unreadable transient line: {match[0].strip()}")
+        values = [seconds_of(word) for word in words[:4]]
+        step, stop = values[0], values[1]
+        start = values[2] if len(values) > 2 else 0.0
+        largest = values[3] if len(values) > 3 else min(step, (stop - start) / 50)
+        tail = " uic" if "uic" in match[2].lower() else ""
+        return f"{match[1]}{step:g} {stop:g} {start:g} {largest * factor:g}{tail}"
+    return re.sub(r"(?im)^(\s*tran\s+)(.*)$", scale, text)
+
+
+def ahead_of_control(deck, text):
+    match = CONTROL.search(deck)
+    if not match:
+        raise RunError("the deck has no control block")
+    return deck[:match.start()] + text + deck[match.start():]
+
+
+def with_option(deck, option):
+    return ahead_of_control(deck, f".option {option}\n")
+
+
+def op_deck(deck, tolerance):
+    """The deck solving its operating point alone and writing every node voltage."""
+    control = f".option vntol={tolerance}\n.control\nop\nwrnodev op.ic\n.endc\n"
+    if not CONTROL.search(deck):
+        raise RunError("the deck has no control block")
+    return CONTROL.sub(lambda match: control, deck, count=1)
+
+
+def initial_state(ic_text, deck, kind=".ic"):
+    """The operating point as .ic (or .nodeset) lines, leaving out the nodes that voltage sources drive."""
+    driven = {node.lower() for pair in SOURCE.findall(deck) for node in pair}
+    pairs = []
+    for line in ic_text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line.strip())
+        if not match:
+            raise RunError(f"unreadable line in the operating point: {line.strip()}")
+        node, value = match.groups()
+        if not math.isfinite(float(value)):
+            raise RunError(f"the operating point holds {value} at {node}")
+        if "#" not in node and node.lower() not in driven and node != "0":
+            pairs.append(f"v({node})={value}")
+    if not pairs:
+        raise RunError("the operating point holds no node")
+    lines = "".join(f"{kind} {' '.join(pairs[start:start + 8])}\n" for start in range(0, len(pairs), 8))
+    return "* the operating point solved by Newton in op.sp\n" + lines
+
+
+def check_log(text):
+    hit = FAILURES.search(text)
+    if hit:
+        raise RunError(f"ngspice reported '{hit.group(0).strip()}'")
+    if "Doing analysis" not in text:
+        raise RunError("ngspice ran no analysis")
+
+
+def solve_op(folder, deck, start="", name="op"):
+    """Solve the deck's operating point by Newton in a run of its own; return the point and its tolerance."""
+    failures = []
+    for tolerance in OP_TOLERANCES:
+        text = op_deck(ahead_of_control(deck, start) if start else deck, tolerance).replace("op.ic", f"{name}.ic")
+        (folder / f"{name}.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        path = folder / f"{name}.ic"
+        try:
+            check_log(log)
+        except RunError as error:
+            failures.append(f"{tolerance} V: {error}")
+            print(f"spicerun: {name}: no operating point by Newton at vntol={tolerance}", file=sys.stderr)
+            path.unlink(missing_ok=True)
+            continue
+        if done.returncode != 0 or not path.is_file():
+            raise RunError(f"{name}: ngspice wrote no {name}.ic")
+        print(f"spicerun: {name}: operating point by Newton at vntol={tolerance}", file=sys.stderr)
+        return path.read_text(), tolerance
+    raise RunError(f"{name}: " + "; ".join(failures))
+
+
+def nominal(deck, header):
+    """The deck on the nominal libraries of a mismatch sample's corner, with no MIM draw."""
+    text = Path(header).read_text()
+    plain = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    if plain == text:
+        return None
+    path = Path(header).with_name("header_nominal.spice")
+    path.write_text("* the nominal libraries of this sample's corner\n" + plain)
+    return ahead_of_control(deck.replace(f'.include "{header}"', f'.include "{path}"'), ".param jerlo_mim_draw=0\n")
+
+
+def operating_point(folder, deck, header):
+    """The operating point by Newton; a mismatch sample starts from its corner's nominal point."""
+    plain = nominal(deck, header)
+    if plain is None:
+        return solve_op(folder, deck)
+    point, _ = solve_op(folder, plain, name="nominal")
+    return solve_op(folder, deck, initial_state(point, deck, ".nodeset"))
+
+
+def run(folder, text, retries=RETRIES):
+    """Run the deck as run.sp, retrying with other step settings where ngspice stops on its step control."""
+    for attempt, (option, factor) in enumerate(retries):
+        tried = smaller_steps(text, factor) if factor != 1 else text
+        if option:
+            tried = with_option(tried, option)
+        (folder / "run.sp").write_text(tried)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if "Timestep too small" in log and attempt + 1 < len(retries):
+            option, factor = retries[attempt + 1]
+            print(f"spicerun: timestep too small, retrying with {option or 'the same options'}"
+                  f" and the maximum step times {factor:g}", file=sys.stderr)
+            continue
+        check_log(log)
+        if done.returncode != 0:
+            raise RunError(f"ngspice exited with {done.returncode}")
+        return log
+    raise RunError("no run finished")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jerlo.spicerun", description=__doc__)
+    parser.add_argument("deck", type=Path, help="transient deck of the channel")
+    parser.add_argument("--op-first", action="store_true",
+                        help="start the deck from an operating point solved in a run of its own")
+    parser.add_argument("--nodeset", action="store_true",
+                        help="pass that point as start values, not as a transient's initial state")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"spicerun: {missing} is not set; run this as a sign-off command bench", file=sys.stderr)
+        return 2
+    try:
+        if not args.deck.is_file():
+            raise RunError(f"{args.deck}: no such deck")
+        deck = compose(args.deck.read_text(), header, netlist, Path.cwd())
+        if args.op_first:
+            print(f"spicerun: {args.deck}: solving the operating point", file=sys.stderr)
+            point, tolerance = operating_point(folder, deck, header)
+            if args.nodeset or not re.search(r"(?im)^\s*tran\b", CONTROL.search(deck).group(0)):
+                start = initial_state(point, deck, ".nodeset") + f".option vntol={tolerance}\n"
+            else:
+                start = initial_state(point, deck)
+            deck = ahead_of_control(deck, start)
+        print(f"spicerun: {args.deck}: running", file=sys.stderr)
+        run(folder, deck)
+    except RunError as error:
+        print(f"spicerun: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""Transient decks run with a step-control retry."""
+
+import pytest
+
+from jerlo import spicerun
+from jerlo.spicerun import RunError
+
+DECK = """Jerlo test deck
+Vdd vdd_src 0 {vdd}
+Xdut vdd 0 out jerlo_channel
+.include ip/jerlo_channel.spice
+.control
+op
+tran 0.2u 3m 0 2u uic
+.endc
+.end
+"""
+
+
+def test_compose_puts_header_cells_and_channel_after_title(tmp_path):
+    print("composing a deck")
+    lines = spicerun.compose(DECK, "/run/header.spice", "/run/cells.spice", tmp_path).splitlines()
+    assert lines[0] == "Jerlo test deck"
+    assert lines.index('.include "/run/header.spice"') < lines.index('.include "/run/cells.spice"')
+    assert f'.include "{tmp_path / "ip/jerlo_channel.spice"}"' in lines
+
+
+def test_compose_refuses_deck_without_channel_or_title(tmp_path):
+    with pytest.raises(RunError, match="does not include"):
+        spicerun.compose("Title\nR1 a 0 1\n.end\n", "h", "n", tmp_path)
+    with pytest.raises(RunError, match="title"):
+        spicerun.compose(".include ip/jerlo_channel.spice\n.end\n", "h", "n", tmp_path)
+
+
+def test_smaller_steps_scales_given_or_default_maximum():
+    assert "tran 2e-07 0.003 0 4e-07 uic" in spicerun.smaller_steps(DECK, 0.2)
+    assert "tran 2e-05 0.3 0 1e-05" in spicerun.smaller_steps("tran 20u 300m\n", 0.5)
+    assert "tran 1e-06 0.0068 0 2.5e-06" in spicerun.smaller_steps("tran 1u 6.8m 0 5u\n", 0.5)
+
+
+def test_smaller_steps_refuses_garbled_time():
+    with pytest.raises(RunError, match="unreadable"):
+        spicerun.smaller_steps("tran 1x 3m\n", 0.5)
+
+
+def test_with_option_goes_ahead_of_control():
+    text = spicerun.with_option(DECK, "method=trap")
+    assert text.index(".option method=trap") < text.index(".control")
+
+
+@pytest.mark.parametrize("log", [
+    "Doing analysis at TEMP = 27\nNote: Transient op started\n",
+    "Doing analysis at TEMP = 27\ndoAnalyses: TRAN:  Timestep too small; time = 1e-3\n",
+    "Error: unknown subckt\n",
+    "Circuit: deck\n",
+])
+def test_check_log_refuses_fallback_errors_and_no_analysis(log):
+    with pytest.raises(RunError):
+        spicerun.check_log(log)
+
+
+def test_retries_try_smaller_steps_before_the_trapezoidal_method():
+    factors = [factor for _, factor in spicerun.RETRIES]
+    assert spicerun.RETRIES[0] == (None, 1.0)
+    assert factors == sorted(factors, reverse=True)
+    assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(spicerun.RETRIES) - 1
+    assert all(option != "maxord=1" for option, _ in spicerun.RETRIES)
+
+
+def test_main_without_sign_off_environment_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert spicerun.main([str(tmp_path / "deck.sp")]) == 2
+
+
+def test_op_deck_solves_alone_at_the_given_tolerance():
+    text = spicerun.op_deck(DECK, "1e-3")
+    assert ".option vntol=1e-3" in text
+    assert "wrnodev op.ic" in text and "tran" not in text
+
+
+OP_IC = """* Intermediate Transient Solution
+.ic v(vdd_src) = 1.2
+.ic v(vdd) = 1.19999
+.ic v(out) = 0.2731
+.ic v(n.xdut.xm1.nsg13_hv_pmos#gp) = 0.27
+"""
+
+
+def test_initial_state_leaves_out_driven_and_internal_nodes():
+    lines = spicerun.initial_state(OP_IC, DECK)
+    assert ".ic v(vdd)=1.19999 v(out)=0.2731" in lines
+    assert "vdd_src" not in lines and "#gp" not in lines
+    assert ".nodeset v(vdd)=1.19999" in spicerun.initial_state(OP_IC, DECK, ".nodeset")
+
+
+def test_initial_state_refuses_garbled_nan_or_empty_point():
+    with pytest.raises(RunError, match="unreadable"):
+        spicerun.initial_state(OP_IC + ".ic v(out) 0.27\n", DECK)
+    with pytest.raises(RunError, match="nan"):
+        spicerun.initial_state(".ic v(out) = -nan\n", DECK)
+    with pytest.raises(RunError, match="no node"):
+        spicerun.initial_state(".ic v(vdd_src) = 1.2\n", DECK)
+
+
+def test_nominal_swaps_mismatch_libraries_and_drops_the_draw(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n.temp 27\n")
+    deck = spicerun.compose(DECK, header, "/run/cells.spice", tmp_path)
+    text = spicerun.nominal(deck, header)
+    written = (tmp_path / "header_nominal.spice").read_text()
+    assert "mos_tt\n" in written and "cap_typ\n" in written and "_mismatch" not in written
+    assert f'.include "{tmp_path / "header_nominal.spice"}"' in text
+    assert text.index(".param jerlo_mim_draw=0") < text.index(".control")
+
+
+def test_nominal_of_a_nominal_run_is_none(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n")
+    assert spicerun.nominal(spicerun.compose(DECK, header, "n", tmp_path), header) is None

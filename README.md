@@ -25,53 +25,74 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads) at the
-typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/jerlo.toml BENCH --corner tt`, and was
-measured before the OTA was drawn. The slow and fast corners are run by CI, and their misses are
-listed in signoff/pending. The channel on the extracted OTA has no operating point yet (see OTA
-layout below).
+The figures below come from `signoff run signoff/jerlo.toml` on this landing (`make test`), with
+the OTA drawn and extracted (capacitance only) and every other block as its schematic with
+estimated wire loads. The CMRR row takes 30 fixed mismatch seeds at typical, with the kit's MOS
+mismatch and the MIM mismatch of the eight input-node capacitors.
 
-| row | limit | figure | bench |
-|---|---|---|---|
-| midband gain at 10 Hz, 120 pF | 40 dB within 0.5 dB | 39.997 dB | ac |
-| input-referred noise, 1 to 200 Hz | at most 6 uVrms (stretch 3) | 2.76 uVrms | noise |
-| phase margin, 120 pF / 10 pF | at least 55 deg (stretch 60) | 71.0 / 84.8 deg | loop |
-| supply current, IREF included | at most 8 uA | 5.60 uA | op |
-| lower band edge, 120 pF and 10 pF | at most 1 Hz | 0.038 Hz | ac |
-| upper band edge, 120 pF / 10 pF | at least 250 Hz | 25.0 / 19.7 kHz | ac |
-| CMRR at 50 Hz, 30 mismatch samples | at least 46 dB | 85.5 dB or more in 29 samples, one sample without an operating point | cmrr |
-| test-mode step error at 2 ms | within 5 % | 2.73 % | tstep |
-| whole channel in transient (main_typ) | 40 dB within 0.5 dB | 39.993 dB | tran |
-| ringing peaks, 120 pF / 10 pF | at most 4 | 3 / 2 | pulse |
-| start-up from 0 V | at most 1000 us | 785 us | startup |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 39.999 dB |
+| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.74 uVrms | 2.63 uVrms | 2.98 uVrms |
+| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.3 deg | 67.5 / 83.3 deg |
+| supply current, IREF included (op) | at most 8 uA | 5.61 uA | | |
+| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.038 Hz | 0.026 Hz | 0.080 Hz |
+| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.6 / 20.1 kHz | 24.7 / 19.3 kHz | 24.9 / 19.6 kHz |
+| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 69.9 to 73.6 dB | | |
+| test-mode step error at 2 ms (tstep) | within 5 % | 2.76 % | 1.83 % | 0.28 % |
+| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.991 dB | 40.001 dB | 39.997 dB |
+| ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
+| start-up from 0 V (startup) | at most 1000 us | 784 us | missed: OUT 265 mV from its final value at 3 ms | 559 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 651 mV | 427 mV | 634 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.3 to 775 mV | | |
 
-The CMRR samples carry the kit's MOS mismatch. The MIM mismatch of the eight capacitors on the
-input nodes is not drawn yet (see the design notes on jerlo_mim below).
+The supply current is a row at typical only. Rows that still miss, with their best figures,
+stand in signoff/pending: the settle recovery (the channel still has the first settle scheme)
+and the start-up at the slow corner, which waits on it. The sequencer, the model and their rows
+are not built yet.
 
 ## Setting up and running
 
 Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout,
-Python 3 with numpy, pytest and the klayout module (from PyPI), and the project's sign-off tool
-`signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+Python 3 with venv, and the project's sign-off tool `signoff`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending. The specification names scipy as well, but no measurement needs it, so it is
+not installed.
+
+To set up and run the whole channel in transient at typical, printing its gain:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
-PATH="$PWD/build/venv/bin:$PATH" make test
+make demo
 ```
 
-`make test` runs the unit tests, draws the OTA (`make layout`, which needs KLayout), signs off the
-drawn OTA on its own with `signoff run signoff/ota.toml`, and then runs `signoff run
-signoff/jerlo.toml`, which simulates every bench at the three corners of the specification and
-the CMRR bench over 30 fixed mismatch seeds.
-`bash .ci/run` does both steps from a clean clone and prints the open items. The specification
-names scipy as well, but no measurement needs it, so it is not installed.
+To run the unit tests and every sign-off check:
 
-While you design, run one bench at one corner:
+```
+make test
+```
+
+Both set up build/venv with numpy, pytest and the klayout module from PyPI on first use. `make
+test` runs the unit tests, draws the OTA, signs it off on its own with `signoff run
+signoff/ota.toml`, and then runs `signoff run signoff/jerlo.toml`, which simulates every bench at
+the three corners and the mismatch rows over 30 fixed seeds. `bash .ci/run` does the same from a
+clean clone and prints the open items. While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/jerlo.toml loop --corner tt
 ```
+
+## Operating point
+
+The input nodes ninp and ninn see about 1e-14 S through the pseudo-resistors, beside the input
+pair's gate resistance of a few ohms. ngspice cannot resolve such a node to its default 1 uV, so
+every channel bench runs through jerlo/spicerun.py, which solves the operating point by Newton
+in a run of its own, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV are tried where
+Newton misses), and writes it out. A mismatch sample starts that solve from the nominal
+operating point of its corner. A small-signal deck then runs from the point as start values, and
+a transient deck from it as initial conditions at the default tolerances. A run that ngspice
+stops with "timestep too small" is repeated with a smaller maximum step, and last with the
+trapezoidal method. Any fallback to ngspice's transient start fails the bench. Each run's
+command.log names the tolerance and every retry.
 
 ## Channel ports
 
@@ -91,7 +112,7 @@ signoff sim signoff/jerlo.toml loop --corner tt
 
 | block | file | content |
 |---|---|---|
-| OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port |
+| OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port, node 1 held on the mirror node while hold_n is low (tied off in the channel) |
 | bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
 | pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica |
 | input settle switch | ip/jerlo_settle.spice | thick-oxide NMOS from ninp to VCM, about 1 MOhm |
@@ -100,6 +121,7 @@ signoff sim signoff/jerlo.toml loop --corner tt
 | input-node MIM | ip/jerlo_mim.spice | the kit's MIM core model with its area, perimeter and mismatch law, without the wrapper's plate resistor |
 | settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, and stretches it into hold |
 | settle follower | ip/jerlo_follower.spice | drives OUT to VCM while enabled, thick-oxide switch to OUT |
+| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.35 to 1.57 GOhm, biased from a vps replica, enabled by hold |
 | channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
 
 Every device whose gate or channel touches ninp or ninn is thick-oxide (sg13_hv_pmos or
@@ -110,10 +132,11 @@ This departs from the specification's sg13_lv device list for these devices only
 shorting gates on the pads are thick-oxide too, because every thin-oxide size leaked above
 100 pA into the electrodes at the fast corner.
 
-## Settle control and follower
+## Settle control, follower and hold path
 
-Two cells for the two-phase settle are built and checked on their own block benches. The
-channel does not instantiate them yet.
+Three cells for the two-phase settle are built and checked on their own block benches. The
+channel does not instantiate them yet, because in the channel the control's ramps stopped
+ngspice with a NaN at most step sequences tried (doc/failures.rst).
 
 The settle control raises pre while settle is high and for a pulse after every edge of short,
 without a clock. Each pulse is timed by a MIM ramp that a 10 nA copy of the vps diode discharges
@@ -167,6 +190,11 @@ Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the
 | follower off: capacitance on OUT, fF | 3.98 | 3.97 | 3.56 | 3.62 |
 | follower off: supply current, nA | 0.07 | 0.009 | 1.25 | 1.08 |
 
+The hold path joins ninn to OUT through two thick-oxide NMOS in series, whose gates a replica
+of one path finger holds at the voltage that carries 25 pA. Its resistance at zero bias, from
+`make hold-r` (hold_r bench), is 1.46 GOhm at tt, 1.50 GOhm at slow, 1.45 GOhm at fast and
+1.57 GOhm at fast with 1.08 V, so R_hold Cf is about 0.15 ms.
+
 The settle_ctl bench steps at most 0.3 us. Copies of it with other step limits between 0.3 and
 2 us still stop with "timestep too small" at an internal edge in some runs at the slow and fast
 corners, as doc/failures.rst records.
@@ -176,12 +204,12 @@ corners, as doc/failures.rst records.
 - The capacitors on ninp and ninn (Cin, Cf, Ctest, Ctd) are jerlo_mim cells, which call the
   kit's MIM core model `cmim_core` directly. The `cap_cmim` wrapper puts 55 mOhm in series with
   the top plate, which beside these femtoampere nodes leaves the DC matrix singular to double
-  precision. The cell keeps the kit's area and perimeter law and corners, and with `mm_ok=1` it
-  draws the kit's mismatch (1 % over the square root of the area in um2) once per instance.
-  The draw is off, because sign-off writes the same parameters into a nominal run and a
-  mismatch sample, so a cell can't tell the two apart. `make mim-draw` shows the draw.
-- The channel carries a nodeset (ip/jerlo_channel_nodeset.inc, generated by `make nodeset`) from
-  a converged operating point at typical. Without it Newton stops in a false state.
+  precision. The cell keeps the kit's area and perimeter law and corners, and draws the kit's
+  mismatch (1 % over the square root of the area in um2) once per instance when the global
+  parameter jerlo_mim_draw is 1. Sign-off writes the same parameters into a nominal run and a
+  mismatch sample, so the draw is off by default and the cmrr deck, which only runs as samples,
+  turns it on. `make mim-draw` shows the draw. The settle control's ramp capacitors use the
+  same cell, for the reason given in doc/failures.rst.
 - Cin/Cf is 100 with the MIM perimeter term, since Cf is drawn at 8.12 um square, and Ctest and
   Ctd use the same geometry as Cf, so Ctest/Cf is exactly 1.
 
@@ -233,26 +261,26 @@ beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, Mn.e, Mn.f, TM2.bR).
 | LU.b | farthest N+ point 12.4 um from a tie, no area beyond 20 um |
 | M1.e, M2.e to M5.e, M2.f to M5.f, TM2.bR | no violation |
 
-With the layout key of jerlo_ota set in signoff/jerlo.toml, the channel's benches simulate the
-extracted OTA. At typical its DC solve then fails and ngspice's transient fallback ends in a false
-state, so the channel's rows are open on the drawn OTA (doc/failures.rst).
+With the layout key of jerlo_ota set in signoff/jerlo.toml, every channel bench simulates the
+extracted OTA, and the results above are taken on it.
 
 ## Runs outside CI
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
-with `CORNER=tt`). All were run at typical only.
+with `CORNER=tt`). The op-report and hold-r rows were run on this landing; the others were run at
+typical on the previous one, before the operating point was solved as described above.
 
-| target | what it shows | result at tt |
+| target | what it shows | result |
 |---|---|---|
-| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling | beta 1/116, go2/Cp2 6.0 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 6.6 (120 pF) and 2.1 (10 pF), ceiling margin 288 mV |
+| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold from hold_r | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.46 GOhm |
+| hold-r | the hold path's resistance at zero bias | 1.46, 1.50, 1.45 GOhm at tt, slow, fast; 1.57 GOhm at fast and 1.08 V |
 | pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | 4.31e13 Ohm, 0.037 Hz with Cf |
-| recovery | a 300 mV electrode step, with and without a host settle pulse | OUT ends 711 mV above VCM with settle and 926 mV without, 5 ms after the step |
+| recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s | the deck was extended to 1 s and both signs on this landing and has not been run yet; the earlier 6 ms run ended 711 mV above VCM |
 | tstep-offset | tstep with INP and INN 20 mV apart before short | 2.73 %, OUT resting 658 mV above VCM |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |
 | distortion | 10 Hz at 0.3 Vpp of output | 39.99 dB, THD 0.092 % |
 | peak | a 4 mV positive peak, 40 ms wide | 398.7 mV at OUT, baseline shift -3.5 mV |
-
-| mim-draw | two 5009.2 fF jerlo_mim plates with mm_ok=1 and one 100.2 fF unit with the draw off, nominal and over two mismatch seeds | 5008.2 and 5010.0 fF (nominal and seed 1), 5008.6 and 5007.9 fF (seed 2); 100.2 fF in every run |
+| mim-draw | two 5009.2 fF jerlo_mim plates with the draw on and one 100.2 fF unit with it off, nominal and over two mismatch seeds | 5008.2 and 5010.0 fF (nominal and seed 1), 5008.6 and 5007.9 fF (seed 2); 100.2 fF in every run |
 
 The recovery and tstep-offset runs show the open fault of the settle scheme: after settle, OUT
 does not return to VCM within milliseconds, because the weak feedback switch saturates near
@@ -285,7 +313,8 @@ transistors. For these benches ss_passives_bcs therefore reads exactly as slow_c
 | settle | benches/block_settle.sp | jerlo_settle's on-resistance with settle high, node near VCM |
 | inject | benches/block_inject.sp | the shorting switch's on-resistance near VCM, and its off current into a pad at 0 V and at VDD |
 
-The feedback settle cell (jerlo_settle_fb) is being redesigned and has no crossing bench yet.
+The feedback settle cell (jerlo_settle_fb) and the new settle cells have no crossing bench yet,
+and these crossings were run before the OTA lost its estimated wire loads; they were not run again.
 The rows are the project's own, and each gives its reason in its `about`.
 
 | row | limit | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
