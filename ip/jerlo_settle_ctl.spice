@@ -110,26 +110,4 @@ XCw_pre pre vss cparasitic c=5f
 XCw_pre_n pre_n vss cparasitic c=5f
 XCw_hold hold vss cparasitic c=5f
 XCw_hold_n hold_n vss cparasitic c=5f
-XCw_fall_1 fall_1 vss cparasitic c=2f
-XCw_fall_2 fall_2 vss cparasitic c=2f
-XCw_fall_sink fall_sink vss cparasitic c=2f
-XCw_fall_top fall_top vss cparasitic c=2f
-XCw_hold_mid hold_mid vss cparasitic c=2f
-XCw_hold_x hold_x vss cparasitic c=2f
-XCw_pre_mid_a pre_mid_a vss cparasitic c=2f
-XCw_pre_mid_b pre_mid_b vss cparasitic c=2f
-XCw_pulse_fall_mid pulse_fall_mid vss cparasitic c=2f
-XCw_pulse_fall_n pulse_fall_n vss cparasitic c=2f
-XCw_pulse_rise_mid pulse_rise_mid vss cparasitic c=2f
-XCw_pulse_rise_n pulse_rise_n vss cparasitic c=2f
-XCw_rise_1 rise_1 vss cparasitic c=2f
-XCw_rise_2 rise_2 vss cparasitic c=2f
-XCw_rise_sink rise_sink vss cparasitic c=2f
-XCw_rise_top rise_top vss cparasitic c=2f
-XCw_timer_1 timer_1 vss cparasitic c=2f
-XCw_timer_2 timer_2 vss cparasitic c=2f
-XCw_timer_3 timer_3 vss cparasitic c=2f
-XCw_timer_mid timer_mid vss cparasitic c=2f
-XCw_timer_sink timer_sink vss cparasitic c=2f
-XCw_timer_top timer_top vss cparasitic c=2f
 .ends jerlo_settle_ctl
