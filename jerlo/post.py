@@ -129,15 +129,18 @@ def startup(folder, args):
     return figures
 
 
+def _zero_bias_resistance(folder, name):
+    table = _ac_table(folder, name, ["yb"])
+    return measure.resistance_from_admittance(table["frequency"], _complex(table, "yb"))
+
+
 def pseudores(folder, args):
-    table = _ac_table(folder, "pseudores.dat", ["yb"])
-    resistance = measure.resistance_from_admittance(table["frequency"], _complex(table, "yb"))
+    resistance = _zero_bias_resistance(folder, "pseudores.dat")
     return {"r_ohm": resistance, "f_low_with_cf_hz": 1 / (2 * math.pi * resistance * 100.2e-15)}
 
 
 def hold(folder, args):
-    table = _ac_table(folder, "hold.dat", ["yb"])
-    resistance = measure.resistance_from_admittance(table["frequency"], _complex(table, "yb"))
+    resistance = _zero_bias_resistance(folder, "hold.dat")
     return {"r_hold_gohm": resistance * 1e-9, "tau_with_cf_us": resistance * 100.2e-15 * 1e6}
 
 

@@ -1,4 +1,4 @@
-"""Jerlo transient decks, started from a Newton operating point and run with a step-control retry."""
+"""Jerlo channel decks, started from a Newton operating point and run with a step-control retry."""
 
 import argparse
 import math
@@ -119,15 +119,21 @@ def check_log(text):
         raise RunError("ngspice ran no analysis")
 
 
+def simulate(folder, name, text):
+    """Run text as NAME.sp in folder, keep its log as NAME.log, and return the exit code and the log."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return done.returncode, log
+
+
 def solve_op(folder, deck, start="", name="op"):
     """Solve the deck's operating point by Newton in a run of its own; return the point and its tolerance."""
     failures = []
     for tolerance in OP_TOLERANCES:
         text = op_deck(ahead_of_control(deck, start) if start else deck, tolerance).replace("op.ic", f"{name}.ic")
-        (folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
+        code, log = simulate(folder, name, text)
         path = folder / f"{name}.ic"
         try:
             check_log(log)
@@ -136,7 +142,7 @@ def solve_op(folder, deck, start="", name="op"):
             print(f"spicerun: {name}: no operating point by Newton at vntol={tolerance}", file=sys.stderr)
             path.unlink(missing_ok=True)
             continue
-        if done.returncode != 0 or not path.is_file():
+        if code != 0 or not path.is_file():
             raise RunError(f"{name}: ngspice wrote no {name}.ic")
         print(f"spicerun: {name}: operating point by Newton at vntol={tolerance}", file=sys.stderr)
         return path.read_text(), tolerance
@@ -169,25 +175,22 @@ def run(folder, text, retries=RETRIES):
         tried = smaller_steps(text, factor) if factor != 1 else text
         if option:
             tried = with_option(tried, option)
-        (folder / "run.sp").write_text(tried)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
+        code, log = simulate(folder, "run", tried)
         if "Timestep too small" in log and attempt + 1 < len(retries):
             option, factor = retries[attempt + 1]
             print(f"spicerun: timestep too small, retrying with {option or 'the same options'}"
                   f" and the maximum step times {factor:g}", file=sys.stderr)
             continue
         check_log(log)
-        if done.returncode != 0:
-            raise RunError(f"ngspice exited with {done.returncode}")
+        if code != 0:
+            raise RunError(f"ngspice exited with {code}")
         return log
     raise RunError("no run finished")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jerlo.spicerun", description=__doc__)
-    parser.add_argument("deck", type=Path, help="transient deck of the channel")
+    parser.add_argument("deck", type=Path, help="deck of the channel")
     parser.add_argument("--op-first", action="store_true",
                         help="start the deck from an operating point solved in a run of its own")
     parser.add_argument("--nodeset", action="store_true",
