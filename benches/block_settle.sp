@@ -1,16 +1,16 @@
 Jerlo input precharge switch on-resistance
-* supply and settle asserted
+* supply and precharge asserted
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
-Vsettle settle_src 0 {vdd}
-Rsettle settle_src settle 1k
+Vpre pre_src 0 {vdd}
+Rpre pre_src pre 1k
 
 * hold b at VCM and move a 5 mV either side of it
 Vb b_src 0 0.28
 Rb b_src b 1k
 Va a_src 0 0.28
 Ra a_src a 1k
-Xsettle a b settle vdd 0 jerlo_settle
+Xsettle a b pre 0 jerlo_settle
 
 .option method=gear reltol=1e-4
 .control

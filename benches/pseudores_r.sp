@@ -9,7 +9,7 @@ XNvps vps vps 0 0 sg13_lv_nmos w=1u l=10u
 Vdd vdd 0 {vdd}
 Va a 0 0.28
 Vb b 0 dc 0.28 ac 1
-XR a b vps vdd 0 jerlo_pseudores
+XR a b vps a 0 vdd 0 jerlo_pseudores
 
 .control
 set wr_singlescale

@@ -32,6 +32,12 @@ XMmirror_off mirror en_n vss vss sg13_lv_nmos w=0.3u l=0.5u
 * this switch or a gate, which keeps the off leakage at picoamperes at fast.
 XMout drive en out vss sg13_hv_nmos w=2u l=0.5u
 
+* Tie the inner nodes while en is low. Left floating they are set by leakage alone, and Newton
+* then fails to find the channel's operating point.
+XMtie_pre_tail pre_tail en_n vss vss sg13_hv_nmos w=0.3u l=0.5u
+XMtie_tail tail en_n vss vss sg13_hv_nmos w=0.3u l=0.5u
+XMtie_drive drive en_n vss vss sg13_hv_nmos w=0.3u l=0.5u
+
 * add wire loads
 XCw_bias bias vss cparasitic c=10f
 XCw_pre_tail pre_tail vss cparasitic c=5f

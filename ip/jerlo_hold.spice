@@ -6,6 +6,10 @@ XNref pref vps ref_en vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
 XNen ref_en hold vss vss sg13_hv_nmos w=1u l=1u $ thick oxide: cuts the 10 nA branch off cleanly when idle
 XPref pref pref vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten 1u/10u units, 1 nA each
 
+* Tie the reference to vdd while hold is low. Left to leakage, Newton fails on these nodes.
+XPtie_ref ref_en hold vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+XPtie_pref pref hold vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+
 * bias the gate: 200 pA from five units in series
 XPw1 bias1 pref vdd vdd sg13_lv_pmos w=1u l=10u
 XPw2 bias2 pref bias1 vdd sg13_lv_pmos w=1u l=10u

@@ -1,5 +1,5 @@
 * Jerlo pseudo-resistor
-.subckt jerlo_pseudores a b vps vdd vss
+.subckt jerlo_pseudores a b vps vcm pre vdd vss
 
 * build the series pair, three devices a side, wells on the midpoint
 XMa1 a gate side_a1 mid sg13_hv_pmos w=0.3u l=10u $ narrow and long: femtoampere channel, small junctions on a and b
@@ -8,6 +8,10 @@ XMa3 side_a2 gate mid mid sg13_hv_pmos w=0.3u l=10u
 XMb1 b gate side_b1 mid sg13_hv_pmos w=0.3u l=10u
 XMb2 side_b1 gate side_b2 mid sg13_hv_pmos w=0.3u l=10u
 XMb3 side_b2 gate mid mid sg13_hv_pmos w=0.3u l=10u
+
+* Reset the midpoint to vcm during the precharge. The wells hold charge that would otherwise
+* drain into the input node for seconds after an overload.
+XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakage stays far below the chain's femtoamperes
 
 * follow the midpoint and shift down to the gate
 XMfollow vss mid follow follow sg13_hv_pmos w=0.3u l=1u $ 100 times the density of XMshift, so the pair runs 100 times below the replica

@@ -16,11 +16,14 @@ SOURCE = re.compile(r"(?im)^v\S*\s+(\S+)\s+(\S+)")
 IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.I)
 
 # The operating point is accepted at about a millivolt of node-voltage change. The input nodes
-# see about 1e-14 S beside the input pair's gate resistance, so round-off moves them by tenths
-# of a millivolt at each Newton step and the default 1 uV test is never met. Which tolerance
-# Newton meets first differs from corner to corner, so these are tried in turn. A mismatch
-# sample starts from the nominal operating point of its corner, solved the same way in a run
-# of its own, because from no start most samples missed every tolerance.
+# see about 1e-14 S beside the gate resistance of the thick-oxide devices on them, so round-off
+# moves them by tenths of a millivolt at each Newton step and the default 1 uV test is never met.
+# Away from balance the pseudo-resistors carry under 1e-16 A, below that round-off, and Newton
+# wanders. Every point is therefore reached by continuation: first with SHUNT from every node to
+# ground, where Newton converges to a state near balance, then from that state as start values
+# with no shunt. Which tolerance Newton meets first differs from corner to corner, so these are
+# tried in turn.
+SHUNT = "1e-16"
 OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 
 # The kit's MOS stop some transients with "timestep too small" and a NaN at the supply where a
@@ -129,24 +132,36 @@ def simulate(folder, name, text):
 
 
 def solve_op(folder, deck, start="", name="op"):
-    """Solve the deck's operating point by Newton in a run of its own; return the point and its tolerance."""
+    """Solve the deck's operating point by Newton, shunted first; return the point and its tolerance."""
     failures = []
     for tolerance in OP_TOLERANCES:
-        text = op_deck(ahead_of_control(deck, start) if start else deck, tolerance).replace("op.ic", f"{name}.ic")
-        code, log = simulate(folder, name, text)
-        path = folder / f"{name}.ic"
         try:
-            check_log(log)
+            shunted = newton(folder, ahead_of_control(deck, start + f".option gshunt={SHUNT}\n"),
+                             tolerance, f"{name}_shunted")
+            point = newton(folder, ahead_of_control(deck, initial_state(shunted, deck, ".nodeset")),
+                           tolerance, name)
         except RunError as error:
             failures.append(f"{tolerance} V: {error}")
             print(f"spicerun: {name}: no operating point by Newton at vntol={tolerance}", file=sys.stderr)
-            path.unlink(missing_ok=True)
             continue
-        if code != 0 or not path.is_file():
-            raise RunError(f"{name}: ngspice wrote no {name}.ic")
         print(f"spicerun: {name}: operating point by Newton at vntol={tolerance}", file=sys.stderr)
-        return path.read_text(), tolerance
+        return point, tolerance
     raise RunError(f"{name}: " + "; ".join(failures))
+
+
+def newton(folder, deck, tolerance, name):
+    """One operating point by Newton at the tolerance, written as NAME.ic; its text."""
+    text = op_deck(deck, tolerance).replace("op.ic", f"{name}.ic")
+    code, log = simulate(folder, name, text)
+    path = folder / f"{name}.ic"
+    try:
+        check_log(log)
+    except RunError as error:
+        path.unlink(missing_ok=True)
+        raise RunError(f"{name}: {error}") from None
+    if code != 0 or not path.is_file():
+        raise RunError(f"{name}: ngspice wrote no {name}.ic")
+    return path.read_text()
 
 
 def nominal(deck, header):
