@@ -159,6 +159,15 @@ def recovery(folder, args):
     return figures
 
 
+def offset(folder, args):
+    table = measure.read_table(folder / "offset.dat", ["time", "v(out)", "v(vcm)"])
+    time, offset = table["time"], table["v(out)"] - table["v(vcm)"]
+    if time[-1] < args.at:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before {args.at:g} s")
+    return {"out_offset_mv": abs(measure.value_before(time, offset, args.at)) * 1e3,
+            "out_peak_mv": float(np.max(np.abs(offset[time > args.step_at]))) * 1e3}
+
+
 def distortion(folder, args):
     table = measure.read_table(folder / "tran.dat", ["time", "v(out)"])
     time, out = table["time"], table["v(out)"]
@@ -289,7 +298,7 @@ def follower_off(folder, args):
 
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
            "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores, "hold": hold,
-           "recovery": recovery, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
+           "recovery": recovery, "offset": offset, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
            "follower": follower, "follower_off": follower_off}
 
 
@@ -302,6 +311,7 @@ def main(argv=None):
     parser.add_argument("--ratio", type=float, default=1.0, help="tstep: Ctest/Cf as designed")
     parser.add_argument("--input", type=float, default=1e-3, help="tran: differential input amplitude, V")
     parser.add_argument("--step-at", type=float, default=300e-6, help="pulse, recovery: time of the input step, s")
+    parser.add_argument("--at", type=float, default=9.5e-3, help="offset: time of the check, s")
     parser.add_argument("--release", type=float, default=2.6e-3, help="recovery: time settle falls, s")
     parser.add_argument("--kick-at", type=float, default=1.5e-3, help="pulse: time of the ADC connection, s")
     parser.add_argument("--kick", type=float, default=50e-3, help="pulse: precharge distance of the ADC, V")

@@ -26,12 +26,14 @@ IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.I)
 SHUNT = "1e-16"
 OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 
-# The kit's MOS stop some transients with "timestep too small" and a NaN at the supply where a
-# slow timer ramp crosses a logic threshold, at step sequences that no one set of options avoids
-# at every corner. Such a run is repeated with a smaller maximum step, and each retry is printed.
-# The trapezoidal method comes last, since it rings on capacitor currents such as the supply's,
-# and backward Euler is never tried, since it damps the circuit's own ringing.
-RETRIES = ((None, 1.0), (None, 0.45), (None, 0.2), ("method=trap", 0.2))
+# Some transients stop with "timestep too small" where the settle control's hold ends, at a
+# point that stays put when the method or the solver changes and moves with the maximum step.
+# The settle control alone reproduces it at the slow corner. Such a run is repeated with other
+# maximum steps, and each retry is printed. The trapezoidal method comes last, since it rings
+# on capacitor currents such as the supply's, and backward Euler is never tried, since it damps
+# the circuit's own ringing.
+RETRIES = ((None, 1.0), (None, 0.8), (None, 0.6), (None, 0.45), (None, 0.3), (None, 0.2), (None, 0.14),
+           ("method=trap", 0.2))
 
 
 class RunError(Exception):

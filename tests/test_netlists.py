@@ -20,7 +20,7 @@ def design():
 
 def test_every_block_is_there(design):
     for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_ota", "jerlo_bias", "jerlo_pseudores",
-                 "jerlo_settle", "jerlo_settle_fb", "jerlo_inject", "jerlo_mim"]:
+                 "jerlo_settle", "jerlo_settle_ctl", "jerlo_follower", "jerlo_hold", "jerlo_inject", "jerlo_mim"]:
         assert name in design
 
 
