@@ -290,42 +290,52 @@ does not return to VCM within milliseconds, because the weak feedback switch sat
 
 Before the corners count as closed, each block's shortest bench is run once at the crossings of
 the specification's ranges. `make crossings` runs benches/crossings.toml, a configuration of
-its own outside signoff/ so that CI does not run it, and records the verdict and every figure in
-doc/runs/crossings.txt. The target fails when a row is missed or when any operating point came
-from ngspice's transient start.
+its own outside signoff/ so that CI does not run it. The generated record, doc/runs/crossings.txt,
+contains signoff's verdict, every figure of every run and each row across its crossings with its
+worst case, listed by `python3 -m jerlo.crossings`. The target fails when a row is missed, when a
+run printed no figure (a transient stopped with "timestep too small", for example) or when any
+operating point came from ngspice's transient start.
 
 | crossing | process | supply | temperature | passives | why |
 |---|---|---|---|---|---|
 | slow_cold | ss | 1.08 V | 0 C | typical | least headroom and switch drive |
 | fast_hot_low | ff | 1.08 V | 70 C | typical | most leakage with the least gate drive |
-| ss_passives_bcs | ss | 1.08 V | 0 C | bcs | slow transistors at their own hard case |
-| ff_passives_wcs | ff | 1.32 V | 70 C | wcs | most leakage and the lowest pseudo-resistance |
+| ss_passives_bcs | ss | 1.08 V | 0 C | bcs | slow transistors against the smallest MIM |
+| ff_passives_wcs | ff | 1.32 V | 70 C | wcs | most leakage, the lowest pseudo-resistance and the largest MIM |
 
-The design has no kit resistor, and its capacitors only set timing that these DC benches do
-not see, so the passive crossings take the supply and temperature that are hardest for their
-transistors. For these benches ss_passives_bcs therefore reads exactly as slow_cold.
+The design has no kit resistor, and its MIM capacitors only set the settle control's timing, so
+the passive crossings take the supply and temperature that are hardest for their transistors.
+Every bench except settle_ctl therefore reads the same at ss_passives_bcs as at slow_cold.
 
-| bench | deck | figures |
-|---|---|---|
-| bias | benches/block_bias.sp | vbn, vbp, vps and VCM from an operating point, supply current with IREF from a transient |
-| ota | benches/block_ota.sp | the OTA and distributor with OUT fed back to the inverting input: node 1, node 2, offset, ceiling margin |
-| pseudores_r | benches/pseudores_r.sp | R at zero bias |
-| settle | benches/block_settle.sp | jerlo_settle's on-resistance with settle high, node near VCM |
-| inject | benches/block_inject.sp | the shorting switch's on-resistance near VCM, and its off current into a pad at 0 V and at VDD |
+| bench | deck | block | figures |
+|---|---|---|---|
+| bias | benches/block_bias.sp | jerlo_bias | vbn, vbp, vps and VCM from an operating point, supply current with IREF from a transient |
+| ota | benches/block_ota.sp | jerlo_ota | node 1, node 2, offset and ceiling margin with OUT fed back to the inverting input |
+| pseudores_r | benches/pseudores_r.sp | jerlo_pseudores | R at zero bias |
+| settle | benches/block_settle.sp | jerlo_settle | the precharge switch's on-resistance with pre high, node at 0.28 V |
+| inject | benches/block_inject.sp | jerlo_inject | the shorting switch's on-resistance near VCM, its off current into a pad at 0 V and at VDD |
+| settle_ctl | benches/settle_ctl.sp | jerlo_settle_ctl, jerlo_mim | pulse widths, hold after each fall of pre, levels at the operating point, idle current |
+| follower | benches/follower.sp | jerlo_follower | approach to VCM from both rails, OUT less VCM against the OTA's 0.5 uA |
+| follower_off | benches/follower_off.sp | jerlo_follower | OUT leakage and capacitance while disabled |
+| hold_r | benches/hold_r.sp | jerlo_hold | R at zero bias with hold high |
 
-The feedback settle cell (jerlo_settle_fb) and the new settle cells have no crossing bench yet,
-and these crossings were run before the OTA lost its estimated wire loads; they were not run again.
-The rows are the project's own, and each gives its reason in its `about`.
+The rows are the project's own, and each gives its reason in its `about`. The last run gave
+these figures.
 
 | row | limit | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
 | bias_current | 0.94 to 1.56 uA | 1.267 | 1.334 | 1.267 | 1.366 |
 | ceiling_margin | at least 75 mV | 102.7 | 255.5 | 102.7 | 488.1 |
 | ota_offset | within 1.2 mV | 0.020 | 0.153 | 0.020 | 0.151 |
-| pseudores_low, pseudores_high | 1.2e13 to 1e15 Ohm | 4.59e13 | 2.20e13 | 4.59e13 | 2.17e13 |
-| precharge_ron | at most 0.4 MOhm, slow crossings | 1.68 (missed) | | 1.68 (missed) | |
+| pseudores_low, pseudores_high | 1.2e13 to 1e15 Ohm | 4.49e13 | 2.07e13 | 4.49e13 | 2.04e13 |
+| precharge_ron | at most 0.4 MOhm, slow crossings | 0.396 | | 0.396 | |
 | short_ron | at most 1000 kOhm, slow crossings | 56.4 | | 56.4 | |
 | short_leakage | at most 100 pA, fast crossings | | 7.8 | | 8.4 |
+| hold_time_short, hold_time_long | 600 to 900 us | 626.6 | 719.0 | 564.2 (missed) | 1059.7 (missed) |
+| follower_error | at most 5 mV | 3.68 | 3.61 | 3.68 | 3.49 |
+| follower_leakage | at most 100 pA, fast crossings | | 9.3 | | 13.2 |
+| hold_resistance_low, hold_resistance_high | 1 to 2 GOhm | 1.503 | 1.572 | 1.503 | 1.449 |
 
-Every operating point of these runs was reached by Newton. The precharge switch misses its row
-at both slow crossings (see doc/failures.rst).
+Every operating point of these runs was reached by Newton, and the settle control's transient ran
+to its end at every crossing. The hold timer misses its window at both passive crossings, because
+its ramp starts at VDD and the MIM moves 10 % either way (see doc/failures.rst).
