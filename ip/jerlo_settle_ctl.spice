@@ -2,12 +2,12 @@
 .subckt jerlo_settle_ctl vdd vss settle short vps pre pre_n hold hold_n
 
 * buffer the inputs
-XPsettle settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=2u
-XNsettle settle_n settle vss vss sg13_lv_nmos w=0.5u l=2u
+XPsettle settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=2u $ thick-oxide NMOS throughout: a thin-oxide one leaks 2 to 7 nA at fast
+XNsettle settle_n settle vss vss sg13_hv_nmos w=0.5u l=2u
 XPshort short_n short vdd vdd sg13_lv_pmos w=0.5u l=2u
-XNshort short_n short vss vss sg13_lv_nmos w=0.5u l=2u
+XNshort short_n short vss vss sg13_hv_nmos w=0.5u l=2u
 XPshort_buf short_buf short_n vdd vdd sg13_lv_pmos w=0.5u l=2u
-XNshort_buf short_buf short_n vss vss sg13_lv_nmos w=0.5u l=2u
+XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 
 * Draw the ramp capacitors as jerlo_mim, the kit's MIM core without the cap_cmim wrapper. With
 * the wrapper's 55 mOhm plate resistor beside these nanoampere nodes the transient stopped with
@@ -16,87 +16,92 @@ XNshort_buf short_buf short_n vss vss sg13_lv_nmos w=0.5u l=2u
 * Time the pulse after a rising edge of short. The ramp node is held at vdd while short is low
 * and discharged by one 10 nA copy of the vps diode once short is high, so no clock is needed
 * and no branch draws current at rest.
-XMrise_reset rise short_buf vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMrise_enable rise short_buf rise_sink vss sg13_lv_nmos w=0.5u l=1u
+XMrise_reset rise short_buf vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide: thin-oxide leakage would bend the 10 nA ramp at fast
+XMrise_enable rise short_buf rise_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMrise_sink rise_sink vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
-XCrise rise vss jerlo_mim w=44u l=44u $ 2.9 pF: about 200 us to the detector threshold
-XNrise_1 rise_1 rise vss vss sg13_lv_nmos w=1u l=1u $ detector, as for the hold below
+XCrise rise vss jerlo_mim w=57u l=57u $ 4.9 pF: 170 to 220 us to the detector threshold
+XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u $ detector, as for the hold below
 XPrise_load rise_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPrise_gate rise_1 short_n rise_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while short is low
 XCrise_1 rise_1 vss jerlo_mim w=3.6u l=3.6u $ 20 fF
+* Latch the detector once its output passes the next inverter. A slow detector edge through the
+* logic stopped the transients with a NaN at the supply; the detector outruns this PMOS on reset.
+XPrise_latch rise_1 rise_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XPrise_2 rise_2 rise_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNrise_2 rise_2 rise_1 vss vss sg13_lv_nmos w=0.3u l=2u
+XNrise_2 rise_2 rise_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
 * gate the rising pulse
 XPpulse_rise_a pulse_rise_n short_buf vdd vdd sg13_lv_pmos w=0.5u l=1u
 XPpulse_rise_b pulse_rise_n rise_2 vdd vdd sg13_lv_pmos w=0.5u l=1u
-XNpulse_rise_a pulse_rise_n short_buf pulse_rise_mid vss sg13_lv_nmos w=0.5u l=1u
-XNpulse_rise_b pulse_rise_mid rise_2 vss vss sg13_lv_nmos w=0.5u l=1u
+XNpulse_rise_a pulse_rise_n short_buf pulse_rise_mid vss sg13_hv_nmos w=0.5u l=1u
+XNpulse_rise_b pulse_rise_mid rise_2 vss vss sg13_hv_nmos w=0.5u l=1u
 
 * time the pulse after a falling edge of short
-XMfall_reset fall short_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ matched to the rising timer
-XMfall_enable fall short_n fall_sink vss sg13_lv_nmos w=0.5u l=1u
+XMfall_reset fall short_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ matched to the rising timer
+XMfall_enable fall short_n fall_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMfall_sink fall_sink vps vss vss sg13_lv_nmos w=1u l=10u
-XCfall fall vss jerlo_mim w=44u l=44u
-XNfall_1 fall_1 fall vss vss sg13_lv_nmos w=1u l=1u
+XCfall fall vss jerlo_mim w=57u l=57u
+XNfall_1 fall_1 fall vss vss sg13_hv_nmos w=1u l=1u
 XPfall_load fall_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 XPfall_gate fall_1 short_buf fall_top vdd sg13_lv_pmos w=0.5u l=0.5u
 XCfall_1 fall_1 vss jerlo_mim w=3.6u l=3.6u
+XPfall_latch fall_1 fall_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XPfall_2 fall_2 fall_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNfall_2 fall_2 fall_1 vss vss sg13_lv_nmos w=0.3u l=2u
+XNfall_2 fall_2 fall_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
 * gate the falling pulse
 XPpulse_fall_a pulse_fall_n short_n vdd vdd sg13_lv_pmos w=0.5u l=1u
 XPpulse_fall_b pulse_fall_n fall_2 vdd vdd sg13_lv_pmos w=0.5u l=1u
-XNpulse_fall_a pulse_fall_n short_n pulse_fall_mid vss sg13_lv_nmos w=0.5u l=1u
-XNpulse_fall_b pulse_fall_mid fall_2 vss vss sg13_lv_nmos w=0.5u l=1u
+XNpulse_fall_a pulse_fall_n short_n pulse_fall_mid vss sg13_hv_nmos w=0.5u l=1u
+XNpulse_fall_b pulse_fall_mid fall_2 vss vss sg13_hv_nmos w=0.5u l=1u
 
 * OR settle with both pulses
 XPpre_a pre_x settle_n vdd vdd sg13_lv_pmos w=0.5u l=1u
 XPpre_b pre_x pulse_rise_n vdd vdd sg13_lv_pmos w=0.5u l=1u
 XPpre_c pre_x pulse_fall_n vdd vdd sg13_lv_pmos w=0.5u l=1u
-XNpre_a pre_x settle_n pre_mid_a vss sg13_lv_nmos w=0.5u l=1u
-XNpre_b pre_mid_a pulse_rise_n pre_mid_b vss sg13_lv_nmos w=0.5u l=1u
-XNpre_c pre_mid_b pulse_fall_n vss vss sg13_lv_nmos w=0.5u l=1u
+XNpre_a pre_x settle_n pre_mid_a vss sg13_hv_nmos w=0.5u l=1u
+XNpre_b pre_mid_a pulse_rise_n pre_mid_b vss sg13_hv_nmos w=0.5u l=1u
+XNpre_c pre_mid_b pulse_fall_n vss vss sg13_hv_nmos w=0.5u l=1u
 
 * drive pre and pre_n
 XPpre_n pre_n pre_x vdd vdd sg13_lv_pmos w=1u l=0.5u
-XNpre_n pre_n pre_x vss vss sg13_lv_nmos w=0.5u l=1u
+XNpre_n pre_n pre_x vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPpre pre pre_n vdd vdd sg13_lv_pmos w=1u l=0.5u
-XNpre pre pre_n vss vss sg13_lv_nmos w=0.5u l=1u
+XNpre pre pre_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * Time the hold after pre falls. The timer is held at vdd while pre is high, so a new pre
 * restarts it, and two stacked vps copies discharge it at 5 nA afterwards.
-XMhold_reset timer pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMhold_enable timer pre_n timer_sink vss sg13_lv_nmos w=0.5u l=1u
+XMhold_reset timer pre_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide against leakage into the 5 nA ramp
+XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
 XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
-XCtimer_a timer vss jerlo_mim w=40u l=40u $ 2.4 pF
-XCtimer_b timer vss jerlo_mim w=40u l=40u $ 2.4 pF: about 0.75 ms to the detector threshold
+XCtimer_a timer vss jerlo_mim w=53u l=53u $ 4.2 pF
+XCtimer_b timer vss jerlo_mim w=53u l=53u $ 4.2 pF: 0.65 to 0.87 ms to the detector threshold
 
 * Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
 * current rises by about a third from the slow corner to the fast one, and a threshold that
 * falls with it keeps the hold inside 0.6 to 0.9 ms at every corner and supply.
-XNtimer_1 timer_1 timer vss vss sg13_lv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
+XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
 XPtimer_load timer_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
 XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
 XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u
+XPtimer_latch timer_1 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XPtimer_2 timer_2 timer_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNtimer_2 timer_2 timer_1 vss vss sg13_lv_nmos w=0.3u l=2u
+XNtimer_2 timer_2 timer_1 vss vss sg13_hv_nmos w=0.3u l=2u
 XPtimer_3 timer_3 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNtimer_3 timer_3 timer_2 vss vss sg13_lv_nmos w=0.3u l=2u
+XNtimer_3 timer_3 timer_2 vss vss sg13_hv_nmos w=0.3u l=2u
 
 * OR pre with the timer
 XPhold_a hold_x pre_n vdd vdd sg13_lv_pmos w=0.5u l=1u
 XPhold_b hold_x timer_3 vdd vdd sg13_lv_pmos w=0.5u l=1u
-XNhold_a hold_x pre_n hold_mid vss sg13_lv_nmos w=0.5u l=1u
-XNhold_b hold_mid timer_3 vss vss sg13_lv_nmos w=0.5u l=1u
+XNhold_a hold_x pre_n hold_mid vss sg13_hv_nmos w=0.5u l=1u
+XNhold_b hold_mid timer_3 vss vss sg13_hv_nmos w=0.5u l=1u
 
 * drive hold and hold_n
 XPhold_n hold_n hold_x vdd vdd sg13_lv_pmos w=1u l=0.5u
-XNhold_n hold_n hold_x vss vss sg13_lv_nmos w=0.5u l=1u
+XNhold_n hold_n hold_x vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPhold hold hold_n vdd vdd sg13_lv_pmos w=1u l=0.5u
-XNhold hold hold_n vss vss sg13_lv_nmos w=0.5u l=1u
+XNhold hold hold_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * add wire loads
 XCw_settle_n settle_n vss cparasitic c=2f

@@ -21,19 +21,19 @@ IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.I)
 # Away from balance the pseudo-resistors carry under 1e-16 A, below that round-off, and Newton
 # wanders. Every point is therefore reached by continuation: first with SHUNT from every node to
 # ground, where Newton converges to a state near balance, then from that state as start values
-# with no shunt. Which tolerance Newton meets first differs from corner to corner, so these are
-# tried in turn.
-SHUNT = "1e-16"
+# with no shunt. Which tolerance and which shunt Newton meets first differ from corner to corner,
+# so these are tried in turn.
+SHUNTS = ("1e-16", "1e-14", "1e-15", "1e-13")
 OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 
-# Some transients stop with "timestep too small" where the settle control's hold ends, at a
-# point that stays put when the method or the solver changes and moves with the maximum step.
-# The settle control alone reproduces it at the slow corner. Such a run is repeated with other
-# maximum steps, and each retry is printed. The trapezoidal method comes last, since it rings
-# on capacitor currents such as the supply's, and backward Euler is never tried, since it damps
-# the circuit's own ringing.
-RETRIES = ((None, 1.0), (None, 0.8), (None, 0.6), (None, 0.45), (None, 0.3), (None, 0.2), (None, 0.14),
-           ("method=trap", 0.2))
+# Some transients stop with "timestep too small" at an internal edge of the settle control,
+# where a node of the kit's MOS turns to NaN and every smaller step fails too. The edge that
+# fails stays put when the method, the solver or the tolerances change, and comes and goes with
+# the maximum step, so such a run is repeated with other maximum steps, and each retry is
+# printed. The trapezoidal method comes last, since it rings on capacitor currents such as the
+# supply's, and backward Euler is never tried, since it damps the circuit's own ringing.
+RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + (
+    ("method=trap", 0.2),)
 
 
 class RunError(Exception):
@@ -137,17 +137,20 @@ def solve_op(folder, deck, start="", name="op"):
     """Solve the deck's operating point by Newton, shunted first; return the point and its tolerance."""
     failures = []
     for tolerance in OP_TOLERANCES:
-        try:
-            shunted = newton(folder, ahead_of_control(deck, start + f".option gshunt={SHUNT}\n"),
-                             tolerance, f"{name}_shunted")
-            point = newton(folder, ahead_of_control(deck, initial_state(shunted, deck, ".nodeset")),
-                           tolerance, name)
-        except RunError as error:
-            failures.append(f"{tolerance} V: {error}")
-            print(f"spicerun: {name}: no operating point by Newton at vntol={tolerance}", file=sys.stderr)
-            continue
-        print(f"spicerun: {name}: operating point by Newton at vntol={tolerance}", file=sys.stderr)
-        return point, tolerance
+        for shunt in SHUNTS:
+            try:
+                shunted = newton(folder, ahead_of_control(deck, start + f".option gshunt={shunt}\n"),
+                                 tolerance, f"{name}_shunted")
+                point = newton(folder, ahead_of_control(deck, initial_state(shunted, deck, ".nodeset")),
+                               tolerance, name)
+            except RunError as error:
+                failures.append(f"{tolerance} V, shunt {shunt} S: {error}")
+                print(f"spicerun: {name}: no operating point by Newton at vntol={tolerance} from a"
+                      f" {shunt} S shunt", file=sys.stderr)
+                continue
+            print(f"spicerun: {name}: operating point by Newton at vntol={tolerance} from a {shunt} S shunt",
+                  file=sys.stderr)
+            return point, tolerance
     raise RunError(f"{name}: " + "; ".join(failures))
 
 

@@ -59,10 +59,10 @@ def test_check_log_refuses_fallback_errors_and_no_analysis(log):
         spicerun.check_log(log)
 
 
-def test_retries_try_smaller_steps_before_the_trapezoidal_method():
+def test_retries_try_other_steps_before_the_trapezoidal_method():
     factors = [factor for _, factor in spicerun.RETRIES]
     assert spicerun.RETRIES[0] == (None, 1.0)
-    assert factors == sorted(factors, reverse=True)
+    assert len(set(factors[:-1])) == len(factors) - 1
     assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(spicerun.RETRIES) - 1
     assert all(option != "maxord=1" for option, _ in spicerun.RETRIES)
 
