@@ -127,11 +127,9 @@ def read_idd(path):
 
 
 def transient_op(folder):
-    """The first log in the folder that reports ngspice's transient start, or None."""
-    for log in sorted(folder.glob("*.log")):
-        if "transient op" in log.read_text(errors="replace").lower():
-            return log
-    return None
+    """Names of the logs in the folder that report ngspice's transient start."""
+    return [log.name for log in sorted(folder.glob("*.log"))
+            if "transient op" in log.read_text(errors="replace").lower()]
 
 
 def read_point(folder):
@@ -139,9 +137,9 @@ def read_point(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise PointError(f"{folder}: no such folder")
-    log = transient_op(folder)
-    if log is not None:
-        raise PointError(f"{log}: Transient op")
+    logs = transient_op(folder)
+    if logs:
+        raise PointError(f"Transient op in {', '.join(logs)}")
     point = {"vntol": read_command_log(folder / "command.log")}
     point.update(read_ic(folder / "op.ic"))
     point.update(read_currents(folder / "currents.txt"))

@@ -111,7 +111,7 @@ def test_empty_file_fails(folder):
 def test_transient_op_fails(folder):
     with (folder / "run.log").open("a") as log:
         log.write("Note: Transient op started\n")
-    with pytest.raises(PointError, match="Transient op"):
+    with pytest.raises(PointError, match="Transient op in run.log"):
         points.read_point(folder)
 
 
