@@ -264,3 +264,33 @@ Two-phase settle in the channel (not kept yet)
    fast corner the pseudo-resistor midpoints then ran away to 1.06 V within 0.4 ms after release,
    where the chain is off and the gate follows above the midpoint. The blocks stay in ip/ with
    their block benches, and the channel keeps the first settle scheme.
+
+Channel operating point between the corners
+-------------------------------------------
+
+No Newton point with the extracted OTA at 1.32 V and at fast (open)
+   `make op-points` found no operating point by Newton at tt with 0 C and 1.32 V, at tt with
+   35 C and 1.32 V, and at fast with 0 C and with 35 C at 1.2 V. At every vntol the shunted run
+   or the run after it ended in ngspice's transient start. At tt with 0 C and 1.32 V, and at
+   fast with 0 C and with 35 C, the same continuation reaches Newton at 3 mV when the schematic
+   OTA is included ahead of the extracted one, and the extracted channel then reaches Newton at
+   3 mV from that point as start values, with every input difference under 3.5 mV. The extracted input pair's per-finger gate resistance, described under the channel
+   above, is the likely cause. A proposed fix is to solve every extracted deck from its
+   schematic point, as a mismatch sample starts from its nominal point.
+
+Input nodes sink below their far ends at 70 C (open)
+   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 10 to 12 mV below VCM
+   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. Each pseudo-resistor's
+   midpoint, which carries the wells of its chain and the reset switch's drain, sat 9 mV below
+   its far end, so the junction leakage of the midpoint to the substrate draws the chain's
+   femtoamperes. With the hold path removed from a
+   copy of the channel at slow and 70 C, ninn moved to 14 mV below OUT and OUT to within 0.2 mV
+   of VCM, so the extra drop on ninn is leakage into the hold path. Driving the chain wells from
+   a low-impedance copy of the midpoint, and the hold path's junctions from OUT, would take these
+   currents off the chain. The tail stayed at least 0.3 V from VDD at every point.
+
+Pseudo-resistor reference 34 to 54 % above its 10 nA design value
+   XNref in each pseudo-resistor read 13.4 to 15.4 nA at every point of `make op-points`. The
+   vps line is 25 stacked vbp copies, and the stack does not divide the current by 25. R at
+   zero bias stayed inside its range at the crossings in doc/runs/crossings.txt, so either the
+   design value or the stack must change.
