@@ -279,15 +279,15 @@ No Newton point with the extracted OTA at 1.32 V and at fast (open)
    schematic point, as a mismatch sample starts from its nominal point.
 
 Input nodes sink below their far ends at 70 C (open)
-   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 10 to 12 mV below VCM
-   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. Each pseudo-resistor's
-   midpoint, which carries the wells of its chain and the reset switch's drain, sat 9 mV below
-   its far end, so the junction leakage of the midpoint to the substrate draws the chain's
-   femtoamperes. With the hold path removed from a
-   copy of the channel at slow and 70 C, ninn moved to 14 mV below OUT and OUT to within 0.2 mV
-   of VCM, so the extra drop on ninn is leakage into the hold path. Driving the chain wells from
-   a low-impedance copy of the midpoint, and the hold path's junctions from OUT, would take these
-   currents off the chain. The tail stayed at least 0.3 V from VDD at every point.
+   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM
+   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. At slow and 70 C each
+   pseudo-resistor's midpoint, which carries the wells of its chain and the reset switch's
+   drain, sat 9 to 12 mV below its far end, so the junction leakage of the midpoint to the
+   substrate draws the chain's femtoamperes. With the hold path removed from a copy of the
+   channel at slow and 70 C, both input nodes sat 14 mV below their far ends and OUT came to
+   within 0.2 mV of VCM, so the extra drop on ninn is leakage into the hold path. A fix must
+   feed these junction currents from a low-impedance node rather than through the chain, for
+   example by driving the chain wells from a copy of the midpoint.
 
 Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    XNref in each pseudo-resistor read 13.4 to 15.4 nA at every point of `make op-points`. The
