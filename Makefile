@@ -89,15 +89,16 @@ crossings:
 
 # the channel's operating point between the corners, two sims at a time
 POINTS := build/points
-POINT_GROUPS := tt_box tt_mid slow fast
-POINT_COUNT := 9
+POINT_GROUPS := tt_box tt_mid slow fast fast_hot_low
+POINT_COUNT := 11
 
 op-points: $(VENV) layout
 	@mkdir -p $(RUNS) $(POINTS)
-	$(SIGNOFF) sim $(CONFIG) op -j 1 --corner tt --at temp=0,70 --at vdd=1.08,1.32 --out $(POINTS)/tt_box > $(POINTS)/tt_box.txt 2>&1 & \
-	( $(SIGNOFF) sim $(CONFIG) op -j 1 --corner tt --at temp=35 --at vdd=1.2 --out $(POINTS)/tt_mid > $(POINTS)/tt_mid.txt 2>&1; \
-	  $(SIGNOFF) sim $(CONFIG) op -j 1 --corner slow --at temp=35,70 --at vdd=1.2 --out $(POINTS)/slow > $(POINTS)/slow.txt 2>&1; \
-	  $(SIGNOFF) sim $(CONFIG) op -j 1 --corner fast --at temp=0,35 --at vdd=1.2 --out $(POINTS)/fast > $(POINTS)/fast.txt 2>&1 ) & \
+	( $(SIGNOFF) sim $(CONFIG) op -j 1 --corner tt --at temp=0,70 --at vdd=1.08,1.32 --out $(POINTS)/tt_box > $(POINTS)/tt_box.txt 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) op -j 1 --corner tt --at temp=35 --at vdd=1.2,1.32 --out $(POINTS)/tt_mid > $(POINTS)/tt_mid.txt 2>&1 ) & \
+	( $(SIGNOFF) sim $(CONFIG) op -j 1 --corner slow --at temp=35,70 --at vdd=1.2 --out $(POINTS)/slow > $(POINTS)/slow.txt 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) op -j 1 --corner fast --at temp=0,35 --at vdd=1.2 --out $(POINTS)/fast > $(POINTS)/fast.txt 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) op -j 1 --corner fast --at temp=70 --at vdd=1.08 --out $(POINTS)/fast_hot_low > $(POINTS)/fast_hot_low.txt 2>&1 ) & \
 	wait
 	$(MAKE) op-points-report
 

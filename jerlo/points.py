@@ -6,13 +6,15 @@ import re
 import sys
 from pathlib import Path
 
+from jerlo.spicerun import OP_TOLERANCES
+
 # Limits, in volts and amperes. The pseudo-resistors carry femtoamperes, so at equilibrium
 # each input node sits within a few mV of its resistor's far end (ninp against VCM, ninn
 # against OUT). OUT then rests within the OTA's offset of VCM, and the project's own
 # settle_recovery row holds OUT within 20 mV of VCM, so a resting point outside that band
-# would fail that row however long the run. The plan bounds the offset at 1.2 mV for the
-# worst mismatch seed and budgets 0.10 V across the tail at the slow corner. The mirrors
-# are held to 25 % of their design values, as the distributor's own bias_current row is.
+# would fail that row however long the run. The OTA's offset stays under 1.2 mV at the worst
+# mismatch seed, and the tail has 0.10 V of the slow corner's headroom. The mirrors are held
+# to 25 % of their design values, as the distributor's own bias_current row is.
 INPUT_LIMIT = 10e-3
 OUT_LIMIT = 20e-3
 OFFSET_LIMIT = 1.2e-3
@@ -20,7 +22,6 @@ TAIL_VSD_MIN = 0.10
 CURRENT_TOLERANCE = 0.25
 VBP_DESIGN = 250e-9
 REFERENCE_DESIGN = 10e-9
-TOLERANCES = {"3e-3", "1e-3", "1e-2", "3e-4"}
 
 NODES = {"vdd": "vdd", "vcm": "vcm", "out": "out", "ninp": "xdut.xcore.ninp",
          "ninn": "xdut.xcore.ninn", "tail": "xdut.xcore.xota.tail"}
@@ -72,7 +73,7 @@ def read_command_log(path):
     for line in read_lines(path):
         met = MET.match(line)
         if met:
-            if met.group(1) not in TOLERANCES:
+            if met.group(1) not in OP_TOLERANCES:
                 raise PointError(f"{path}: unknown tolerance in {line!r}")
             tolerance = met.group(1)
         elif line.startswith("spicerun: ") and not any(pattern.match(line) for pattern in PROGRESS):

@@ -160,6 +160,12 @@ def test_garbled_current_fails(folder):
         points.read_point(folder)
 
 
+def test_unknown_tolerance_fails(folder):
+    replace(folder / "command.log", "Newton at vntol=1e-3", "Newton at vntol=5e-2")
+    with pytest.raises(PointError, match="unknown tolerance"):
+        points.read_point(folder)
+
+
 # command line
 
 def test_main_passes_and_counts(folder, capsys):

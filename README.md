@@ -312,7 +312,7 @@ file, on an unparsed line, or on any of these limits:
 |---|---|---|
 | ninp - VCM, ninn - OUT | within 10 mV | the pseudo-resistors carry femtoamperes at rest |
 | OUT - VCM | within 20 mV | the settle_recovery row holds OUT to 20 mV of VCM |
-| ninn - ninp | within 1.2 mV | the plan's bound on the OTA offset at the worst seed |
+| ninn - ninp | within 1.2 mV | the OTA's offset at the worst mismatch seed |
 | tail VSD | at least 0.10 V | the tail's share of the slow corner's headroom |
 | vbp diode | 250 nA within 25 % | as the distributor's bias_current row |
 | XNref | 10 nA within 25 % | as the distributor's bias_current row |
