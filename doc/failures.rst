@@ -269,18 +269,20 @@ Channel operating point between the corners
 -------------------------------------------
 
 No Newton point with the extracted OTA at 1.32 V and at fast (open)
-   `make op-points` found no operating point by Newton at tt with 0 C and 1.32 V, at tt with
-   35 C and 1.32 V, and at fast with 0 C and with 35 C at 1.2 V. At every vntol the shunted run
-   or the run after it ended in ngspice's transient start. At tt with 0 C and 1.32 V, and at
-   fast with 0 C and with 35 C, the same continuation reaches Newton at 3 mV when the schematic
-   OTA is included ahead of the extracted one, and the extracted channel then reaches Newton at
-   3 mV from that point as start values, with every input difference under 3.5 mV. The extracted input pair's per-finger gate resistance, described under the channel
+   `make op-points` found no operating point by Newton at tt with 1.32 V at 0 C and 35 C, at
+   fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V. At every vntol the shunted
+   run or the run after it ended in ngspice's transient start. At tt with 0 C and 1.32 V, at
+   fast with 0 C and with 35 C at 1.2 V, and at fast with 70 C and 1.08 V, the same
+   continuation reaches Newton at 3 mV when the schematic OTA is included ahead of the
+   extracted one, and the extracted channel then reaches Newton at 3 mV from that point as
+   start values. The extracted input pair's per-finger gate resistance, described under the channel
    above, is the likely cause. A proposed fix is to solve every extracted deck from its
    schematic point, as a mismatch sample starts from its nominal point.
 
 Input nodes sink below their far ends at 70 C (open)
    At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM
-   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. At slow and 70 C each
+   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. The op bench at the
+   fast corner itself (70 C, 1.32 V) reached Newton with ninn 18 mV below OUT. At slow and 70 C each
    pseudo-resistor's midpoint, which carries the wells of its chain and the reset switch's
    drain, sat 9 to 12 mV below its far end, so the junction leakage of the midpoint to the
    substrate draws the chain's femtoamperes. With the hold path removed from a copy of the

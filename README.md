@@ -273,7 +273,7 @@ typical on the previous one, before the operating point was solved as described 
 | target | what it shows | result |
 |---|---|---|
 | op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold from hold_r | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.46 GOhm |
-| op-points | the channel's Newton operating point at nine points between the corners, judged by jerlo/points.py | no point passes (see the next section) |
+| op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | no point passes (see the next section) |
 | hold-r | the hold path's resistance at zero bias | 1.46, 1.50, 1.45 GOhm at tt, slow, fast; 1.57 GOhm at fast and 1.08 V |
 | pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | 4.31e13 Ohm, 0.037 Hz with Cf |
 | recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s | the deck was extended to 1 s and both signs on this landing and has not been run yet; the earlier 6 ms run ended 711 mV above VCM |
@@ -290,16 +290,16 @@ does not return to VCM within milliseconds, because the weak feedback switch sat
 ## Operating points between the corners
 
 The channel must reach its operating point by Newton anywhere inside the specification's ranges,
-not only at the three corners. `make op-points` runs the op bench at nine points, two
+not only at the three corners. `make op-points` runs the op bench at eleven points, two
 simulations at a time, and `python3 -m jerlo.points` reads each run folder and prints one row a
 point into doc/runs/op_points.txt. `make op-points-report` judges the same folders again
 without simulating.
 
 | process | temperature and supply |
 |---|---|
-| tt | 0 C and 70 C, each at 1.08 V and 1.32 V; 35 C at 1.2 V |
+| tt | 0 C and 70 C, each at 1.08 V and 1.32 V; 35 C at 1.2 V and 1.32 V |
 | slow | 35 C and 70 C at 1.2 V |
-| fast | 0 C and 35 C at 1.2 V |
+| fast | 0 C and 35 C at 1.2 V; 70 C at 1.08 V |
 
 The node voltages come from op.ic, the Newton solution that the bench's transient starts from.
 The op bench also prints the drain currents of the vbp diode and of each pseudo-resistor's
@@ -320,8 +320,9 @@ file, on an unparsed line, or on any of these limits:
 Newton accepts each point at 3 mV of node change (1 mV where it misses), so the input
 differences are known to about that much.
 
-The last run found no point that passes. Newton missed at tt with 0 C and 1.32 V and at fast
-with 0 C and with 35 C at 1.2 V, and each of these runs fell back to a transient start. At 70 C
+The last run found no point that passes. Newton missed at tt with 1.32 V at 0 C and 35 C, at
+fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V, and each of these runs fell
+back to a transient start. At 70 C
 both input nodes sat 10 to 12 mV below their far ends, and ninn 20 to 23 mV below OUT. At every
 point the pseudo-resistor reference read 13.4 to 15.4 nA against its 10 nA design value. The
 failure record has the causes found so far.
