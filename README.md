@@ -322,10 +322,9 @@ differences are known to about that much.
 
 The last run found no point that passes. Newton missed at tt with 1.32 V at 0 C and 35 C, at
 fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V, and each of these runs fell
-back to a transient start. At 70 C
-both input nodes sat 10 to 12 mV below their far ends, and ninn 20 to 23 mV below OUT. At every
-point the pseudo-resistor reference read 13.4 to 15.4 nA against its 10 nA design value. The
-failure record has the causes found so far.
+back to a transient start. At 70 C ninp sat 9.8 to 11.8 mV below VCM and ninn 20 to 23 mV below
+OUT. At every point the pseudo-resistor reference read 13.4 to 15.4 nA against its 10 nA design
+value. The failure record has the causes found so far.
 
 ## Block benches at the crossings
 
