@@ -275,3 +275,35 @@ Hold time outside 0.6 to 0.9 ms at the passive crossings (open)
    changed here. The proposed fix is to start the ramp from a level that does not follow VDD, for
    example the top of a diode stack fed from a vps copy, and then to centre the hold near
    0.73 ms. The hold_time_short and hold_time_long rows of benches/crossings.toml hold the case.
+
+Channel operating point between the corners
+-------------------------------------------
+
+No Newton point with the extracted OTA at 1.32 V and at fast (open)
+   `make op-points` found no operating point by Newton at tt with 1.32 V at 0 C and 35 C, at
+   fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V. At every vntol the shunted
+   run or the run after it ended in ngspice's transient start. At tt with 0 C and 1.32 V, at
+   fast with 0 C and with 35 C at 1.2 V, and at fast with 70 C and 1.08 V, the same
+   continuation reaches Newton at 3 mV when the schematic OTA is included ahead of the
+   extracted one, and the extracted channel then reaches Newton at 3 mV from that point as
+   start values. The extracted input pair's per-finger gate resistance, described under the channel
+   above, is the likely cause. A proposed fix is to solve every extracted deck from its
+   schematic point, as a mismatch sample starts from its nominal point.
+
+Input nodes sink below their far ends at 70 C (open)
+   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM
+   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. The op bench at the
+   fast corner itself (70 C, 1.32 V) reached Newton with ninn 18 mV below OUT. At slow and 70 C each
+   pseudo-resistor's midpoint, which carries the wells of its chain and the reset switch's
+   drain, sat 9 to 12 mV below its far end, so the junction leakage of the midpoint to the
+   substrate draws the chain's femtoamperes. With the hold path removed from a copy of the
+   channel at slow and 70 C, both input nodes sat 14 mV below their far ends and OUT came to
+   within 0.2 mV of VCM, so the extra drop on ninn is leakage into the hold path. A fix must
+   feed these junction currents from a low-impedance node rather than through the chain, for
+   example by driving the chain wells from a copy of the midpoint.
+
+Pseudo-resistor reference 34 to 54 % above its 10 nA design value
+   XNref in each pseudo-resistor read 13.4 to 15.4 nA at every point of `make op-points`. The
+   vps line is 25 stacked vbp copies, and the stack does not divide the current by 25. R at
+   zero bias stayed inside its range at the crossings in doc/runs/crossings.txt, so either the
+   design value or the stack must change.
