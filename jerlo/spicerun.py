@@ -180,13 +180,41 @@ def nominal(deck, header):
     return ahead_of_control(deck.replace(f'.include "{header}"', f'.include "{path}"'), ".param jerlo_mim_draw=0\n")
 
 
-def operating_point(folder, deck, header):
-    """The operating point by Newton; a mismatch sample starts from its corner's nominal point."""
+def schematic(deck, netlist, root):
+    """The deck with each cell that signoff extracted put back as its schematic, or None."""
+    text = Path(netlist).read_text()
+    cells = re.findall(r"(?m)^\*\s*(\w+), extracted by Magic\s*$", text)
+    if not cells:
+        return None
+    for cell in cells:
+        source = Path(root) / "ip" / f"{cell}.spice"
+        if not source.is_file():
+            raise RunError(f"no schematic {source} for the extracted cell {cell}")
+        body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", source.read_text())
+        pattern = re.compile(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*")
+        if not body or not pattern.search(text):
+            raise RunError(f"no subcircuit {cell} in {source} or in {netlist}")
+        text = pattern.sub(lambda match: body.group(0), text, count=1)
+        text = text.replace(f"* {cell}, extracted by Magic", f"* {cell}, schematic in place of its extraction")
+    path = Path(netlist).with_name("cells_schematic.spice")
+    path.write_text("* the sign-off cells with every extracted cell as its schematic\n" + text)
+    return deck.replace(f'.include "{netlist}"', f'.include "{path}"')
+
+
+def operating_point(folder, deck, header, netlist, root):
+    """The operating point by Newton, started from the schematic's point and, for a mismatch sample,
+    from its corner's nominal point."""
+    start = ""
     plain = nominal(deck, header)
-    if plain is None:
-        return solve_op(folder, deck)
-    point, _ = solve_op(folder, plain, name="nominal")
-    return solve_op(folder, deck, initial_state(point, deck, ".nodeset"))
+    first = plain if plain is not None else deck
+    drawn = schematic(first, netlist, root)
+    if drawn is not None:
+        point, _ = solve_op(folder, drawn, name="schematic")
+        start = initial_state(point, deck, ".nodeset")
+    if plain is not None:
+        point, _ = solve_op(folder, plain, start, name="nominal")
+        start = initial_state(point, deck, ".nodeset")
+    return solve_op(folder, deck, start)
 
 
 def run(folder, text, retries=RETRIES):
@@ -228,7 +256,7 @@ def main(argv=None):
         deck = compose(args.deck.read_text(), header, netlist, Path.cwd())
         if args.op_first:
             print(f"spicerun: {args.deck}: solving the operating point", file=sys.stderr)
-            point, tolerance = operating_point(folder, deck, header)
+            point, tolerance = operating_point(folder, deck, header, netlist, Path.cwd())
             if args.nodeset or not re.search(r"(?im)^\s*tran\b", CONTROL.search(deck).group(0)):
                 start = initial_state(point, deck, ".nodeset") + f".option vntol={tolerance}\n"
             else:

@@ -118,3 +118,29 @@ def test_nominal_of_a_nominal_run_is_none(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n")
     assert spicerun.nominal(spicerun.compose(DECK, header, "n", tmp_path), header) is None
+
+
+def test_schematic_puts_the_drawn_cell_back(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "cell_a.spice").write_text("* a\n.subckt cell_a x y\nR1 x y 1k\n.ends cell_a\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cell_a, extracted by Magic\n.subckt cell_a x y\nC0 x y 1f\n.ends\n"
+                       ".subckt cell_b x\nR2 x 0 1\n.ends cell_b\n")
+    deck = f'title\n.include "{netlist}"\n.control\n.endc\n'
+    drawn = spicerun.schematic(deck, netlist, tmp_path)
+    text = (tmp_path / "cells_schematic.spice").read_text()
+    assert str(tmp_path / "cells_schematic.spice") in drawn
+    assert "R1 x y 1k" in text and "C0 x y 1f" not in text and "R2 x 0 1" in text
+
+
+def test_schematic_of_a_netlist_with_nothing_extracted_is_none(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell_b x\nR2 x 0 1\n.ends cell_b\n")
+    assert spicerun.schematic("title\n", netlist, tmp_path) is None
+
+
+def test_schematic_without_its_source_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cell_a, extracted by Magic\n.subckt cell_a x y\nC0 x y 1f\n.ends\n")
+    with pytest.raises(RunError):
+        spicerun.schematic("title\n", netlist, tmp_path)
