@@ -236,17 +236,22 @@ Idle current of 70 nA at the fast corner
    logic NMOS are now sg13_hv_nmos, which leak about 1 pA each there. The thin-oxide PMOS were
    kept, because they leak under 40 pA.
 
-Control transient stops at an internal edge (open)
-   The first control, with cap_cmim on its ramp nodes, stopped with "timestep too small" where
-   the pulse after a falling short edge ended. The ramp nodes now use cmim_core, the ramp
-   detectors have weak loads with no floating node, the bench steps at most 0.3 us, and the
-   block-bench runs at the four corners pass. Copies of the bench with step limits of 0.3, 0.4,
-   0.5, 0.6, 0.7, 0.8, 1 and 2 us still stopped at an internal edge (a pulse end or the hold end)
-   in 2 of 8 runs at slow and 1 of 8 at fast, and in none at typical or at fast with 1.08 V. The
-   failure stayed with thin-oxide logic, with the enable switches removed, with a Schmitt first
-   stage and with a plain diode in place of the distributor's vps line, and ngspice named a
-   supply or bias node each time. abstol=1e-13 or rshunt=1e14 let the one failing case tried run
-   to its end, but neither was adopted.
+Control transient stops at an internal edge (partly mended)
+   The control stopped some transients with "timestep too small", and with ngspice's debug
+   output on, every such stop begins with "non-convergence, node vdd is nan": one evaluation of
+   the kit's MOS returns NaN, and every smaller step fails after it. The edge that fails stays
+   put when the method, the solver (KLU), the tolerances, gmin, a 1e12 Ohm shunt on every node or
+   2 fF on every node change, and comes and goes with the maximum step. In a deck of the control
+   alone at slow, cutting the line from the fall detector's second inverter to its gate
+   removed the stop (8 of 8 step limits), and so did a PMOS that latches each detector once its
+   second inverter has switched. With the latches the control alone ran 16 of 16 step limits
+   at slow, and they are kept. Two plain thin-oxide inverters fed by a 1 ms ramp show the same
+   NaN warnings at slow and at typical, and none at fast and 70 C, so the cause lies with the
+   model and not with this control. The channel's transients still stop at slow, where the
+   hold ends or during the supply ramp of the start-up bench. spicerun repeats such a run with
+   twelve maximum steps and then the trapezoidal method, and each try is printed in the run's
+   command.log. A control built from thin-oxide devices only, tried against the NaN, lost the
+   channel's operating point at slow (the fall ramp's detector) and was not kept.
 
 Follower missed 5 mV against the OTA's 0.5 uA
    A single-stage class-AB follower holds OUT within the load current over its transconductance,
@@ -254,16 +259,27 @@ Follower missed 5 mV against the OTA's 0.5 uA
    a gain of about 12, now drives the output pair, and the error is 2.8 to 3.7 mV over the
    corners.
 
-Two-phase settle in the channel (not kept yet)
+Two-phase settle in the channel, first try (not kept)
    The precharge pair, midpoint resets, the OTA's node-1 hold, the control, the follower and the
-   hold path were wired into the channel once. Three faults kept it out of this landing. The
-   control's ramps stopped the channel's transients with a NaN at the supply at most step
-   sequences tried, although the same control passes its own block bench. The midpoint reset
-   switch moved the pseudo-resistor midpoints by 30 to 100 mV at release through its channel
-   charge, and those relax over about 0.1 s; a half-size dummy on pre_n overshot by 45 mV. At the
-   fast corner the pseudo-resistor midpoints then ran away to 1.06 V within 0.4 ms after release,
-   where the chain is off and the gate follows above the midpoint. The blocks stay in ip/ with
-   their block benches, and the channel keeps the first settle scheme.
+   hold path were wired into the channel once before. The control's ramps stopped the
+   transients with a NaN (above), the midpoint reset moved the midpoints by 30 to 100 mV at
+   release, and at the fast corner the midpoints ran away to 1.06 V after release.
+
+Two-phase settle in the channel, second try (kept)
+   The operating point came first. With the follower and the hold path in the channel, Newton
+   failed at every tolerance, although each block solves on its own bench. The follower's inner
+   nodes and the hold path's reference float when the block is off, so they are now tied to a
+   rail while off (three NMOS in the follower, two PMOS in the hold path). Newton still failed
+   with the hold path's off device beside OUT. The input nodes carry under 1e-16 A through the
+   pseudo-resistors away from balance, less than the round-off of the thick-oxide gate
+   resistance beside them, so Newton wanders there. Every operating point is now reached by
+   continuation: first with gshunt (1e-16 S from every node to ground, then 1e-14, 1e-15 and
+   1e-13 S in turn), whose state is far from balance (ninp 0.1 V at typical), then by Newton from
+   that state with no shunt, which met 1 mV at the first try in the runs made. An extracted
+   deck first solves its schematic the same way and starts from that point. The cost is two to
+   six operating-point runs a bench. The midpoint resets now leave each midpoint within a few
+   mV of VCM, and no runaway was seen at fast, since the follower now holds OUT at VCM during
+   the precharge.
 
 Hold time outside 0.6 to 0.9 ms at the passive crossings (open)
    The hold timer runs 564 us at ss, 1.08 V, 0 C with bcs MIM and 1060 us at ff, 1.32 V, 70 C

@@ -19,14 +19,15 @@ XNshort_buf short_buf short_n vss vss sg13_hv_nmos w=0.5u l=2u
 XMrise_reset rise short_buf vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide: thin-oxide leakage would bend the 10 nA ramp at fast
 XMrise_enable rise short_buf rise_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMrise_sink rise_sink vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
-XCrise rise vss jerlo_mim w=57u l=57u $ 4.9 pF: 170 to 220 us to the detector threshold
+XCrise rise vss jerlo_mim w=52u l=52u $ 4.0 pF: about 200 us to the detector's trip point
 XNrise_1 rise_1 rise vss vss sg13_hv_nmos w=1u l=1u $ detector, as for the hold below
-XPrise_load rise_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
+XPrise_load rise_top rise vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load, off while the ramp is high
 XPrise_gate rise_1 short_n rise_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while short is low
 XCrise_1 rise_1 vss jerlo_mim w=3.6u l=3.6u $ 20 fF
 * Latch the detector once its output passes the next inverter. A slow detector edge through the
 * logic stopped the transients with a NaN at the supply; the detector outruns this PMOS on reset.
-XPrise_latch rise_1 rise_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
+XPrise_latch rise_1 rise_2 vdd vdd sg13_lv_pmos w=0.3u l=10u
+XNrise_clamp rise_sink rise_1 vss vss sg13_lv_nmos w=0.3u l=10u $ empties the ramp once it has tripped, through the enable switch so that it never fights the reset
 XPrise_2 rise_2 rise_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNrise_2 rise_2 rise_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -40,12 +41,13 @@ XNpulse_rise_b pulse_rise_mid rise_2 vss vss sg13_hv_nmos w=0.5u l=1u
 XMfall_reset fall short_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ matched to the rising timer
 XMfall_enable fall short_n fall_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMfall_sink fall_sink vps vss vss sg13_lv_nmos w=1u l=10u
-XCfall fall vss jerlo_mim w=57u l=57u
+XCfall fall vss jerlo_mim w=52u l=52u
 XNfall_1 fall_1 fall vss vss sg13_hv_nmos w=1u l=1u
-XPfall_load fall_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+XPfall_load fall_top fall vdd vdd sg13_lv_pmos w=0.15u l=10u
 XPfall_gate fall_1 short_buf fall_top vdd sg13_lv_pmos w=0.5u l=0.5u
 XCfall_1 fall_1 vss jerlo_mim w=3.6u l=3.6u
-XPfall_latch fall_1 fall_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
+XPfall_latch fall_1 fall_2 vdd vdd sg13_lv_pmos w=0.3u l=10u
+XNfall_clamp fall_sink fall_1 vss vss sg13_lv_nmos w=0.3u l=10u
 XPfall_2 fall_2 fall_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNfall_2 fall_2 fall_1 vss vss sg13_hv_nmos w=0.3u l=2u
 
@@ -75,17 +77,18 @@ XMhold_reset timer pre_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide agains
 XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
 XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
-XCtimer_a timer vss jerlo_mim w=53u l=53u $ 4.2 pF
-XCtimer_b timer vss jerlo_mim w=53u l=53u $ 4.2 pF: 0.65 to 0.87 ms to the detector threshold
+XCtimer_a timer vss jerlo_mim w=47u l=47u $ 3.3 pF
+XCtimer_b timer vss jerlo_mim w=47u l=47u $ 3.3 pF: about 0.75 ms to the detector's trip point
 
 * Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
 * current rises by about a third from the slow corner to the fast one, and a threshold that
 * falls with it keeps the hold inside 0.6 to 0.9 ms at every corner and supply.
 XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
-XPtimer_load timer_top vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load
+XPtimer_load timer_top timer vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load, off while the ramp is high
 XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
 XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u
-XPtimer_latch timer_1 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
+XPtimer_latch timer_1 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=10u
+XNtimer_clamp timer_sink timer_1 vss vss sg13_lv_nmos w=0.3u l=10u
 XPtimer_2 timer_2 timer_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNtimer_2 timer_2 timer_1 vss vss sg13_hv_nmos w=0.3u l=2u
 XPtimer_3 timer_3 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u

@@ -54,6 +54,16 @@ def compose(deck, header, netlist, root):
     return lines[0] + "\n" + body + ("\n" if not body.endswith("\n") else "")
 
 
+def compose_block(deck, header, netlist):
+    """A block deck with the sign-off header and the cells after its title."""
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise RunError("the deck has no title line")
+    if re.search(rf"(?im)^\.include\s+{re.escape(CHANNEL)}\s*$", deck):
+        raise RunError(f"a block deck must not include {CHANNEL}")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + lines[1:]) + "\n"
+
+
 def seconds_of(word):
     match = re.fullmatch(r"(?i)([-+\d.e]+)([fpnum]?)s?", word)
     if not match:
@@ -241,6 +251,8 @@ def main(argv=None):
     parser.add_argument("deck", type=Path, help="deck of the channel")
     parser.add_argument("--op-first", action="store_true",
                         help="start the deck from an operating point solved in a run of its own")
+    parser.add_argument("--block", action="store_true",
+                        help="run a block deck, which includes no channel, with the step-control retry alone")
     parser.add_argument("--nodeset", action="store_true",
                         help="pass that point as start values, not as a transient's initial state")
     args = parser.parse_args(argv)
@@ -253,8 +265,11 @@ def main(argv=None):
     try:
         if not args.deck.is_file():
             raise RunError(f"{args.deck}: no such deck")
-        deck = compose(args.deck.read_text(), header, netlist, Path.cwd())
-        if args.op_first:
+        if args.block:
+            deck = compose_block(args.deck.read_text(), header, netlist)
+        else:
+            deck = compose(args.deck.read_text(), header, netlist, Path.cwd())
+        if args.op_first and not args.block:
             print(f"spicerun: {args.deck}: solving the operating point", file=sys.stderr)
             point, tolerance = operating_point(folder, deck, header, netlist, Path.cwd())
             if args.nodeset or not re.search(r"(?im)^\s*tran\b", CONTROL.search(deck).group(0)):

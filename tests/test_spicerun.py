@@ -144,3 +144,15 @@ def test_schematic_without_its_source_fails(tmp_path):
     netlist.write_text("* cell_a, extracted by Magic\n.subckt cell_a x y\nC0 x y 1f\n.ends\n")
     with pytest.raises(RunError):
         spicerun.schematic("title\n", netlist, tmp_path)
+
+
+def test_compose_block_puts_header_and_cells_after_title():
+    lines = spicerun.compose_block("Block\nX1 a b cell\n.control\n.endc\n.end\n", "/h.spice", "/n.spice").splitlines()
+    assert lines[:4] == ["Block", '.include "/h.spice"', '.include "/n.spice"', "X1 a b cell"]
+
+
+def test_compose_block_refuses_channel_deck_and_missing_title():
+    with pytest.raises(RunError):
+        spicerun.compose_block("Title\n.include ip/jerlo_channel.spice\n.end\n", "h", "n")
+    with pytest.raises(RunError):
+        spicerun.compose_block("* no title\n.end\n", "h", "n")
