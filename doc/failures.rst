@@ -241,17 +241,21 @@ Control transient stops at an internal edge (partly mended)
    output on, every such stop begins with "non-convergence, node vdd is nan": one evaluation of
    the kit's MOS returns NaN, and every smaller step fails after it. The edge that fails stays
    put when the method, the solver (KLU), the tolerances, gmin, a 1e12 Ohm shunt on every node or
-   2 fF on every node change, and comes and goes with the maximum step. In a deck of the control
-   alone at slow, cutting the line from the fall detector's second inverter to its gate
-   removed the stop (8 of 8 step limits), and so did a PMOS that latches each detector once its
-   second inverter has switched. With the latches the control alone ran 16 of 16 step limits
-   at slow, and they are kept. Two plain thin-oxide inverters fed by a 1 ms ramp show the same
-   NaN warnings at slow and at typical, and none at fast and 70 C, so the cause lies with the
-   model and not with this control. The channel's transients still stop at slow, where the
-   hold ends or during the supply ramp of the start-up bench. spicerun repeats such a run with
-   twelve maximum steps and then the trapezoidal method, and each try is printed in the run's
-   command.log. A control built from thin-oxide devices only, tried against the NaN, lost the
-   channel's operating point at slow (the fall ramp's detector) and was not kept.
+   2 fF on every node change, and comes and goes with the maximum step. Two plain thin-oxide
+   inverters fed by a 1 ms ramp give the same NaN warnings at slow and at typical and none at
+   fast and 70 C, so the cause lies with the model, where a node sits at a rail with almost no
+   current. In a deck of the control alone at slow, cutting the fall detector's second
+   inverter from the next gate removed the stop. The detectors are now CMOS inverters (the weak
+   load's gate is on the ramp, so no current flows while the ramp is high), each is latched by
+   a weak PMOS once its second inverter has switched, and a weak NMOS behind the enable switch
+   empties the ramp once it has tripped. The control alone then ran 31 of 32 runs at slow (two
+   stimuli, eight step limits each). A first latch without the clamp drew a crowbar current
+   through the detector after the hold, and a first clamp on the ramp node itself fought the
+   reset at slow, so that the fall pulse never came; both were changed. The channel's
+   transients still stop now and then, so spicerun repeats such a run with eleven other
+   maximum steps and then the trapezoidal method, and each try is printed in the run's
+   command.log. A control built from thin-oxide devices only lost the channel's operating point
+   at slow (at the fall detector) and was not kept.
 
 Follower missed 5 mV against the OTA's 0.5 uA
    A single-stage class-AB follower holds OUT within the load current over its transconductance,

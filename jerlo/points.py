@@ -34,11 +34,11 @@ FIGURE_LINE = re.compile(r"^\w+ = \S+$")
 PROGRESS = [re.compile(pattern) for pattern in (
     r"^spicerun: \S+: solving the operating point$",
     r"^spicerun: \S+: running$",
-    r"^spicerun: \w+: no operating point by Newton at vntol=\S+$",
-    r"^spicerun: \w+: operating point by Newton at vntol=\S+$",
+    r"^spicerun: \w+: no operating point by Newton at vntol=\S+ from a \S+ S shunt$",
+    r"^spicerun: \w+: operating point by Newton at vntol=\S+ from a \S+ S shunt$",
     r"^spicerun: timestep too small, retrying .*$",
     r"^op: reading \S+$")]
-MET = re.compile(r"^spicerun: op: operating point by Newton at vntol=(\S+)$")
+MET = re.compile(r"^spicerun: op: operating point by Newton at vntol=(\S+) from a \S+ S shunt$")
 COLUMNS = [("point", 28), ("vntol", 6), ("ninp-VCM mV", 12), ("ninn-OUT mV", 12),
            ("OUT-VCM mV", 11), ("ninn-ninp mV", 13), ("tail VSD V", 11), ("vbp nA", 8),
            ("ref_p nA", 9), ("ref_n nA", 9), ("idd uA", 7), ("verdict", 0)]

@@ -65,7 +65,7 @@ def test_tail_out_of_saturation_fails(folder):
 
 def test_last_newton_tolerance_is_taken(folder):
     with (folder / "command.log").open("a") as log:
-        log.write("spicerun: op: operating point by Newton at vntol=1e-2\n")
+        log.write("spicerun: op: operating point by Newton at vntol=1e-2 from a 1e-14 S shunt\n")
     assert points.read_point(folder)["vntol"] == "1e-2"
 
 
@@ -149,7 +149,7 @@ def test_spicerun_error_fails(folder):
 
 
 def test_no_newton_point_fails(folder):
-    replace(folder / "command.log", "spicerun: op: operating point by Newton at vntol=1e-3\n", "")
+    replace(folder / "command.log", "spicerun: op: operating point by Newton at vntol=1e-3 from a 1e-16 S shunt\n", "")
     with pytest.raises(PointError, match="no operating point by Newton"):
         points.read_point(folder)
 

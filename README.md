@@ -132,21 +132,23 @@ This departs from the specification's sg13_lv device list for these devices only
 shorting gates on the pads are thick-oxide too, because every thin-oxide size leaked above
 100 pA into the electrodes at the fast corner.
 
-## Settle control, follower and hold path
+## Settling
 
-Three cells for the two-phase settle are built and checked on their own block benches. The
-channel does not instantiate them yet, because in the channel the control's ramps stopped
-ngspice with a NaN at most step sequences tried (doc/failures.rst).
+A pseudo-resistor moves its nodes only at femtoamperes, so the channel settles itself in two
+phases. While pre is high, a matched pair of thick-oxide NMOS switches (jerlo_settle) ties ninp
+and ninn to VCM, a switch in each pseudo-resistor ties its midpoint to VCM, the OTA holds node 1
+on its mirror node so its output stage idles, and the follower drives OUT to VCM. When pre
+falls, all of these open, and the hold path joins ninn to OUT for 0.6 to 0.9 ms. OUT then steps
+by about 117 times the OTA's offset plus the switches' uncancelled charge, and the hold path
+returns it to VCM with the time constant R_hold Cf, about 0.15 ms.
 
-The settle control raises pre while settle is high and for a pulse after every edge of short,
-without a clock. Each pulse is timed by a MIM ramp that a 10 nA copy of the vps diode discharges
-from vdd, and it ends when the ramp falls below the threshold of a thick-oxide NMOS with a weak
-load. Hold follows pre and stays high while a second ramp, held at vdd by pre and discharged at
-5 nA by two stacked vps copies, is above the same kind of threshold. A new pre recharges that ramp,
-so the hold restarts. The detector threshold is lowest at the fast corner, where the vps copies
-carry the most current, which keeps the hold time inside its window over the corners. The cell
-contains no latch, so its operating point is unique for every input state, and with settle low
-and short steady every ramp sits at a rail and no branch carries current.
+The settle control (jerlo_settle_ctl) raises pre while settle is high and for a pulse of about
+200 us after every edge of short, without a clock, and holds hold high while pre is high and
+for the hold time after it. Each time is set by a MIM ramp that a copy of the vps diode
+discharges from vdd, sensed by a CMOS inverter whose weak PMOS carries no current while the
+ramp is high. Once the detector has switched, a weak PMOS latches it and a weak NMOS behind the
+enable switch empties the ramp, so no current flows after the edge. A new pre recharges the
+hold ramp, so the hold restarts.
 
 | port | direction | function |
 |---|---|---|
