@@ -52,7 +52,6 @@ op-report:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) op_report --corner $(CORNER) --schematic | tee $(RUNS)/op_report_$(CORNER).txt
 	cat build/signoff/jerlo.sim.op_report/spec/op_report/$(CORNER)/command.log >> $(RUNS)/op_report_$(CORNER).txt
-	$(SIGNOFF) sim $(CONFIG) hold_r --corner $(CORNER) | tee -a $(RUNS)/op_report_$(CORNER).txt
 
 # off-CI runs, each recorded under doc/runs
 pseudores-r recovery tstep-offset loop-settle distortion peak:

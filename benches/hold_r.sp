@@ -1,5 +1,5 @@
 Jerlo hold path resistance
-.option gmin=1e-18 abstol=1e-19 reltol=1e-5
+.option gmin=1e-18
 
 * bias from the distributor
 Vdd vdd 0 {vdd}

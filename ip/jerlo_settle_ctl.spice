@@ -77,8 +77,8 @@ XMhold_reset timer pre_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide agains
 XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
 XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
 XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
-XCtimer_a timer vss jerlo_mim w=47u l=47u $ 3.3 pF
-XCtimer_b timer vss jerlo_mim w=47u l=47u $ 3.3 pF: about 0.75 ms to the detector's trip point
+XCtimer_a timer vss jerlo_mim w=49u l=49u $ 3.6 pF
+XCtimer_b timer vss jerlo_mim w=49u l=49u $ 3.6 pF: about 0.8 ms to the detector's trip point
 
 * Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
 * current rises by about a third from the slow corner to the fast one, and a threshold that

@@ -269,7 +269,7 @@ def main(argv=None):
             deck = compose_block(args.deck.read_text(), header, netlist)
         else:
             deck = compose(args.deck.read_text(), header, netlist, Path.cwd())
-        if args.op_first and not args.block:
+        if args.op_first:
             print(f"spicerun: {args.deck}: solving the operating point", file=sys.stderr)
             point, tolerance = operating_point(folder, deck, header, netlist, Path.cwd())
             if args.nodeset or not re.search(r"(?im)^\s*tran\b", CONTROL.search(deck).group(0)):
