@@ -145,9 +145,10 @@ Review of the first landing
 
 The first landing was reviewed against the requirements, and the settling, input-capacitor and
 operating-point parts of the plan were revised and read once more (cases S1 to S5). Each row
-names the run that covers it. Runs named with a bench and a corner come from
-`signoff sim signoff/jerlo.toml BENCH --corner C` on this landing, with the OTA drawn and
-extracted.
+names the run that covers it. Row figures come from `signoff run signoff/jerlo.toml` on this
+landing, and runs named with a bench and a corner from `signoff sim signoff/jerlo.toml BENCH
+--corner C`, with the OTA drawn and extracted. The off-CI runs marked (a) were made with the
+hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens the hold by 8 %.
 
 .. list-table::
    :header-rows: 1
@@ -163,43 +164,46 @@ extracted.
        70 C or at 1.08 V, because the start values were taken at typical. ac found no passband
        and noise read 5e8 uVrms at slow, and CMRR seed 28 had no operating point.
      - blocks every row at slow
-     - The nodeset is gone. Every channel bench first solves its operating point by Newton in a
-       run of its own, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV are tried in
-       turn where Newton misses), and then runs from that point. A mismatch sample starts that
-       solve from the nominal operating point of its corner (doc/failures.rst).
+     - The nodeset is gone. Every channel bench solves its operating point by Newton in runs of
+       its own: first with gshunt on every node, then with no shunt from that state, an
+       extracted deck from its schematic's point and a mismatch sample from its corner's
+       nominal point. The follower's and the hold path's inner nodes are tied while the block
+       is off (design failures record, Settle control and follower).
      - Every channel bench at tt, slow and fast, and cmrr and tstep over 30 samples, with no
-       fallback. The points between the corners are not run yet.
+       fallback. Points between the corners: POINTS
    * - L2
      - At the fast corner tran read 33.0 dB and the 10 Hz output grew over 300 ms.
      - blocks main_corners
      - The cause was the start state: the transient fallback left the pseudo-resistor chains
-       away from rest. From the Newton operating point tran reads 39.996 dB at fast, with the
+       away from rest. From the Newton operating point tran reads 39.998 dB at fast, with the
        50 Hz common mode kept in the bench.
      - tran at fast.
    * - L3
      - Settle leaves OUT 488 to 655 mV above VCM, which also spoils test_step at slow and fast.
      - blocks settle_recovery
-     - The two-phase settle (S1 to S5) is built as blocks with block benches, not yet in the
-       channel. test_step now holds at every corner from the Newton start (0.30 % to 2.73 %).
-     - settle_recovery, still missed (pending); tstep at every corner.
+     - The two-phase settle (S1 to S5) is in the channel.
+     - settle_recovery: 0.88, 0.84 and 0.99 mV at tt, slow and fast, 0.04 to 12.2 mV over 30
+       samples; test_step -0.12, -0.09 and -0.17 %.
    * - L4
      - The eight capacitors on ninp and ninn carried no mismatch.
      - hides a CMRR failure
      - jerlo_mim draws the kit's MIM mismatch once per instance when jerlo_mim_draw is 1,
        which the cmrr deck sets; it only runs as mismatch samples.
-     - cmrr over 30 samples on the extracted OTA: 69.9 to 73.6 dB; `make mim-draw`.
+     - cmrr over 30 samples on the extracted OTA: 70.2 to 74.5 dB; `make mim-draw`.
    * - L5
      - startup stopped at slow with "timestep too small" at the settle timer's edge.
      - blocks startup
-     - Transient benches retry with a smaller maximum step, and then with the trapezoidal
-       method, where ngspice stops on its step control. At slow the run now finishes, but OUT
-       has not returned, which is the settle_recovery fault.
-     - startup at every corner (pending at slow).
+     - The settle control's detectors are latched CMOS inverters, which removed the stop in the
+       control's own deck, and the channel's transients retry other maximum steps where a NaN
+       still stops them (design failures record, Settle control and follower).
+     - startup: 838, 842 and 740 us at tt, slow and fast.
    * - L6
      - The pseudo-resistor's follower stops tracking above VCM + 0.3 V at slow.
      - costs gain accuracy at slow
-     - Not mended yet.
-     - The 4 mV peak run was made at typical only.
+     - Not mended.
+     - The 4 mV peak run (a): 399.2 mV at OUT, 39.98 dB and a baseline shift of -4.7 mV at
+       slow, 397.7 mV, 39.95 dB and -3.8 mV at fast (398.7 mV, 39.97 dB and -3.5 mV at tt in an
+       earlier run), so the gain holds through the peak at slow.
    * - L7
      - The README's set-up was two raw commands, and `make plots` named a missing module.
      - costs the user's first run
@@ -210,31 +214,37 @@ extracted.
      - The release step is 117 Vos, against about 0.2 V of swing below VCM, and the hold path
        must lie between 1 and 2 GOhm for the 20 mV check at 4 ms.
      - blocks settle_recovery
-     - jerlo_hold: a T of two thick-oxide NMOS biased from a replica fed by a vps copy. The
-       operating-point report prints Vos and the release step.
+     - jerlo_hold: a T of two thick-oxide NMOS biased from a replica fed by a vps copy, on for
+       the control's hold after pre. The operating-point report prints Vos, the release step
+       and R_hold.
      - hold_r: 1.46, 1.50 and 1.45 GOhm at tt, slow and fast, 1.57 GOhm at fast and 1.08 V
-       (`make hold-r`); Vos and the step in `make op-report`.
+       (`make hold-r`); the operating-point report at tt: Vos 0.053 mV, release step 6.2 mV,
+       R_hold 1.46 GOhm (`make op-report`); settle_recovery at every corner and over 30
+       samples (L3).
    * - S2
      - OUT tied to VCM during settle hangs 120 pF on the VCM generator.
      - blocks startup, test-mode entry
-     - jerlo_follower drives OUT to VCM while settle is high, and the OTA holds node 1 on its
-       mirror node (XMhold), so the output stage idles.
-     - follower block bench at every corner; XMhold is in the drawn OTA, tied off in the
-       channel until the settle is wired.
+     - jerlo_follower drives OUT to VCM while pre is high, and the OTA holds node 1 on its
+       mirror node (XMhold, driven by pre_n), so the output stage idles.
+     - startup at every corner; tstep_offset at slow (a), INP and INN 20 mV apart before
+       short: step error -0.08 %, OUT 0.72 mV from VCM before the first inj edge.
    * - S3
      - Unequal precharge of ninp and ninn.
      - blocks startup and settle_recovery at slow
-     - One matched strong switch cell on both inputs is planned.
-     - Not built yet.
+     - One precharge cell (jerlo_settle, a thick-oxide NMOS) on each input, driven by pre.
+     - precharge_ron at the slow crossings: 0.396 MOhm (`make crossings`); startup at slow,
+       842 us. The recovery run was made at tt and fast, not at slow.
    * - S4
      - The pseudo-resistor midpoints keep their charge through settle.
      - baseline walk after an overload
-     - A reset switch from each midpoint to VCM was tried in the channel. Its charge moved the
-       midpoint by 30 to 100 mV at release, which relaxes over about 0.1 s (doc/failures.rst).
-     - Not kept; open.
+     - A thick-oxide NMOS in each pseudo-resistor ties its midpoint to VCM while pre is high.
+       Its charge leaves the midpoints 40 to 70 mV below their ends after release at fast, and
+       they relax over seconds.
+     - The recovery run, 300 mV both signs, to 1 s (a): REC
    * - S5
      - A reset while short is high drops short with no settle after it.
      - blocks the exit from test mode
-     - jerlo_settle_ctl raises pre for 170 to 220 us after every edge of short, without a
-       clock.
-     - settle_ctl block bench at every corner; not in the channel yet.
+     - jerlo_settle_ctl raises pre for about 200 us after every edge of short, without a clock,
+       and the hold follows.
+     - settle_exit (short_drop, own row): 0.90, 0.78 and 1.05 mV at tt, slow and fast. The
+       sequencer's reset test is not built yet.

@@ -285,16 +285,25 @@ Two-phase settle in the channel, second try (kept)
    mV of VCM, and no runaway was seen at fast, since the follower now holds OUT at VCM during
    the precharge.
 
-Hold time outside 0.6 to 0.9 ms at the passive crossings (open)
+Hold path bench lost its operating point
+   With the two PMOS that tie the hold path's reference off while hold is low, the hold_r bench
+   found no operating point at tt at its own tolerances (abstol 1e-19 A, reltol 1e-5), although
+   those devices are off in it. It now runs through spicerun at the default tolerances, like the
+   channel's benches, and reads 1.46 GOhm at tt, as the operating-point report's own hold path
+   does.
+
+Hold time outside 0.6 to 0.9 ms at the passive crossings
    The hold timer runs 564 us at ss, 1.08 V, 0 C with bcs MIM and 1060 us at ff, 1.32 V, 70 C
    with wcs MIM (make crossings). The ramp starts at VDD and ends at the detector threshold, so
    the supply alone moves the hold by 1.45 at ss (564 us at 1.08 V, 817 us at 1.32 V, bcs) and by
    1.34 at ff (791 us and 1060 us, wcs). The MIM corners add 10 % either way. At 1.08 V alone the
    hold spans 564 us (ss, bcs) to 791 us (ff, wcs), a ratio of 1.40 against the window's 1.5,
-   because the detector threshold still falls where the vps copies carry more. The cell was not
-   changed here. The proposed fix is to start the ramp from a level that does not follow VDD, for
-   example the top of a diode stack fed from a vps copy, and then to centre the hold near
-   0.73 ms. The hold_time_short and hold_time_long rows of benches/crossings.toml hold the case.
+   because the detector threshold still falls where the vps copies carry more. With the
+   detector made a CMOS inverter (above), the hold spans 565 us (ff, 1.08 V, 70 C) to 786 us
+   (ff, 1.32 V, wcs MIM), a ratio of 1.39, and the hold ramp was lengthened by 8 % to centre it:
+   614 to 855 us over the crossings (make crossings). A ramp that starts from a level that does
+   not follow VDD would widen the margin. The hold_time_short and hold_time_long rows of the
+   crossings configuration hold the case.
 
 Channel operating point between the corners
 -------------------------------------------

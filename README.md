@@ -11,14 +11,16 @@ test-injection network lets a tester check gain with the electrodes disconnected
  INP ──┬── Cin_p 2x5p ──┬── ninp ─────────────────┐
        │                ├── Cf_p 100f ── VCM       │ +
    short to VCM         ├── Rps_p ──── VCM      [ OTA ] out ─┬── OUT ──┬── 120 pF (ADC)
-       │                ├── settle ─── VCM         │ -    cm ─┘         │
+       │                ├── precharge ─ VCM        │ -    cm ─┘         │
        │                └── Ctd 100f ── dummy plate │                    │
  INN ──┼── Cin_n 2x5p ──┬── ninn ─────────────────┘                    │
    short to VCM         ├── Cf_n 100f ─────────────────────────────────┤
                         ├── Rps_n ─────────────────────────────────────┤
-                        ├── settle (weak to OUT, strong to VCM) ───────┘
+                        ├── precharge ── VCM                           │
+                        ├── hold path 1.5 GOhm (after pre) ────────────┘
                         └── Ctest 100f ── plate ── VCM (inj low) / VTEST (inj high)
  IREF ── bias distributor ── vbp vbpc vbn vbnc vps VCM
+ VCM ── follower, while pre is high ── OUT
 ```
 
 OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at VCM.
@@ -32,24 +34,23 @@ mismatch and the MIM mismatch of the eight input-node capacitors.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 39.999 dB |
+| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 40.001 dB |
 | input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.74 uVrms | 2.63 uVrms | 2.98 uVrms |
 | phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.3 deg | 67.5 / 83.3 deg |
 | supply current, IREF included (op) | at most 8 uA | 5.61 uA | | |
-| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.038 Hz | 0.026 Hz | 0.080 Hz |
+| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.038 Hz | 0.026 Hz | 0.082 Hz |
 | upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.6 / 20.1 kHz | 24.7 / 19.3 kHz | 24.9 / 19.6 kHz |
-| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 69.9 to 73.6 dB | | |
-| test-mode step error at 2 ms (tstep) | within 5 % | 2.76 % | 1.83 % | 0.28 % |
-| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.991 dB | 40.001 dB | 39.997 dB |
+| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.2 to 74.5 dB | | |
+| test-mode step error at 2 ms (tstep) | within 5 % | -0.12 % | -0.09 % | -0.17 % |
+| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.995 dB | 40.001 dB | 39.998 dB |
 | ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
-| start-up from 0 V (startup) | at most 1000 us | 784 us | missed: OUT 265 mV from its final value at 3 ms | 559 us |
-| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 651 mV | 427 mV | 634 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.3 to 775 mV | | |
+| start-up from 0 V (startup) | at most 1000 us | 838 us | 842 us | 740 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.88 mV | 0.84 mV | 0.99 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.04 to 12.2 mV | | |
+| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.90 mV | 0.78 mV | 1.05 mV |
 
-The supply current is a row at typical only. Rows that still miss, with their best figures,
-stand in signoff/pending: the settle recovery (the channel still has the first settle scheme)
-and the start-up at the slow corner, which waits on it. The sequencer, the model and their rows
-are not built yet.
+The supply current is a row at typical only. Every row of the channel is met at every corner.
+The sequencer, the model and their rows are not built yet and stand in signoff/pending.
 
 ## Setting up and running
 
@@ -83,16 +84,19 @@ signoff sim signoff/jerlo.toml loop --corner tt
 
 ## Operating point
 
-The input nodes ninp and ninn see about 1e-14 S through the pseudo-resistors, beside the input
-pair's gate resistance of a few ohms. ngspice cannot resolve such a node to its default 1 uV, so
-every channel bench runs through jerlo/spicerun.py, which solves the operating point by Newton
-in a run of its own, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV are tried where
-Newton misses), and writes it out. A mismatch sample starts that solve from the nominal
-operating point of its corner. A small-signal deck then runs from the point as start values, and
-a transient deck from it as initial conditions at the default tolerances. A run that ngspice
-stops with "timestep too small" is repeated with a smaller maximum step, and last with the
-trapezoidal method. Any fallback to ngspice's transient start fails the bench. Each run's
-command.log names the tolerance and every retry.
+The input nodes ninp and ninn see about 1e-14 S through the pseudo-resistors, beside the gate
+resistance of the thick-oxide devices on them, and away from balance the pseudo-resistors carry
+less current than that round-off. Every channel bench therefore runs through jerlo/spicerun.py,
+which solves the operating point by Newton in runs of its own. It first solves with gshunt
+(1e-16 S from every node to ground, then 1e-14, 1e-15 and 1e-13 S in turn), and then with no
+shunt from that state as start values, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV
+are tried where Newton misses). A deck with the extracted OTA starts from the same solve on the
+schematic, and a mismatch sample starts from the nominal point of its corner. A small-signal
+deck then runs from the point as start values, and a transient deck from it as initial
+conditions at the default tolerances. A run that ngspice stops with "timestep too small" is
+repeated with eleven other maximum steps, and last with the trapezoidal method. Any fallback to
+ngspice's transient start fails the bench. Each run's command.log names the tolerance, the shunt
+and every retry.
 
 ## Channel ports
 
@@ -106,22 +110,21 @@ command.log names the tolerance and every retry.
 | vtest | input | tester step level, about VCM + 100 mV |
 | short | logic input | ties inp and inn to VCM |
 | inj | logic input | moves Ctest's plate from VCM to vtest |
-| settle | logic input | closes the settle switches (host or sequencer) |
+| settle | logic input | requests a precharge and hold (host, or the sequencer's pulse ORed in) |
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port, node 1 held on the mirror node while hold_n is low (tied off in the channel) |
+| OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port, node 1 held on the mirror node while hold_n is low (pre_n in the channel) |
 | bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
-| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica |
-| input settle switch | ip/jerlo_settle.spice | thick-oxide NMOS from ninp to VCM, about 1 MOhm |
-| feedback settle cell | ip/jerlo_settle_fb.spice | strong switch from ninn to VCM during settle, weak subthreshold switch to OUT held on about 0.7 ms after release |
+| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica, midpoint reset to VCM while pre is high |
+| precharge switch | ip/jerlo_settle.spice | thick-oxide NMOS to VCM, one cell on ninp and one on ninn, under 0.4 MOhm at the slow crossings |
 | test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
 | input-node MIM | ip/jerlo_mim.spice | the kit's MIM core model with its area, perimeter and mismatch law, without the wrapper's plate resistor |
-| settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, and stretches it into hold |
-| settle follower | ip/jerlo_follower.spice | drives OUT to VCM while enabled, thick-oxide switch to OUT |
-| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.35 to 1.57 GOhm, biased from a vps replica, enabled by hold |
+| settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, without a clock, and stretches it into hold |
+| settle follower | ip/jerlo_follower.spice | drives OUT to VCM while pre is high, thick-oxide switch to OUT, inner nodes tied while off |
+| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.45 to 1.57 GOhm, biased from a vps replica, enabled by hold |
 | channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
 
 Every device whose gate or channel touches ninp or ninn is thick-oxide (sg13_hv_pmos or
@@ -173,33 +176,30 @@ stage from OUT, so only that switch and a preamplifier gate touch OUT.
 | en, en_n | logic input | enable and its complement |
 | vbn | bias | 250 nA NMOS diode line of the distributor |
 
-Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the crossing is
-`--corner fast --at vdd=1.08`):
+Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the last column is
+`--corner fast --at vdd=1.08`). The hold at fast with 1.08 V, 553 us, is under the 600 us that
+the crossing rows ask, and 3.8 times R_hold Cf:
 
 | figure | tt | slow | fast | fast, 1.08 V |
 |---|---|---|---|---|
-| pre pulse after a rising / falling short edge, us | 209.5 / 209.5 | 183.6 / 183.6 | 220.1 / 220.1 | 169.6 / 169.6 |
-| hold after pre falls (settle, both pulses, restart), us | 811.7 to 811.8 | 689.1 to 689.2 | 867.5 to 867.5 | 647.3 to 647.3 |
-| pre and hold at the operating point, uV | 0.3 and 0.06 | 0.06 and 0.004 | 2.7 and 1.7 | 3.0 and 2.4 |
-| idle current of the control, short low / high, nA | 0.78 / 0.78 | 0.16 / 0.16 | 4.27 / 4.26 | 2.36 / 2.36 |
-| pre after the 10 us power-up ramp, V | 1.152 | 1.032 | 1.282 | 1.033 |
-| follower, time to within 5 mV from 0 V / vdd, 120 pF, us | 12.3 / 9.0 | 12.7 / 8.7 | 12.9 / 11.1 | 13.6 / 9.9 |
-| follower, the same with 10 pF, us | 1.28 / 1.11 | 1.47 / 1.19 | 1.26 / 1.14 | 1.36 / 1.16 |
+| pre pulse after a rising / falling short edge, us | 204.2 / 204.2 | 212.3 / 212.3 | 187.1 / 187.1 | 152.5 / 152.5 |
+| hold after pre falls (settle, both pulses, restart), us | 804.9 to 804.9 | 806.1 to 806.2 | 699.8 to 699.8 | 553.3 to 553.3 |
+| pre and hold at the operating point, uV | 0.28 and 0.06 | 0.06 and 0.004 | 2.7 and 1.7 | 3.0 and 2.4 |
+| idle current of the control, short low / high, nA | 4.91 / 4.91 | 0.68 / 0.68 | 36.2 / 36.2 | 13.4 / 13.4 |
+| pre after the 10 us power-up ramp, V | 1.152 | 1.032 | 1.293 | 1.056 |
+| follower, time to within 5 mV from 0 V / vdd, 120 pF, us | 12.2 / 9.0 | 12.6 / 8.7 | 12.9 / 11.1 | 13.6 / 9.9 |
+| follower, the same with 10 pF, us | 1.28 / 1.12 | 1.38 / 1.18 | 1.28 / 1.14 | 1.37 / 1.17 |
 | follower ringing peaks, 120 pF / 10 pF | 0 / 1 | 0 / 1 | 0 / 0 | 0 / 0 |
 | OUT - VCM idle, sourcing 0.5 uA, sinking 0.5 uA, mV | 0.01, 2.60, -2.83 | 0.74, 3.68, -2.54 | -0.87, 1.57, -3.49 | -0.85, 1.70, -3.61 |
 | follower supply current, enabled, uA | 4.19 | 3.74 | 4.60 | 4.27 |
-| follower off: largest OUT leakage over 0.05 V to vdd - 0.1 V, pA | 1.12 | 0.19 | 10.4 | 7.55 |
-| follower off: capacitance on OUT, fF | 3.98 | 3.97 | 3.56 | 3.62 |
-| follower off: supply current, nA | 0.07 | 0.009 | 1.25 | 1.08 |
+| follower off: largest OUT leakage over 0.05 V to vdd - 0.1 V, pA | 1.49 | 0.25 | 13.2 | 9.32 |
+| follower off: capacitance on OUT, fF | 4.83 | 4.76 | 4.94 | 4.94 |
+| follower off: supply current, nA | 0.08 | 0.010 | 1.30 | 1.09 |
 
 The hold path joins ninn to OUT through two thick-oxide NMOS in series, whose gates a replica
 of one path finger holds at the voltage that carries 25 pA. Its resistance at zero bias, from
-`make hold-r` (hold_r bench), is 1.46 GOhm at tt, 1.50 GOhm at slow, 1.45 GOhm at fast and
-1.57 GOhm at fast with 1.08 V, so R_hold Cf is about 0.15 ms.
-
-The settle_ctl bench steps at most 0.3 us. Copies of it with other step limits between 0.3 and
-2 us still stop with "timestep too small" at an internal edge in some runs at the slow and fast
-corners, as doc/failures.rst records.
+`make hold-r` (hold_r bench, solved through spicerun), is 1.46 GOhm at tt, 1.50 GOhm at slow,
+1.45 GOhm at fast and 1.57 GOhm at fast with 1.08 V, so R_hold Cf is about 0.15 ms.
 
 ## Design notes
 
@@ -373,11 +373,11 @@ these figures.
 | precharge_ron | at most 0.4 MOhm, slow crossings | 0.396 | | 0.396 | |
 | short_ron | at most 1000 kOhm, slow crossings | 56.4 | | 56.4 | |
 | short_leakage | at most 100 pA, fast crossings | | 7.8 | | 8.4 |
-| hold_time_short, hold_time_long | 600 to 900 us | 626.6 | 719.0 | 564.2 (missed) | 1059.7 (missed) |
+| hold_time_short, hold_time_long | 600 to 900 us | 733.3 | 614.4 | 660.5 | 854.5 |
 | follower_error | at most 5 mV | 3.68 | 3.61 | 3.68 | 3.49 |
 | follower_leakage | at most 100 pA, fast crossings | | 9.3 | | 13.2 |
 | hold_resistance_low, hold_resistance_high | 1 to 2 GOhm | 1.503 | 1.572 | 1.503 | 1.449 |
 
 Every operating point of these runs was reached by Newton, and the settle control's transient ran
-to its end at every crossing. The hold timer misses its window at both passive crossings, because
-its ramp starts at VDD and the MIM moves 10 % either way (see doc/failures.rst).
+to its end at every crossing. The hold ramp starts at VDD, so the hold spans a ratio of 1.39 over
+the crossings, inside the window's 1.5 with little to spare.
