@@ -168,9 +168,11 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
        its own: first with gshunt on every node, then with no shunt from that state, an
        extracted deck from its schematic's point and a mismatch sample from its corner's
        nominal point. The follower's and the hold path's inner nodes are tied while the block
-       is off (design failures record, Settle control and follower).
+       is off (Design failures, Settle control and follower).
      - Every channel bench at tt, slow and fast, and cmrr and tstep over 30 samples, with no
-       fallback. Points between the corners: POINTS
+       fallback. `make op-points`: Newton at 3 mV at all eleven points between the corners; the
+       checker still fails them on the pseudo-resistor reference (13.4 to 15.4 nA against 10 nA)
+       and, at 70 C, on input nodes 10 to 24 mV from their far ends (listed in signoff/pending).
    * - L2
      - At the fast corner tran read 33.0 dB and the 10 Hz output grew over 300 ms.
      - blocks main_corners
@@ -182,8 +184,8 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
      - Settle leaves OUT 488 to 655 mV above VCM, which also spoils test_step at slow and fast.
      - blocks settle_recovery
      - The two-phase settle (S1 to S5) is in the channel.
-     - settle_recovery: 0.88, 0.84 and 0.99 mV at tt, slow and fast, 0.04 to 12.2 mV over 30
-       samples; test_step -0.12, -0.09 and -0.17 %.
+     - settle_recovery: 0.87, 0.81 and 0.97 mV at tt, slow and fast, 0.05 to 9.9 mV over 30
+       samples; test_step -0.12, -0.08 and -0.17 %.
    * - L4
      - The eight capacitors on ninp and ninn carried no mismatch.
      - hides a CMRR failure
@@ -195,8 +197,8 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
      - blocks startup
      - The settle control's detectors are latched CMOS inverters, which removed the stop in the
        control's own deck, and the channel's transients retry other maximum steps where a NaN
-       still stops them (design failures record, Settle control and follower).
-     - startup: 838, 842 and 740 us at tt, slow and fast.
+       still stops them (Design failures, Settle control and follower).
+     - startup: 905, 906 and 800 us at tt, slow and fast.
    * - L6
      - The pseudo-resistor's follower stops tracking above VCM + 0.3 V at slow.
      - costs gain accuracy at slow
@@ -233,18 +235,21 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
      - blocks startup and settle_recovery at slow
      - One precharge cell (jerlo_settle, a thick-oxide NMOS) on each input, driven by pre.
      - precharge_ron at the slow crossings: 0.396 MOhm (`make crossings`); startup at slow,
-       842 us. The recovery run was made at tt and fast, not at slow.
+       906 us. The recovery run was made at tt and fast, not at slow.
    * - S4
      - The pseudo-resistor midpoints keep their charge through settle.
      - baseline walk after an overload
      - A thick-oxide NMOS in each pseudo-resistor ties its midpoint to VCM while pre is high.
        Its charge leaves the midpoints 40 to 70 mV below their ends after release at fast, and
        they relax over seconds.
-     - The recovery run, 300 mV both signs, to 1 s (a): REC
+     - The recovery run, 300 mV both signs, to 1 s (a), at tt: OUT -1.00 and +0.84 mV from
+       VCM 4 ms after release, +9.4 and -2.2 mV at 1 s, a walk of 10.4 and 3.0 mV. At fast the
+       run did not finish: signoff stopped it after 30 minutes, while spicerun was retrying it
+       after NaN stops at the hold's end. Not run at slow.
    * - S5
      - A reset while short is high drops short with no settle after it.
      - blocks the exit from test mode
      - jerlo_settle_ctl raises pre for about 200 us after every edge of short, without a clock,
        and the hold follows.
-     - settle_exit (short_drop, own row): 0.90, 0.78 and 1.05 mV at tt, slow and fast. The
+     - settle_exit (short_drop, own row): 0.86, 0.79 and 1.05 mV at tt, slow and fast. The
        sequencer's reset test is not built yet.

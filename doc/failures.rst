@@ -308,7 +308,7 @@ Hold time outside 0.6 to 0.9 ms at the passive crossings
 Channel operating point between the corners
 -------------------------------------------
 
-No Newton point with the extracted OTA at 1.32 V and at fast (open)
+No Newton point with the extracted OTA at 1.32 V and at fast
    `make op-points` found no operating point by Newton at tt with 1.32 V at 0 C and 35 C, at
    fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V. At every vntol the shunted
    run or the run after it ended in ngspice's transient start. At tt with 0 C and 1.32 V, at
@@ -318,6 +318,8 @@ No Newton point with the extracted OTA at 1.32 V and at fast (open)
    start values. The extracted input pair's per-finger gate resistance, described under the channel
    above, is the likely cause. A proposed fix is to solve every extracted deck from its
    schematic point, as a mismatch sample starts from its nominal point.
+   spicerun now does this for every deck with an extracted cell, and the next `make op-points`
+   reached Newton at 3 mV at all eleven points.
 
 Input nodes sink below their far ends at 70 C (open)
    At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM

@@ -108,61 +108,30 @@ def test_empty_file_fails(folder):
         points.read_point(folder)
 
 
-def test_transient_op_fails(folder):
-    with (folder / "run.log").open("a") as log:
-        log.write("Note: Transient op started\n")
-    with pytest.raises(PointError, match="Transient op in run.log"):
+@pytest.mark.parametrize("name, line, match", [
+    ("run.log", "Note: Transient op started\n", "Transient op in run.log"),
+    ("op.ic", ".ic v(xdut.xcore.ninp = 0.27\n", "unparsed line"),
+    ("command.log", "Traceback (most recent call last):\n", "unparsed line"),
+    ("command.log", "spicerun: ngspice exited with 1\n", "exited with 1"),
+])
+def test_added_bad_line_fails(folder, name, line, match):
+    with (folder / name).open("a") as handle:
+        handle.write(line)
+    with pytest.raises(PointError, match=match):
         points.read_point(folder)
 
 
-def test_garbled_ic_fails(folder):
-    with (folder / "op.ic").open("a") as ic:
-        ic.write(".ic v(xdut.xcore.ninp = 0.27\n")
-    with pytest.raises(PointError, match="unparsed line"):
-        points.read_point(folder)
-
-
-def test_non_number_fails(folder):
-    replace(folder / "op.ic", "v(vcm) = 0.28", "v(vcm) = nan")
-    with pytest.raises(PointError, match="not finite"):
-        points.read_point(folder)
-
-
-def test_missing_node_fails(folder):
-    replace(folder / "op.ic", ".ic v(xdut.xcore.xota.tail) = 0.72999\n", "")
-    with pytest.raises(PointError, match="xota.tail"):
-        points.read_point(folder)
-
-
-def test_unparsed_command_line_fails(folder):
-    with (folder / "command.log").open("a") as log:
-        log.write("Traceback (most recent call last):\n")
-    with pytest.raises(PointError, match="unparsed line"):
-        points.read_point(folder)
-
-
-def test_spicerun_error_fails(folder):
-    with (folder / "command.log").open("a") as log:
-        log.write("spicerun: ngspice exited with 1\n")
-    with pytest.raises(PointError, match="exited with 1"):
-        points.read_point(folder)
-
-
-def test_no_newton_point_fails(folder):
-    replace(folder / "command.log", "spicerun: op: operating point by Newton at vntol=1e-3 from a 1e-16 S shunt\n", "")
-    with pytest.raises(PointError, match="no operating point by Newton"):
-        points.read_point(folder)
-
-
-def test_garbled_current_fails(folder):
-    replace(folder / "currents.txt", "[ids] = 2.6e-07", "[ids] = 2.6e-0x")
-    with pytest.raises(PointError, match="no number"):
-        points.read_point(folder)
-
-
-def test_unknown_tolerance_fails(folder):
-    replace(folder / "command.log", "Newton at vntol=1e-3", "Newton at vntol=5e-2")
-    with pytest.raises(PointError, match="unknown tolerance"):
+@pytest.mark.parametrize("name, old, new, match", [
+    ("op.ic", "v(vcm) = 0.28", "v(vcm) = nan", "not finite"),
+    ("op.ic", ".ic v(xdut.xcore.xota.tail) = 0.72999\n", "", "xota.tail"),
+    ("command.log", "spicerun: op: operating point by Newton at vntol=1e-3 from a 1e-16 S shunt\n", "",
+     "no operating point by Newton"),
+    ("currents.txt", "[ids] = 2.6e-07", "[ids] = 2.6e-0x", "no number"),
+    ("command.log", "Newton at vntol=1e-3", "Newton at vntol=5e-2", "unknown tolerance"),
+])
+def test_edited_line_fails(folder, name, old, new, match):
+    replace(folder / name, old, new)
+    with pytest.raises(PointError, match=match):
         points.read_point(folder)
 
 

@@ -30,7 +30,9 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 The figures below come from `signoff run signoff/jerlo.toml` on this landing (`make test`), with
 the OTA drawn and extracted (capacitance only) and every other block as its schematic with
 estimated wire loads. The CMRR row takes 30 fixed mismatch seeds at typical, with the kit's MOS
-mismatch and the MIM mismatch of the eight input-node capacitors.
+mismatch and the MIM mismatch of the eight input-node capacitors. In that run 18 of the 48
+transient runs were repeated with other maximum steps after ngspice stopped on a NaN (Design
+failures, Settle control and follower), and each run's command.log lists its tries.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -41,13 +43,13 @@ mismatch and the MIM mismatch of the eight input-node capacitors.
 | lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.038 Hz | 0.026 Hz | 0.082 Hz |
 | upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.6 / 20.1 kHz | 24.7 / 19.3 kHz | 24.9 / 19.6 kHz |
 | CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.2 to 74.5 dB | | |
-| test-mode step error at 2 ms (tstep) | within 5 % | -0.12 % | -0.09 % | -0.17 % |
+| test-mode step error at 2 ms (tstep) | within 5 % | -0.12 % | -0.08 % | -0.17 % |
 | whole channel in transient (tran) | 40 dB within 0.5 dB | 39.995 dB | 40.001 dB | 39.998 dB |
 | ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
-| start-up from 0 V (startup) | at most 1000 us | 838 us | 842 us | 740 us |
-| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.88 mV | 0.84 mV | 0.99 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.04 to 12.2 mV | | |
-| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.90 mV | 0.78 mV | 1.05 mV |
+| start-up from 0 V (startup) | at most 1000 us | 905 us | 906 us | 800 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.87 mV | 0.81 mV | 0.97 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.05 to 9.9 mV | | |
+| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.86 mV | 0.79 mV | 1.05 mV |
 
 The supply current is a row at typical only. Every row of the channel is met at every corner.
 The sequencer, the model and their rows are not built yet and stand in signoff/pending.
@@ -211,12 +213,12 @@ of one path finger holds at the voltage that carries 25 pA. Its resistance at ze
   parameter jerlo_mim_draw is 1. Sign-off writes the same parameters into a nominal run and a
   mismatch sample, so the draw is off by default and the cmrr deck, which only runs as samples,
   turns it on. `make mim-draw` shows the draw. The settle control's ramp capacitors use the
-  same cell, for the reason given in doc/failures.rst.
+  same cell, for the reason given in Design failures (Settle control and follower).
 - Cin/Cf is 100 with the MIM perimeter term, since Cf is drawn at 8.12 um square, and Ctest and
   Ctd use the same geometry as Cf, so Ctest/Cf is exactly 1.
 
-The failures met during design, with their causes and fixes, are in doc/failures.rst, and the
-review of the plan is in doc/design_review.rst.
+The failures met during design, with their causes and fixes, are kept in Design failures, and the
+review of the plan in Design review.
 
 ## OTA layout
 
@@ -269,25 +271,24 @@ extracted OTA, and the results above are taken on it.
 ## Runs outside CI
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
-with `CORNER=tt`). The op-report and hold-r rows were run on this landing; the others were run at
-typical on the previous one, before the operating point was solved as described above.
+with `CORNER=tt`). The op-report, op-points and hold-r rows were run on this landing. The
+recovery, tstep-offset and peak rows name their corners; they were run on this landing with the
+hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens the hold by 8 %.
+The pseudores-r, loop-settle, distortion and mim-draw rows were run at typical on the previous
+landing, before the two-phase settle.
 
 | target | what it shows | result |
 |---|---|---|
-| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold from hold_r | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.46 GOhm |
-| op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | no point passes (see the next section) |
+| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold of a hold path of its own | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.46 GOhm |
+| op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | Newton at every point; no point passes the checker (see the next section) |
 | hold-r | the hold path's resistance at zero bias | 1.46, 1.50, 1.45 GOhm at tt, slow, fast; 1.57 GOhm at fast and 1.08 V |
 | pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | 4.31e13 Ohm, 0.037 Hz with Cf |
-| recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s | the deck was extended to 1 s and both signs on this landing and has not been run yet; the earlier 6 ms run ended 711 mV above VCM |
-| tstep-offset | tstep with INP and INN 20 mV apart before short | 2.73 %, OUT resting 658 mV above VCM |
+| recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s | at tt: OUT -1.00 / +0.84 mV from VCM 4 ms after release and +9.4 / -2.2 mV at 1 s (+300 / -300 mV); at fast the run did not finish within signoff's 30 minutes, retrying after NaN stops |
+| tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.08 %, OUT 0.72 mV from VCM before the first inj edge |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |
 | distortion | 10 Hz at 0.3 Vpp of output | 39.99 dB, THD 0.092 % |
-| peak | a 4 mV positive peak, 40 ms wide | 398.7 mV at OUT, baseline shift -3.5 mV |
+| peak | a 4 mV positive peak, 40 ms wide | 399.2 mV at OUT, 39.98 dB, baseline shift -4.7 mV at slow; 397.7 mV, 39.95 dB, -3.8 mV at fast |
 | mim-draw | two 5009.2 fF jerlo_mim plates with the draw on and one 100.2 fF unit with it off, nominal and over two mismatch seeds | 5008.2 and 5010.0 fF (nominal and seed 1), 5008.6 and 5007.9 fF (seed 2); 100.2 fF in every run |
-
-The recovery and tstep-offset runs show the open fault of the settle scheme: after settle, OUT
-does not return to VCM within milliseconds, because the weak feedback switch saturates near
-35 pA. The settle_recovery row of the project's own configuration holds this case.
 
 ## Operating points between the corners
 
@@ -322,11 +323,11 @@ file, on an unparsed line, or on any of these limits:
 Newton accepts each point at 3 mV of node change (1 mV where it misses), so the input
 differences are known to about that much.
 
-The last run found no point that passes. Newton missed at tt with 1.32 V at 0 C and 35 C, at
-fast with 1.2 V at 0 C and 35 C, and at fast with 70 C and 1.08 V, and each of these runs fell
-back to a transient start. At 70 C ninp sat 9.8 to 11.8 mV below VCM and ninn 20 to 23 mV below
-OUT. At every point the pseudo-resistor reference read 13.4 to 15.4 nA against its 10 nA design
-value. The failure record has the causes found so far.
+The last run reached Newton at 3 mV at all eleven points, each deck started from its schematic's
+point, but no point passes the checker. At every point each pseudo-resistor's reference read
+13.4 to 15.4 nA against its 10 nA design value, and at 70 C ninp sat 10 to 13 mV below VCM and
+ninn 17 to 24 mV below OUT, with OUT 7 to 11 mV above VCM. Both are listed in signoff/pending,
+and Design failures has the causes found so far.
 
 ## Block benches at the crossings
 
