@@ -248,7 +248,7 @@ Control transient stops at an internal edge (partly mended)
    inverter from the next gate removed the stop. The detectors are now CMOS inverters (the weak
    load's gate is on the ramp, so no current flows while the ramp is high), each is latched by
    a weak PMOS once its second inverter has switched, and a weak NMOS behind the enable switch
-   empties the ramp once it has tripped. The control alone then ran 31 of 32 runs at slow (two
+   empties the ramp once it has tripped. The control alone then ran 15 of 16 runs at slow (two
    stimuli, eight step limits each). A first latch without the clamp drew a crowbar current
    through the detector after the hold, and a first clamp on the ramp node itself fought the
    reset at slow, so that the fall pulse never came; both were changed. The channel's
@@ -279,11 +279,13 @@ Two-phase settle in the channel, second try (kept)
    resistance beside them, so Newton wanders there. Every operating point is now reached by
    continuation: first with gshunt (1e-16 S from every node to ground, then 1e-14, 1e-15 and
    1e-13 S in turn), whose state is far from balance (ninp 0.1 V at typical), then by Newton from
-   that state with no shunt, which met 1 mV at the first try in the runs made. An extracted
-   deck first solves its schematic the same way and starts from that point. The cost is two to
-   six operating-point runs a bench. The midpoint resets now leave each midpoint within a few
-   mV of VCM, and no runaway was seen at fast, since the follower now holds OUT at VCM during
-   the precharge.
+   that state with no shunt. Where Newton missed at the first shunt, another shunt or tolerance
+   passed in every channel run made. An extracted deck first solves its schematic the same way
+   and starts from that point. The cost is four operating-point runs a bench, and two more for
+   every shunt or tolerance that misses. The midpoint resets leave each midpoint 40 to 70 mV below
+   its ends after release at fast, from their own charge, and the midpoints relax over seconds.
+   No runaway was seen in that run, since the follower now holds OUT at VCM during the
+   precharge.
 
 Hold path bench lost its operating point
    With the two PMOS that tie the hold path's reference off while hold is low, the hold_r bench

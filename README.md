@@ -143,7 +143,7 @@ A pseudo-resistor moves its nodes only at femtoamperes, so the channel settles i
 phases. While pre is high, a matched pair of thick-oxide NMOS switches (jerlo_settle) ties ninp
 and ninn to VCM, a switch in each pseudo-resistor ties its midpoint to VCM, the OTA holds node 1
 on its mirror node so its output stage idles, and the follower drives OUT to VCM. When pre
-falls, all of these open, and the hold path joins ninn to OUT for 0.6 to 0.9 ms. OUT then steps
+falls, all of these open, and the hold path joins ninn to OUT for 0.55 to 0.86 ms. OUT then steps
 by about 117 times the OTA's offset plus the switches' uncancelled charge, and the hold path
 returns it to VCM with the time constant R_hold Cf, about 0.15 ms.
 
@@ -160,7 +160,7 @@ hold ramp, so the hold restarts.
 | settle, short | logic input | settle request, input short |
 | vps | bias | 10 nA line of the distributor, gates only |
 | pre, pre_n | logic output | high while settle is high and for a pulse after each edge of short |
-| hold, hold_n | logic output | high while pre is high and for 0.6 to 0.9 ms after pre falls |
+| hold, hold_n | logic output | high while pre is high and for 0.55 to 0.86 ms after pre falls |
 
 The follower drives OUT to VCM while en is high. A PMOS preamplifier with cross-coupled loads
 (a differential gain of about 12) drives a 1:6 PMOS pair whose small side feeds a 1:6 NMOS mirror.
