@@ -80,10 +80,10 @@ XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
 XCtimer_a timer vss jerlo_mim w=49u l=49u $ 3.6 pF
 XCtimer_b timer vss jerlo_mim w=49u l=49u $ 3.6 pF: about 0.8 ms to the detector's trip point
 
-* Sense the end of the ramp near the NMOS threshold instead of at half the supply. The ramp
-* current rises by about a third from the slow corner to the fast one, and a threshold that
-* falls with it keeps the hold inside 0.6 to 0.9 ms at every corner and supply.
-XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u $ threshold 0.58 to 0.71 V
+* Sense the end of the ramp below the NMOS threshold instead of at half the supply. The ramp
+* current rises by about a third from the slow corner to the fast one, and a trip point that
+* falls with it keeps the hold within 0.55 to 0.86 ms over the corners and crossings run.
+XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u
 XPtimer_load timer_top timer vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load, off while the ramp is high
 XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
 XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u

@@ -200,8 +200,8 @@ def schematic(deck, netlist, root):
         source = Path(root) / "ip" / f"{cell}.spice"
         if not source.is_file():
             raise RunError(f"no schematic {source} for the extracted cell {cell}")
-        body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", source.read_text())
         pattern = re.compile(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*")
+        body = pattern.search(source.read_text())
         if not body or not pattern.search(text):
             raise RunError(f"no subcircuit {cell} in {source} or in {netlist}")
         text = pattern.sub(lambda match: body.group(0), text, count=1)
@@ -252,7 +252,7 @@ def main(argv=None):
     parser.add_argument("--op-first", action="store_true",
                         help="start the deck from an operating point solved in a run of its own")
     parser.add_argument("--block", action="store_true",
-                        help="run a block deck, which includes no channel, with the step-control retry alone")
+                        help="run a block deck, which includes no channel and needs no schematic or nominal start")
     parser.add_argument("--nodeset", action="store_true",
                         help="pass that point as start values, not as a transient's initial state")
     args = parser.parse_args(argv)
