@@ -15,20 +15,22 @@ XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakag
 
 * follow the midpoint and shift down to the gate
 XMfollow vss mid follow follow sg13_hv_pmos w=0.3u l=1u $ 100 times the density of XMshift, so the pair runs 100 times below the replica
-XMshift shift shift follow follow sg13_hv_pmos w=30u l=1u ng=3 $ 1.7 pA/sq keeps VSD above 2 UT at fast
+XMshift shift shift follow follow sg13_hv_pmos w=30u l=1u ng=3 $ 2.5 pA/sq at tt keeps VSD above 2 UT at fast
 XMreplica gate gate shift shift sg13_hv_pmos w=30u l=1u ng=3 $ replica diode, matches XMshift
 
 * derive the reference current from vps
-XNref pref vps vss vss sg13_lv_nmos w=1u l=10u $ copy of the vps diode, 10 nA
-XPref pref pref vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten 1u/10u units, 1 nA each
-XPcopy nref pref vdd vdd sg13_lv_pmos w=1u l=10u $ one unit, 1 nA
-XNref_hv nref nref vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten 1u/4u units, 100 pA each
+* The copy's drain sits near 0.75 V against the diode's 0.16 V. In weak inversion a 1u/10u copy
+* then carried 13.4 to 15.4 nA for the diode's 10 nA; 16 um keeps it within 10 % of 10 nA.
+XNref pref vps vss vss sg13_lv_nmos w=1u l=16u $ copy of the vps diode, 10 nA
+XPref pref pref vdd vdd sg13_lv_pmos w=7u l=10u ng=7 $ seven 1u/10u units, 1.5 nA each at tt
+XPcopy nref pref vdd vdd sg13_lv_pmos w=1u l=10u $ one unit, 1.5 nA
+XNref_hv nref nref vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten 1u/4u units, 150 pA each
 
-* sink the shift chain current, two units in series for 50 pA
+* sink the shift chain current, two units in series for 75 pA
 XNsink1 gate nref sink1 vss sg13_hv_nmos w=1u l=4u
 XNsink2 sink1 nref vss vss sg13_hv_nmos w=1u l=4u
 
-* source 100 pA: half in the follower, half down the shift chain
+* source 150 pA: half in the follower, half down the shift chain
 XNtop ptop nref vss vss sg13_hv_nmos w=1u l=4u
 XPtop ptop ptop vdd vdd sg13_hv_pmos w=1u l=4u
 XPfollow follow ptop vdd vdd sg13_hv_pmos w=1u l=4u
