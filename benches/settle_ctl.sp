@@ -16,14 +16,14 @@ Vsettle_a settle_src_a 0 dc 0 pwl(0 0 20u 0 20.005u {vdd} 80u {vdd} 80.005u 0
 Vshort_a short_src_a 0 dc 0 pwl(0 0 1.5m 0 1.50001m {vdd} 3.2m {vdd} 3.20001m 0)
 Rsettle_a settle_src_a settle_a 1k
 Rshort_a short_src_a short_a 1k
-Xctl_a vdd_a 0 settle_a short_a vps pre_a pre_n_a hold_a hold_n_a jerlo_settle_ctl
+Xctl_a vdd_a 0 settle_a short_a vps vbp pre_a pre_n_a hold_a hold_n_a jerlo_settle_ctl
 
 * hold short high on a second cell
 Vsettle_b settle_src_b 0 0
 Vshort_b short_src_b 0 {vdd}
 Rsettle_b settle_src_b settle_b 1k
 Rshort_b short_src_b short_b 1k
-Xctl_b vdd_b 0 settle_b short_b vps pre_b pre_n_b hold_b hold_n_b jerlo_settle_ctl
+Xctl_b vdd_b 0 settle_b short_b vps vbp pre_b pre_n_b hold_b hold_n_b jerlo_settle_ctl
 
 * Power up a third cell and its own distributor over 10 us with settle high from the start.
 Vdd_c vdd_src_c 0 dc 0 pwl(0 0 10u {vdd})
@@ -34,7 +34,7 @@ Vsettle_c settle_src_c 0 dc 0 pwl(0 0 10u {vdd} 200u {vdd} 200.01u 0)
 Vshort_c short_src_c 0 0
 Rsettle_c settle_src_c settle_c 1k
 Rshort_c short_src_c short_c 1k
-Xctl_c vdd_c 0 settle_c short_c vps_c pre_c pre_n_c hold_c hold_n_c jerlo_settle_ctl
+Xctl_c vdd_c 0 settle_c short_c vps_c vbp_c pre_c pre_n_c hold_c hold_n_c jerlo_settle_ctl
 
 * load the outputs with switch gates
 Cpre_a pre_a 0 100f

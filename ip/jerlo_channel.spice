@@ -28,7 +28,7 @@ XRps_p ninp vcm vps vcm pre vdd vss jerlo_pseudores
 XRps_n ninn out vps vcm pre vdd vss jerlo_pseudores
 
 * time the precharge and the hold from settle and from every change of short
-Xcontrol vdd vss settle short vps pre pre_n hold hold_n jerlo_settle_ctl
+Xcontrol vdd vss settle short vps vbp pre pre_n hold hold_n jerlo_settle_ctl
 
 * precharge both inputs through one matched pair
 Xprecharge_p ninp vcm pre vss jerlo_settle

@@ -1,5 +1,5 @@
 * Jerlo settle control
-.subckt jerlo_settle_ctl vdd vss settle short vps pre pre_n hold hold_n
+.subckt jerlo_settle_ctl vdd vss settle short vps vbp pre pre_n hold hold_n
 
 * buffer the inputs
 XPsettle settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=2u $ thick-oxide NMOS throughout: a thin-oxide one leaks 2 to 7 nA at fast
@@ -71,24 +71,37 @@ XNpre_n pre_n pre_x vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPpre pre pre_n vdd vdd sg13_lv_pmos w=1u l=0.5u
 XNpre pre pre_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* Time the hold after pre falls. The timer is held at vdd while pre is high, so a new pre
-* restarts it, and two stacked vps copies discharge it at 5 nA afterwards.
-XMhold_reset timer pre_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide against leakage into the 5 nA ramp
-XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u
-XMhold_sink_a timer_sink vps timer_mid vss sg13_lv_nmos w=1u l=10u $ two stacked vps copies, 5 nA
-XMhold_sink_b timer_mid vps vss vss sg13_lv_nmos w=1u l=10u
-XCtimer_a timer vss jerlo_mim w=49u l=49u $ 3.6 pF
-XCtimer_b timer vss jerlo_mim w=49u l=49u $ 3.6 pF: about 0.8 ms to the detector's trip point
+* Time the hold after pre falls. While pre is high the timer is held at the gate voltage of
+* XMstart carrying 250 nA. After pre falls it is discharged at about 2 nA, and the detector
+* XNdetect, loaded by about 10 nA, lets timer_1 rise once the timer is below the gate voltage at
+* which XNdetect carries that current. The swing is the difference of two VGS of one device type
+* at current densities about 100 times apart, a few n UT, so the thresholds cancel and the hold
+* follows neither VDD nor the process corner. It rises with absolute temperature, as R_hold does,
+* and with the MIM corner, as Cf does, so the hold tracks R_hold Cf: 4.3 to 5.8 times it over
+* the crossings (make crossings).
+XMstart_src start_src vbp vdd vdd sg13_lv_pmos w=2u l=8u $ copy of the vbp diode: 250 nA while pre is high, charges the timer in about 20 us
+XMstart_en start pre_n start_src vdd sg13_lv_pmos w=1u l=0.5u
+XMstart start start vss vss sg13_hv_nmos w=8u l=1u ng=2 $ 31 nA/sq, about 100 times the detector's density
+XMstart_tie start pre_n vss vss sg13_hv_nmos w=0.3u l=0.5u $ defines the start node while pre is low
+XMstart_pass timer pre_n start vdd sg13_lv_pmos w=1u l=0.5u $ joins the timer to the start level while pre is high
+XMhold_enable timer pre_n timer_sink vss sg13_hv_nmos w=0.5u l=0.5u $ discharges the timer while pre is low
+XMhold_sink_a timer_sink vps timer_mid_a vss sg13_lv_nmos w=1u l=16u $ four stacked vps copies, about 2 nA
+XMhold_sink_b timer_mid_a vps timer_mid_b vss sg13_lv_nmos w=1u l=16u $ (16 um: a 10 um stack of eight spread 1.17 to 1.40 nA over the corners)
+XMhold_sink_c timer_mid_b vps timer_mid_c vss sg13_lv_nmos w=1u l=16u
+XMhold_sink_d timer_mid_c vps vss vss sg13_lv_nmos w=1u l=16u
+XCtimer_a timer vss jerlo_mim w=53u l=53u $ 4.2 pF
+XCtimer_b timer vss jerlo_mim w=53u l=53u $ 4.2 pF: the hold is 0.55 to 0.86 ms over the corners and crossings
 
-* Sense the end of the ramp below the NMOS threshold instead of at half the supply. The ramp
-* current rises by about a third from the slow corner to the fast one, and a trip point that
-* falls with it keeps the hold within 0.55 to 0.86 ms over the corners and crossings run.
-XNtimer_1 timer_1 timer vss vss sg13_hv_nmos w=1u l=1u
-XPtimer_load timer_top timer vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak load, off while the ramp is high
-XPtimer_gate timer_1 pre timer_top vdd sg13_lv_pmos w=0.5u l=0.5u $ no detector current while pre holds the ramp at vdd
-XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u
-XPtimer_latch timer_1 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=10u
-XNtimer_clamp timer_sink timer_1 vss vss sg13_lv_nmos w=0.3u l=10u
+* Detect the end of the ramp. The load is two long vbp copies: 0.15 um wide copies spread 7 to
+* 14 nA between ss and ff, and their log moved the trip point by 20 mV.
+XNdetect timer_1 timer vss vss sg13_hv_nmos w=32u l=1u ng=4 $ trips at 0.33 nA/sq
+XPdetect_a detect_mid vbp vdd vdd sg13_lv_pmos w=1u l=50u $ about 10.6 nA, within 3 % over the corners
+XPdetect_b timer_1 vbp detect_mid vdd sg13_lv_pmos w=1u l=50u
+XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u $ 20 fF
+* Latch the detector once its output passes the next inverter, but not while pre is high, so
+* that XNdetect resets it against its load alone.
+XPtimer_latch timer_1 timer_2 latch_top vdd sg13_lv_pmos w=0.3u l=10u
+XPtimer_latch_en latch_top pre vdd vdd sg13_lv_pmos w=0.3u l=1u
 XPtimer_2 timer_2 timer_1 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XNtimer_2 timer_2 timer_1 vss vss sg13_hv_nmos w=0.3u l=2u
 XPtimer_3 timer_3 timer_2 vdd vdd sg13_lv_pmos w=0.3u l=2u
@@ -134,7 +147,12 @@ XCw_rise_sink rise_sink vss cparasitic c=2f
 XCw_rise_top rise_top vss cparasitic c=2f
 XCw_timer_2 timer_2 vss cparasitic c=2f
 XCw_timer_3 timer_3 vss cparasitic c=2f
-XCw_timer_mid timer_mid vss cparasitic c=2f
 XCw_timer_sink timer_sink vss cparasitic c=2f
-XCw_timer_top timer_top vss cparasitic c=2f
+XCw_start start vss cparasitic c=2f
+XCw_start_src start_src vss cparasitic c=2f
+XCw_detect_mid detect_mid vss cparasitic c=2f
+XCw_latch_top latch_top vss cparasitic c=2f
+XCw_timer_mid_a timer_mid_a vss cparasitic c=2f
+XCw_timer_mid_b timer_mid_b vss cparasitic c=2f
+XCw_timer_mid_c timer_mid_c vss cparasitic c=2f
 .ends jerlo_settle_ctl
