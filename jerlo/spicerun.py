@@ -31,9 +31,18 @@ OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 # fails stays put when the method, the solver or the tolerances change, and comes and goes with
 # the maximum step, so such a run is repeated with other maximum steps, and each retry is
 # printed. The trapezoidal method comes last, since it rings on capacitor currents such as the
-# supply's, and backward Euler is never tried, since it damps the circuit's own ringing.
-RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + (
-    ("method=trap", 0.2),)
+# supply's, and backward Euler is never tried, since it damps the circuit's own ringing. In the
+# short_drop deck at fast every gear step limit stopped where the settle control's pulse ended,
+# and the trapezoidal method passed there at 0.1, 0.14 and 0.5 of the step but not at 0.2 or 0.28,
+# so it is tried at five step limits.
+RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + tuple(
+    ("method=trap", factor) for factor in (0.2, 0.5, 0.14, 0.1, 0.35))
+# A deck that measures neither ringing nor a supply current may try the trapezoidal method
+# right after its first stop (--trap-early): in the short_drop deck at fast every gear try stopped
+# at the same edge, and twelve of them cost about twelve minutes.
+TRAP_EARLY = RETRIES[:1] + tuple(retry for retry in RETRIES if retry[0]) + tuple(
+    retry for retry in RETRIES[1:] if not retry[0])
+STOP_TIME = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
 class RunError(Exception):
@@ -235,9 +244,10 @@ def run(folder, text, retries=RETRIES):
             tried = with_option(tried, option)
         code, log = simulate(folder, "run", tried)
         if "Timestep too small" in log and attempt + 1 < len(retries):
+            stop = STOP_TIME.search(log)
             option, factor = retries[attempt + 1]
-            print(f"spicerun: timestep too small, retrying with {option or 'the same options'}"
-                  f" and the maximum step times {factor:g}", file=sys.stderr)
+            print(f"spicerun: timestep too small at {stop.group(1) if stop else 'an unread time'} s, retrying with"
+                  f" {option or 'the same options'} and the maximum step times {factor:g}", file=sys.stderr)
             continue
         check_log(log)
         if code != 0:
@@ -255,6 +265,9 @@ def main(argv=None):
                         help="run a block deck, which includes no channel and needs no schematic or nominal start")
     parser.add_argument("--nodeset", action="store_true",
                         help="pass that point as start values, not as a transient's initial state")
+    parser.add_argument("--trap-early", action="store_true",
+                        help="after the first stop try the trapezoidal method before other gear steps;"
+                             " only for decks that measure neither ringing nor a supply current")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -278,7 +291,7 @@ def main(argv=None):
                 start = initial_state(point, deck)
             deck = ahead_of_control(deck, start)
         print(f"spicerun: {args.deck}: running", file=sys.stderr)
-        run(folder, deck)
+        run(folder, deck, TRAP_EARLY if args.trap_early else RETRIES)
     except RunError as error:
         print(f"spicerun: {error}", file=sys.stderr)
         return 1

@@ -60,11 +60,33 @@ def test_check_log_refuses_fallback_errors_and_no_analysis(log):
 
 
 def test_retries_try_other_steps_before_the_trapezoidal_method():
-    factors = [factor for _, factor in spicerun.RETRIES]
+    gear = [factor for option, factor in spicerun.RETRIES if option is None]
+    trap = [factor for option, factor in spicerun.RETRIES if option == "method=trap"]
     assert spicerun.RETRIES[0] == (None, 1.0)
-    assert len(set(factors[:-1])) == len(factors) - 1
-    assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(spicerun.RETRIES) - 1
-    assert all(option != "maxord=1" for option, _ in spicerun.RETRIES)
+    assert len(set(gear)) == len(gear) == 12 and len(set(trap)) == len(trap) == 5
+    assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(gear)
+    assert all(option in (None, "method=trap") for option, _ in spicerun.RETRIES)
+
+
+def test_trap_early_keeps_every_try_and_moves_the_trapezoidal_ones_second():
+    assert len(spicerun.TRAP_EARLY) == len(spicerun.RETRIES) and set(spicerun.TRAP_EARLY) == set(spicerun.RETRIES)
+    assert spicerun.TRAP_EARLY[0] == (None, 1.0)
+    assert [option for option, _ in spicerun.TRAP_EARLY[1:6]] == ["method=trap"] * 5
+    assert all(option is None for option, _ in spicerun.TRAP_EARLY[6:])
+
+
+def test_run_retries_with_the_stop_time_and_gives_up_after_the_last(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def stopped(folder, name, text):
+        calls.append(text)
+        return 1, "Circuit: deck\ndoAnalyses: TRAN:  Timestep too small; time = 0.00168033, timestep = 1e-18\n"
+
+    monkeypatch.setattr(spicerun, "simulate", stopped)
+    with pytest.raises(RunError):
+        spicerun.run(tmp_path, DECK, retries=((None, 1.0), ("method=trap", 0.5)))
+    assert len(calls) == 2 and ".option method=trap" in calls[1]
+    assert "timestep too small at 0.00168033 s, retrying with method=trap" in capsys.readouterr().err
 
 
 def test_main_without_sign_off_environment_fails(monkeypatch, tmp_path):
