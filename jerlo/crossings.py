@@ -121,6 +121,31 @@ def row_values(row, table, corners):
     return values, missing
 
 
+# The hold must last at least three R_hold Cf at the same crossing, so that the release step
+# has decayed to a twentieth when the hold path opens (the plan's settling section).
+HOLD_TAU_MIN = 3.0
+
+
+def hold_ratios(table):
+    """The hold over R_hold Cf at every crossing where the settle control or the hold path ran.
+
+    A crossing where one of the two gave its figure and the other did not is listed as missing.
+    """
+    ratios, missing = {}, []
+    for corner, benches in table.items():
+        hold = benches.get("settle_ctl", {}).get("hold_min_us")
+        tau = benches.get("hold_r", {}).get("tau_with_cf_us")
+        if hold is None and tau is None:
+            continue
+        if hold is None or tau is None:
+            missing.append(corner)
+        elif tau <= 0:
+            raise CrossingError(f"hold_r at {corner}: R_hold Cf of {tau:g} us")
+        else:
+            ratios[corner] = hold / tau
+    return ratios, missing
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -153,6 +178,17 @@ def report(table, fallbacks, rows=(), failures=()):
         if missing:
             missing_rows.append(f"{row['name']} at {', '.join(missing)}")
 
+    # the hold against R_hold Cf at the same crossing
+    ratios, no_ratio = hold_ratios(table)
+    short = [corner for corner, ratio in ratios.items() if ratio < HOLD_TAU_MIN]
+    if ratios or no_ratio:
+        cells = [f"{corner} {ratio:.3g}" for corner, ratio in ratios.items()] + [f"{corner} missing" for corner in no_ratio]
+        lines.append(f"  hold over R_hold Cf (at least {HOLD_TAU_MIN:g}): " + ", ".join(cells))
+    if short:
+        lines.append("hold shorter than three R_hold Cf at: " + ", ".join(short))
+    if no_ratio:
+        missing_rows.append(f"hold over R_hold Cf at {', '.join(no_ratio)}")
+
     # name what went wrong
     for failure in failures:
         lines.append(f"no figure from {failure}")
@@ -162,7 +198,7 @@ def report(table, fallbacks, rows=(), failures=()):
         lines.append("transient operating point in: " + ", ".join(fallbacks))
     else:
         lines.append("every operating point by Newton")
-    return "\n".join(lines), bool(failures or missing_rows or fallbacks)
+    return "\n".join(lines), bool(failures or missing_rows or fallbacks or short)
 
 
 def main(argv=None):

@@ -194,6 +194,41 @@ def test_report_lists_a_row_at_its_own_crossings():
     assert not failed
 
 
+def test_hold_over_tau_known_answer_and_short_hold_fails():
+    table = {"slow_cold": {"settle_ctl": {"hold_min_us": 600.0}, "hold_r": {"tau_with_cf_us": 150.0}},
+             "fast_hot_low": {"settle_ctl": {"hold_min_us": 400.0}, "hold_r": {"tau_with_cf_us": 160.0}}}
+    ratios, missing = crossings.hold_ratios(table)
+    assert ratios == pytest.approx({"slow_cold": 4.0, "fast_hot_low": 2.5})
+    assert missing == []
+    text, failed = crossings.report(table, [])
+    assert "hold over R_hold Cf (at least 3): slow_cold 4, fast_hot_low 2.5" in text
+    assert "hold shorter than three R_hold Cf at: fast_hot_low" in text
+    assert failed
+
+
+def test_hold_over_tau_passes_in_either_order():
+    for order in (("a", "b"), ("b", "a")):
+        values = {"a": (900.0, 150.0), "b": (460.0, 150.0)}
+        table = {name: {"settle_ctl": {"hold_min_us": values[name][0]}, "hold_r": {"tau_with_cf_us": values[name][1]}}
+                 for name in order}
+        text, failed = crossings.report(table, [])
+        assert not failed
+        assert "b 3.07" in text
+
+
+def test_hold_over_tau_with_one_figure_missing_fails():
+    table = {"slow_cold": {"settle_ctl": {"hold_min_us": 600.0}}}
+    ratios, missing = crossings.hold_ratios(table)
+    assert missing == ["slow_cold"]
+    text, failed = crossings.report(table, [])
+    assert failed and "hold over R_hold Cf at slow_cold" in text
+
+
+def test_hold_over_tau_rejects_a_garbled_tau():
+    with pytest.raises(CrossingError):
+        crossings.hold_ratios({"x": {"settle_ctl": {"hold_min_us": 600.0}, "hold_r": {"tau_with_cf_us": -1.0}}})
+
+
 def test_project_config_names_every_block_and_row():
     config = tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())
     corners, benches, rows = crossings.load_config(ROOT / "benches" / "crossings.toml")
