@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 # The benches' measurement scripts run as python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: demo test pytest signoff hold-r layout layout-rules layout-png op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw crossings op-points op-points-report offci clean
+.PHONY: demo test pytest signoff hold-r settle-ctl layout layout-rules layout-png op-report pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw crossings op-points op-points-report offci clean
 
 # run the whole channel in transient at typical and print its gain
 demo: $(VENV)
@@ -54,15 +54,27 @@ op-report:
 	cat build/signoff/jerlo.sim.op_report/spec/op_report/$(CORNER)/command.log >> $(RUNS)/op_report_$(CORNER).txt
 
 # off-CI runs, each recorded under doc/runs
-pseudores-r recovery tstep-offset loop-settle distortion peak:
+pseudores-r tstep-offset loop-settle distortion peak:
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) | tee $(RUNS)/$(subst -,_,$@)_$(CORNER).txt
+
+# the recovery run to 1 s, a 300 mV step of each sign, one ngspice run each
+recovery:
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) sim $(CONFIG) recovery --corner $(CORNER) --at step_v=0.3,-0.3 -j 2 --out build/recovery_$(CORNER) | tee $(RUNS)/recovery_$(CORNER).txt
 
 # hold path resistance at the three corners and the crossing fast and hot at 1.08 V
 hold-r:
 	@mkdir -p $(RUNS)
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) hold_r --corner $$corner; done | tee $(RUNS)/hold_r.txt
 	$(SIGNOFF) sim $(CONFIG) hold_r --corner fast --at vdd=1.08 | tee -a $(RUNS)/hold_r.txt
+
+# settle control at the three corners and at the other end of the supply at slow and fast
+settle-ctl:
+	@mkdir -p $(RUNS)
+	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) settle_ctl --corner $$corner; done | tee $(RUNS)/settle_ctl.txt
+	$(SIGNOFF) sim $(CONFIG) settle_ctl --corner slow --at vdd=1.32 | tee -a $(RUNS)/settle_ctl.txt
+	$(SIGNOFF) sim $(CONFIG) settle_ctl --corner fast --at vdd=1.08 | tee -a $(RUNS)/settle_ctl.txt
 
 # MIM draw of jerlo_mim, nominal and over two mismatch seeds
 mim-draw:
@@ -105,7 +117,7 @@ op-points-report:
 	cat $(RUNS)/op_points.txt; \
 	exit $$status
 
-offci: op-report op-points hold-r pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
+offci: op-report op-points hold-r settle-ctl pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
 
 clean:
 	rm -rf build

@@ -4,8 +4,8 @@ Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Iref vdd iref 250n
 
-* 300 mV step on INP at 1.5 ms, positive in the first run and negative in the second
-Vinp inp_src 0 dc 0 pwl(0 0 1.5m 0 1.501m 0.3)
+* 300 mV step of either sign on INP at 1.5 ms; step_v comes from the run (make recovery sets 0.3 and -0.3)
+Vinp inp_src 0 dc 0 pwl(0 0 1.5m 0 1.501m {step_v})
 Vinn inn_src 0 0
 Rinp inp_src inp 10k noisy=0
 Rinn inn_src inn 10k noisy=0
@@ -30,9 +30,6 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vcm)
 tran 1u 1 0 50u
-wrdata recovery_positive.dat v(out) v(vcm)
-alter @Vinp[pwl] = [ 0 0 1.5m 0 1.501m -0.3 ]
-tran 1u 1 0 50u
-wrdata recovery_negative.dat v(out) v(vcm)
+wrdata recovery.dat v(out) v(vcm)
 .endc
 .end

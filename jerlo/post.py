@@ -145,18 +145,13 @@ def hold(folder, args):
 
 
 def recovery(folder, args):
-    figures = {}
-    for run in ("positive", "negative"):
-        table = measure.read_table(folder / f"recovery_{run}.dat", ["time", "v(out)", "v(vcm)"])
-        time, offset = table["time"], table["v(out)"] - table["v(vcm)"]
-        if time[-1] < args.release + 0.5:
-            raise MeasureError(f"the {run} run ends at {time[-1]:g} s, before its last check")
-        at_4ms = measure.value_before(time, offset, args.release + 4e-3)
-        figures[f"{run}_rest_mv"] = measure.value_before(time, offset, args.step_at) * 1e3
-        figures[f"{run}_4ms_mv"] = at_4ms * 1e3
-        figures[f"{run}_end_mv"] = offset[-1] * 1e3
-        figures[f"{run}_walk_mv"] = (offset[-1] - at_4ms) * 1e3
-    return figures
+    table = measure.read_table(folder / "recovery.dat", ["time", "v(out)", "v(vcm)"])
+    time, offset = table["time"], table["v(out)"] - table["v(vcm)"]
+    if time[-1] < args.release + 0.5:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before its last check")
+    at_4ms = measure.value_before(time, offset, args.release + 4e-3)
+    return {"rest_mv": measure.value_before(time, offset, args.step_at) * 1e3, "after_4ms_mv": at_4ms * 1e3,
+            "end_mv": offset[-1] * 1e3, "walk_mv": (offset[-1] - at_4ms) * 1e3}
 
 
 def offset(folder, args):

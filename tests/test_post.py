@@ -156,26 +156,37 @@ def test_pseudores_garbled_file_fails(tmp_path):
         post.pseudores(tmp_path, arguments())
 
 
-def test_recovery_reads_both_signs(tmp_path):
+def test_recovery_reads_one_run(tmp_path):
     time = np.concatenate([np.linspace(0, 10e-3, 10001), np.linspace(11e-3, 1.0, 200)])
     vcm = np.full_like(time, 0.27)
-    positive = vcm + np.where(time <= 1.5e-3, 0.001, np.where(time <= 6.6e-3, 0.2, 0.02 + 0.01 * time))
-    negative = vcm - np.where(time <= 1.5e-3, 0.0, 0.05)
-    for name, out in (("positive", positive), ("negative", negative)):
-        write_table(tmp_path / f"recovery_{name}.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
+    out = vcm + np.where(time <= 1.5e-3, 0.001, np.where(time <= 6.6e-3, 0.2, 0.02 + 0.01 * time))
+    write_table(tmp_path / "recovery.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
     figures = post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
-    assert figures["positive_rest_mv"] == pytest.approx(1.0)
-    assert figures["positive_4ms_mv"] == pytest.approx(200.0)
-    assert figures["positive_end_mv"] == pytest.approx(30.0)
-    assert figures["positive_walk_mv"] == pytest.approx(-170.0)
-    assert figures["negative_4ms_mv"] == pytest.approx(-50.0)
+    assert figures["rest_mv"] == pytest.approx(1.0)
+    assert figures["after_4ms_mv"] == pytest.approx(200.0)
+    assert figures["end_mv"] == pytest.approx(30.0)
+    assert figures["walk_mv"] == pytest.approx(-170.0)
+
+
+def test_recovery_keeps_the_sign(tmp_path):
+    time = np.linspace(0, 1.0, 100001)
+    vcm = np.full_like(time, 0.27)
+    write_table(tmp_path / "recovery.dat", {"time": time, "v(out)": vcm - np.where(time <= 1.5e-3, 0.0, 0.05),
+                                           "v(vcm)": vcm})
+    figures = post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
+    assert figures["after_4ms_mv"] == pytest.approx(-50.0)
+    assert figures["walk_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_recovery_too_short_fails(tmp_path):
     time = np.linspace(0, 0.1, 101)
-    for name in ("positive", "negative"):
-        write_table(tmp_path / f"recovery_{name}.dat", {"time": time, "v(out)": time, "v(vcm)": time})
+    write_table(tmp_path / "recovery.dat", {"time": time, "v(out)": time, "v(vcm)": time})
     with pytest.raises(MeasureError, match="before its last check"):
+        post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
+
+
+def test_recovery_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
         post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
 
 
