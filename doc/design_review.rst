@@ -147,8 +147,8 @@ The first landing was reviewed against the requirements, and the settling, input
 operating-point parts of the plan were revised and read once more (cases S1 to S5). Each row
 names the run that covers it. Row figures come from `signoff run signoff/jerlo.toml` on this
 landing, and runs named with a bench and a corner from `signoff sim signoff/jerlo.toml BENCH
---corner C`, with the OTA drawn and extracted. The off-CI runs marked (a) were made with the
-hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens the hold by 8 %.
+--corner C`, with the OTA drawn and extracted. The off-CI runs were made on this landing
+unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +170,11 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
        nominal point. The follower's and the hold path's inner nodes are tied while the block
        is off (Design failures, Settle control and follower).
      - Every channel bench at tt, slow and fast, and cmrr and tstep over 30 samples, with no
-       fallback. `make op-points`: Newton at 3 mV at all eleven points between the corners; the
-       checker still fails them on the pseudo-resistor reference (13.4 to 15.4 nA against 10 nA)
-       and, at 70 C, on input nodes 10 to 24 mV from their far ends (listed in signoff/pending).
+       fallback. `make op-points`: Newton at 3 mV at all eleven points between the corners, and 7
+       of 11 pass the checker. The pseudo-resistor reference, 13.4 to 15.4 nA against 10 nA from
+       DIBL in its copy, now reads 10.2 to 11.1 nA. The four points at 70 C fail on input nodes
+       10.1 to 21.3 mV from their far ends, the true equilibrium with the junction leakage of
+       the minimum thick-oxide switches on them (listed in signoff/pending, op_points).
    * - L2
      - At the fast corner tran read 33.0 dB and the 10 Hz output grew over 300 ms.
      - blocks main_corners
@@ -203,9 +205,9 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
      - The pseudo-resistor's follower stops tracking above VCM + 0.3 V at slow.
      - costs gain accuracy at slow
      - Not mended.
-     - The 4 mV peak run (a): 399.2 mV at OUT, 39.98 dB and a baseline shift of -4.7 mV at
-       slow, 397.7 mV, 39.95 dB and -3.8 mV at fast (398.7 mV, 39.97 dB and -3.5 mV at tt in an
-       earlier run), so the gain holds through the peak at slow.
+     - The 4 mV peak run (`make peak`): 399.2 mV at OUT, 39.98 dB and a baseline shift of
+       -4.1 mV at slow, 397.7 mV, 39.95 dB and -5.5 mV at fast (398.7 mV, 39.97 dB and -3.5 mV
+       at tt two landings ago), so the gain holds through the peak at slow.
    * - L7
      - The README's set-up was two raw commands, and `make plots` named a missing module.
      - costs the user's first run
@@ -219,33 +221,42 @@ hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens th
      - jerlo_hold: a T of two thick-oxide NMOS biased from a replica fed by a vps copy, on for
        the control's hold after pre. The operating-point report prints Vos, the release step
        and R_hold.
-     - hold_r: 1.46, 1.50 and 1.45 GOhm at tt, slow and fast, 1.57 GOhm at fast and 1.08 V
+       The hold timer starts from the VGS of a thick-oxide NMOS at 250 nA and ends at the VGS
+       of one of the same type at 10 nA, so the hold follows neither VDD nor the threshold: the
+       timer that started from VDD held 553 us at fast with 1.08 V and 999 us at slow with
+       1.32 V, where start-up took 1099 us against the 1000 us row.
+     - hold_r: 1.37, 1.27 and 1.48 GOhm at tt, slow and fast, 1.59 GOhm at fast and 1.08 V
        (`make hold-r`); the operating-point report at tt: Vos 0.053 mV, release step 6.2 mV,
-       R_hold 1.46 GOhm (`make op-report`); settle_recovery at every corner and over 30
-       samples (L3).
+       R_hold 1.37 GOhm (`make op-report`); the hold 683, 664 and 709 us at tt, slow and fast,
+       639 us at slow with 1.32 V and 721 us at fast with 1.08 V (`make settle-ctl`), 545 to
+       863 us and 4.3 to 5.8 times R_hold Cf over the crossings (`make crossings`, where
+       hold_time_short misses at the two cold crossings and is listed); start-up at slow 783 us
+       with 1.08 V and 760 us with 1.32 V (startup bench); settle_recovery at every corner and
+       over 30 samples (L3).
    * - S2
      - OUT tied to VCM during settle hangs 120 pF on the VCM generator.
      - blocks startup, test-mode entry
      - jerlo_follower drives OUT to VCM while pre is high, and the OTA holds node 1 on its
        mirror node (XMhold, driven by pre_n), so the output stage idles.
-     - startup at every corner; tstep_offset at slow (a), INP and INN 20 mV apart before
-       short: step error -0.08 %, OUT 0.72 mV from VCM before the first inj edge.
+     - startup at every corner; tstep_offset at slow (`make tstep-offset`), INP and INN 20 mV
+       apart before short: step error -0.09 %, OUT 0.79 mV from VCM before the first inj edge.
    * - S3
      - Unequal precharge of ninp and ninn.
      - blocks startup and settle_recovery at slow
      - One precharge cell (jerlo_settle, a thick-oxide NMOS) on each input, driven by pre.
-     - precharge_ron at the slow crossings: 0.396 MOhm (`make crossings`); startup at slow,
-       906 us. The recovery run was made at tt and fast, not at slow.
+     - precharge_ron at the slow crossings: 0.396 MOhm (`make crossings`); startup at slow;
+       the recovery run at tt, slow and fast (S4).
    * - S4
      - The pseudo-resistor midpoints keep their charge through settle.
      - baseline walk after an overload
      - A thick-oxide NMOS in each pseudo-resistor ties its midpoint to VCM while pre is high.
        Its charge leaves the midpoints 40 to 70 mV below their ends after release at fast, and
        they relax over seconds.
-     - The recovery run, 300 mV both signs, to 1 s (a), at tt: OUT -1.00 and +0.84 mV from
-       VCM 4 ms after release, +9.4 and -2.2 mV at 1 s, a walk of 10.4 and 3.0 mV. At fast the
-       run did not finish: signoff stopped it after 30 minutes, while spicerun was retrying it
-       after NaN stops at the hold's end. Not run at slow.
+     - The recovery run, 300 mV of each sign, to 1 s (`make recovery`, one run a sign): OUT
+       -1.19 / +0.86 mV from VCM 4 ms after release at tt, +0.75 / +0.85 mV at slow and
+       -0.21 / +1.01 mV at fast; at 1 s +8.3 / -1.3, +7.9 / +14.5 and +13.3 / +5.6 mV, as OUT
+       drifts towards its resting point (6.4 mV above VCM at fast, from the input nodes'
+       leakage). Each run needed 1 to 3 retries after NaN stops at the hold's end.
    * - S5
      - A reset while short is high drops short with no settle after it.
      - blocks the exit from test mode

@@ -253,9 +253,32 @@ Control transient stops at an internal edge (partly mended)
    through the detector after the hold, and a first clamp on the ramp node itself fought the
    reset at slow, so that the fall pulse never came; both were changed. The channel's
    transients still stop now and then, so spicerun repeats such a run with eleven other
-   maximum steps and then the trapezoidal method, and each try is printed in the run's
-   command.log. A control built from thin-oxide devices only lost the channel's operating point
+   maximum steps and then the trapezoidal method at five, and each try is printed in the run's
+   command.log with the time of its stop. A control built from thin-oxide devices only lost the channel's operating point
    at slow (at the fall detector) and was not kept.
+
+   In the channel the stops gather at the end of the hold. The recovery deck at fast (+300 mV,
+   4 ms) stopped there at 3 of 5 maximum steps; with the hold path's hold input tied high it
+   stopped at none of the same 5, so the edge lies with the hold path turning off. Removing its
+   enable switch XNen (which disables the path) also ran through at both step limits tried; removing
+   the tie of pref, of ref_en, the gate pull-down or the middle switch did not. The hold path
+   alone with its bias and the same inverters driving hold ran through at 12 of 12 maximum steps,
+   so the stop needs the rest of the channel too, and it was not isolated further. Turning off
+   the kit's GIDL, impact-ionisation and gate-current terms (swgidl, swimpact, swigate in a copy
+   of the model cards) did not remove the stop in the recovery deck at slow either.
+
+   In the short_drop deck at fast every gear step limit of the ladder stopped between 1.678 and
+   1.686 ms, where the pulse after the rise of short ends, and the trapezoidal method at 0.2 of
+   the step stopped at 5.19 ms, where the pulse after its fall ends; the previous landing's
+   control passed this deck only at that last try. The trapezoidal method at 0.1, 0.14 and 0.5
+   of the step ran the whole deck, so the ladder now ends with five trapezoidal step limits.
+   The twelve gear tries cost about twelve minutes of that bench, so the short_drop and
+   recovery decks, which measure neither ringing nor a supply current, take the trapezoidal
+   tries right after the first stop (spicerun --trap-early).
+   The same deck showed that while short is high with the electrodes at 0 and 20 mV through
+   10 kOhm, the shorting gates pull VCM from 0.307 V down to 0.122 V at fast: VCM's follower
+   cannot source the electrodes' current. OUT follows VCM and settle_exit is met, but a host
+   that shorts the inputs with the electrodes on must expect VCM to move (open).
 
 Follower missed 5 mV against the OTA's 0.5 uA
    A single-stage class-AB follower holds OUT within the load current over its transconductance,
@@ -307,6 +330,35 @@ Hold time outside 0.6 to 0.9 ms at the passive crossings
    not follow VDD would widen the margin. The hold_time_short and hold_time_long rows of the
    crossings configuration hold the case.
 
+Hold time and start-up followed VDD (timer replaced)
+   The timer above starts its ramp at VDD, so the supply moved the hold by about 25 % either
+   way: 553 us at fast with 1.08 V and 999 us at slow with 1.32 V (settle_ctl bench), and the
+   channel's start-up at slow with 1.32 V took 1099 us against the startup row's 1000 us
+   (startup bench, --at vdd=1.32). The ramp current, two stacked 1u/10u copies of the vps diode,
+   also carried about 6 nA against a nominal 5 nA. The timer now starts at the gate voltage of a
+   thick-oxide NMOS carrying 250 nA (31 nA/sq) and ends where a second one of the same type,
+   loaded by about 10 nA (0.33 nA/sq), stops pulling its drain down: the swing is a difference of
+   two VGS, about 0.15 V at 0 C and 0.19 V at 70 C, free of VDD and of the threshold. Two block
+   tries on the way: a detector load of two 0.15u/10u vbp copies carried 7.2 nA at ss and 14 nA
+   at ff, which moved the trip by 20 mV, and is now two 1u/50u copies (10.4 to 10.9 nA); and with
+   a wider start device the detector's latch held the detector high through pre, so the hold
+   never began, and the latch is now off while pre is high. The ramp current is four stacked
+   1u/16u copies (1.9 to 2.2 nA); eight stacked 1u/10u copies spread 1.17 to 1.40 nA and four
+   1u/32u copies 1.2 to 1.7 nA. The hold now reads 683 us at tt, 664 and 639 us at slow with
+   1.08 and 1.32 V, and 721 and 709 us at fast with 1.08 and 1.32 V (settle_ctl bench), and the
+   start-up at slow 783 us with 1.08 V and 760 us with 1.32 V (startup bench).
+
+Hold under 0.6 ms at the cold crossings (open)
+   A swing of a few UT rises with absolute temperature, and the MIM corner adds 10 % either
+   way, so the new timer spans 545 us (ss, 1.08 V, 0 C, bcs MIM) to 863 us (ff, 1.32 V, 70 C, wcs
+   MIM), a ratio of 1.58 against the crossing rows' window of 600 to 900 us, which is 1.5
+   (make crossings). The upper end was kept inside 900 us because the start-up row adds about
+   0.12 ms to the hold; hold_time_short misses at ss_passives_bcs (545 us) and at slow_cold_high
+   (583 us). R_hold Cf falls with the same temperature and MIM corner, and the hold is 4.28 to
+   5.81 times R_hold Cf at every crossing (the hold over R_hold Cf check of jerlo/crossings.py,
+   which asks for 3). A timer that meets the window would need a reference voltage that is
+   constant over temperature, which the channel has not got. Listed in signoff/pending.
+
 Channel operating point between the corners
 -------------------------------------------
 
@@ -335,8 +387,34 @@ Input nodes sink below their far ends at 70 C (open)
    feed these junction currents from a low-impedance node rather than through the chain, for
    example by driving the chain wells from a copy of the midpoint.
 
+   Attempt 2 measured the junctions on the kit's models, with one pseudo-resistor, its own
+   precharge switch on a floating node and the far end at 0.3 V. At tt and 70 C the node sat
+   11.7 mV below the far end and the midpoint 7.4 mV (ss 12.8 mV, ff 9.7 mV), so the two
+   minimum thick-oxide NMOS on these nodes, the precharge switch and the midpoint reset, account
+   for the drop. Each leaks 0.33 fA at 70 C and 0.058 fA at 27 C, the same at ss, tt and ff. A
+   thick-oxide PMOS junction in a well at VDD sources current the other way, but 17 fA at 70 C,
+   0.2 fA at 27 C and 0.008 fA at 0 C, so no size cancels the NMOS at more than one temperature,
+   and a p+ diode (dpantenna) leaks a twentieth of the NMOS at 70 C and a thousandth at 27 C.
+   A midpoint reset made a thick-oxide PMOS in the chain's own well moved the midpoint 64 to
+   173 mV down and the node 197 to 244 mV over ff, tt and ss at 70 C, so it was not kept. Attempt 3 tried the
+   thin-oxide NMOS: 0.15u/0.13u and 0.15u/0.5u leak 2.8 to 19 fA at 70 C, 8 to 60 times the
+   thick-oxide device, from the gate. Lowering R by three, which would bring the drop to about
+   4 mV, puts R at 1.3 to 1.4e13 Ohm, at the pseudores_low row of the crossings (1.2e13 Ohm, the
+   pseudo-resistors' share of the noise budget), and the noise at fast was 2.98 uVrms against
+   the 3 uVrms stretch. The drop stays, as the true equilibrium with the junction leakage. With
+   the reference mended (below), the last `make op-points` passes 7 of its 11 points and fails
+   the four at 70 C: at worst ninp 13.9 mV below VCM and ninn 21.3 mV below OUT (slow, 70 C),
+   with OUT at most 8.3 mV above VCM. It is listed in signoff/pending (op_points).
+
 Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    XNref in each pseudo-resistor read 13.4 to 15.4 nA at every point of `make op-points`. The
-   vps line is 25 stacked vbp copies, and the stack does not divide the current by 25. R at
-   zero bias stayed inside its range at the crossings in doc/runs/crossings.txt, so either the
-   design value or the stack must change.
+   stack of 25 vbp copies is not the cause: on its own at tt it gives 9.93 nA, a 25th of the
+   diode. XNref's drain sits near 0.75 V against the vps diode's 0.16 V, and in weak inversion a
+   1u/10u copy carries 12.8 nA at a 0.7 V drain and 14.7 nA at 1.2 V for the diode's 10 nA
+   (tt, 27 C). Two stacked 2u/10u copies still read 11.8 to 12.9 nA over ss, tt and ff at 0 and
+   70 C. XNref is now 1u/16u, which reads 9.86 to 10.95 nA over ss, tt and ff at 0, 27 and 70 C,
+   and the PMOS diode above it is seven units instead of ten, so that every current below it
+   keeps the value the chain was sized at (about 1.5 nA a unit at tt). R at zero bias reads 3.75
+   to 4.25e13 Ohm at ff, tt and ss and 27 C, against 3.74 to 4.81e13 Ohm before. A narrower
+   0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the
+   same copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.

@@ -96,7 +96,10 @@ are tried where Newton misses). A deck with the extracted OTA starts from the sa
 schematic, and a mismatch sample starts from the nominal point of its corner. A small-signal
 deck then runs from the point as start values, and a transient deck from it as initial
 conditions at the default tolerances. A run that ngspice stops with "timestep too small" is
-repeated with eleven other maximum steps, and last with the trapezoidal method. Any fallback to
+repeated with eleven other maximum steps, and last with the trapezoidal method at five maximum
+steps; each retry names the time of the stop. The short_drop and recovery decks, which measure
+neither ringing nor a supply current, try the trapezoidal steps right after the first stop
+(`--trap-early`). Any fallback to
 ngspice's transient start fails the bench. Each run's command.log names the tolerance, the shunt
 and every retry.
 
@@ -126,7 +129,7 @@ and every retry.
 | input-node MIM | ip/jerlo_mim.spice | the kit's MIM core model with its area, perimeter and mismatch law, without the wrapper's plate resistor |
 | settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, without a clock, and stretches it into hold |
 | settle follower | ip/jerlo_follower.spice | drives OUT to VCM while pre is high, thick-oxide switch to OUT, inner nodes tied while off |
-| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.45 to 1.57 GOhm, biased from a vps replica, enabled by hold |
+| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.16 to 1.59 GOhm over the corners and crossings, biased from a vps replica, enabled by hold |
 | channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
 
 Every device whose gate or channel touches ninp or ninn is thick-oxide (sg13_hv_pmos or
@@ -145,20 +148,26 @@ and ninn to VCM, a switch in each pseudo-resistor ties its midpoint to VCM, the 
 on its mirror node so its output stage idles, and the follower drives OUT to VCM. When pre
 falls, all of these open, and the hold path joins ninn to OUT for 0.55 to 0.86 ms. OUT then steps
 by about 117 times the OTA's offset plus the switches' uncancelled charge, and the hold path
-returns it to VCM with the time constant R_hold Cf, about 0.15 ms.
+returns it to VCM with the time constant R_hold Cf, 0.13 to 0.16 ms.
 
 The settle control (jerlo_settle_ctl) raises pre while settle is high and for a pulse of about
 200 us after every edge of short, without a clock, and holds hold high while pre is high and
-for the hold time after it. Each time is set by a MIM ramp that a copy of the vps diode
+for the hold time after it. Each pulse is set by a MIM ramp that a copy of the vps diode
 discharges from vdd, sensed by a CMOS inverter whose weak PMOS carries no current while the
 ramp is high. Once the detector has switched, a weak PMOS latches it and a weak NMOS behind the
-enable switch empties the ramp, so no current flows after the edge. A new pre recharges the
-hold ramp, so the hold restarts.
+enable switch empties the ramp, so no current flows after the edge. The hold timer does not
+start at vdd: while pre is high its MIM ramp is held at the gate voltage of a thick-oxide NMOS
+carrying 250 nA, and after pre a stack of vps copies discharges it at about 2 nA until a second
+NMOS of the same type, loaded by about 10 nA from two long vbp copies, lets its drain rise. The
+swing is the difference of the two gate voltages, a few UT: it follows neither the supply nor
+the threshold, and rises with absolute temperature and with the MIM corner as R_hold Cf does. A
+new pre recharges the hold ramp, so the hold restarts.
 
 | port | direction | function |
 |---|---|---|
 | settle, short | logic input | settle request, input short |
 | vps | bias | 10 nA line of the distributor, gates only |
+| vbp | bias | 250 nA PMOS diode line of the distributor, gates only |
 | pre, pre_n | logic output | high while settle is high and for a pulse after each edge of short |
 | hold, hold_n | logic output | high while pre is high and for 0.55 to 0.86 ms after pre falls |
 
@@ -178,17 +187,21 @@ stage from OUT, so only that switch and a preamplifier gate touch OUT.
 | en, en_n | logic input | enable and its complement |
 | vbn | bias | 250 nA NMOS diode line of the distributor |
 
-Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C` (the last column is
-`--corner fast --at vdd=1.08`). The hold at fast with 1.08 V, 553 us, is under the 600 us that
-the crossing rows ask, and 3.8 times R_hold Cf:
+Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C`; the settle
+control's rows come from `make settle-ctl` (doc/runs/settle_ctl.txt), whose last two runs take
+the other end of the supply at slow and at fast. The follower's rows were not run again on this
+landing; the follower is unchanged.
+
+| figure | tt | slow | fast | slow, 1.32 V | fast, 1.08 V |
+|---|---|---|---|---|---|
+| pre pulse after a rising / falling short edge, us | 204.5 / 204.5 | 212.6 / 212.6 | 187.7 / 187.7 | 248.6 / 248.6 | 153.0 / 153.0 |
+| hold after pre falls (settle, both pulses, restart), us | 683.4 to 683.4 | 663.5 to 663.6 | 708.7 to 709.1 | 639.4 to 639.5 | 720.8 to 720.9 |
+| pre and hold at the operating point, uV | 0.30 and 0.06 | 0.07 and 0.004 | 2.7 and 1.7 | 0.10 and 0.006 | 3.0 and 2.4 |
+| idle current of the control, short low / high, nA | 3.15 / 3.11 | 0.54 / 0.52 | 21.3 / 21.2 | 1.28 / 1.27 | 8.70 / 8.64 |
+| pre after the 10 us power-up ramp, V | 1.163 | 1.032 | 1.268 | 1.275 | 1.050 |
 
 | figure | tt | slow | fast | fast, 1.08 V |
 |---|---|---|---|---|
-| pre pulse after a rising / falling short edge, us | 204.2 / 204.2 | 212.3 / 212.3 | 187.1 / 187.1 | 152.5 / 152.5 |
-| hold after pre falls (settle, both pulses, restart), us | 804.9 to 804.9 | 806.1 to 806.2 | 699.8 to 699.8 | 553.3 to 553.3 |
-| pre and hold at the operating point, uV | 0.28 and 0.06 | 0.06 and 0.004 | 2.7 and 1.7 | 3.0 and 2.4 |
-| idle current of the control, short low / high, nA | 4.91 / 4.91 | 0.68 / 0.68 | 36.2 / 36.2 | 13.4 / 13.4 |
-| pre after the 10 us power-up ramp, V | 1.152 | 1.032 | 1.293 | 1.056 |
 | follower, time to within 5 mV from 0 V / vdd, 120 pF, us | 12.2 / 9.0 | 12.6 / 8.7 | 12.9 / 11.1 | 13.6 / 9.9 |
 | follower, the same with 10 pF, us | 1.28 / 1.12 | 1.38 / 1.18 | 1.28 / 1.14 | 1.37 / 1.17 |
 | follower ringing peaks, 120 pF / 10 pF | 0 / 1 | 0 / 1 | 0 / 0 | 0 / 0 |
@@ -199,9 +212,10 @@ the crossing rows ask, and 3.8 times R_hold Cf:
 | follower off: supply current, nA | 0.08 | 0.010 | 1.30 | 1.09 |
 
 The hold path joins ninn to OUT through two thick-oxide NMOS in series, whose gates a replica
-of one path finger holds at the voltage that carries 25 pA. Its resistance at zero bias, from
-`make hold-r` (hold_r bench, solved through spicerun), is 1.46 GOhm at tt, 1.50 GOhm at slow,
-1.45 GOhm at fast and 1.57 GOhm at fast with 1.08 V, so R_hold Cf is about 0.15 ms.
+of one path finger holds at the voltage that carries a 40th of a reference unit. Its resistance
+at zero bias, from `make hold-r` (hold_r bench, solved through spicerun), is 1.37 GOhm at tt,
+1.27 GOhm at slow, 1.48 GOhm at fast and 1.59 GOhm at fast with 1.08 V, so R_hold Cf is 0.13 to
+0.16 ms.
 
 ## Design notes
 
@@ -271,23 +285,23 @@ extracted OTA, and the results above are taken on it.
 ## Runs outside CI
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
-with `CORNER=tt`). The op-report, op-points and hold-r rows were run on this landing. The
-recovery, tstep-offset and peak rows name their corners; they were run on this landing with the
-hold ramp at 3.3 pF a side, before its last resize to 3.6 pF, which lengthens the hold by 8 %.
-The pseudores-r, loop-settle, distortion and mim-draw rows were run at typical on the previous
-landing, before the two-phase settle.
+with `CORNER=tt`). The op-report, op-points, hold-r, settle-ctl, pseudores-r, recovery,
+tstep-offset and peak rows were run on this landing, with the hold timer that starts from a VGS
+(Settling); the last three name their corners. The loop-settle, distortion and mim-draw rows
+were run at typical two landings ago, ahead of the two-phase settle.
 
 | target | what it shows | result |
 |---|---|---|
-| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold of a hold path of its own | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.46 GOhm |
-| op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | Newton at every point; no point passes the checker (see the next section) |
-| hold-r | the hold path's resistance at zero bias | 1.46, 1.50, 1.45 GOhm at tt, slow, fast; 1.57 GOhm at fast and 1.08 V |
-| pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | 4.31e13 Ohm, 0.037 Hz with Cf |
-| recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s | at tt: OUT -1.00 / +0.84 mV from VCM 4 ms after release and +9.4 / -2.2 mV at 1 s (+300 / -300 mV); at fast the run did not finish within signoff's 30 minutes, retrying after NaN stops |
-| tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.08 %, OUT 0.72 mV from VCM before the first inj edge |
+| op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold of a hold path of its own | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.37 GOhm |
+| op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | Newton at every point; 7 of 11 pass the checker, the four at 70 C fail it (see the next section) |
+| hold-r | the hold path's resistance at zero bias | 1.37, 1.27, 1.48 GOhm at tt, slow, fast; 1.59 GOhm at fast and 1.08 V |
+| settle-ctl | the settle control's pulses, holds, levels and idle current | hold 683, 664 and 709 us at tt, slow and fast; 639 us at slow with 1.32 V and 721 us at fast with 1.08 V (table under Settling) |
+| pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | at tt 3.94e13 Ohm, 0.040 Hz with Cf |
+| recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s, one run a sign (`--at step_v`) | OUT from VCM 4 ms after release, +300 / -300 mV: -1.19 / +0.86 mV at tt, +0.75 / +0.85 mV at slow, -0.21 / +1.01 mV at fast; at 1 s +8.3 / -1.3, +7.9 / +14.5 and +13.3 / +5.6 mV, where OUT drifts to its resting point (6.4 mV above VCM at fast, from the input nodes' leakage); every run needed 1 to 3 retries after NaN stops |
+| tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.09 %, OUT 0.79 mV from VCM before the first inj edge |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |
 | distortion | 10 Hz at 0.3 Vpp of output | 39.99 dB, THD 0.092 % |
-| peak | a 4 mV positive peak, 40 ms wide | 399.2 mV at OUT, 39.98 dB, baseline shift -4.7 mV at slow; 397.7 mV, 39.95 dB, -3.8 mV at fast |
+| peak | a 4 mV positive peak, 40 ms wide | 399.2 mV at OUT, 39.98 dB, baseline shift -4.1 mV at slow; 397.7 mV, 39.95 dB, -5.5 mV at fast |
 | mim-draw | two 5009.2 fF jerlo_mim plates with the draw on and one 100.2 fF unit with it off, nominal and over two mismatch seeds | 5008.2 and 5010.0 fF (nominal and seed 1), 5008.6 and 5007.9 fF (seed 2); 100.2 fF in every run |
 
 ## Operating points between the corners
@@ -324,10 +338,12 @@ Newton accepts each point at 3 mV of node change (1 mV where it misses), so the 
 differences are known to about that much.
 
 The last run reached Newton at 3 mV at all eleven points, each deck started from its schematic's
-point, but no point passes the checker. At every point each pseudo-resistor's reference read
-13.4 to 15.4 nA against its 10 nA design value, and at 70 C ninp sat 10 to 13 mV below VCM and
-ninn 17 to 24 mV below OUT, with OUT 7 to 11 mV above VCM. Both are listed in signoff/pending,
-and Design failures has the causes found so far.
+point, and 7 of the 11 pass the checker. Each pseudo-resistor's reference reads 10.2 to 11.1 nA
+(it read 13.4 to 15.4 nA before its copy was lengthened against DIBL). The four points at 70 C
+fail: ninp sits 10.1 to 13.9 mV below VCM and ninn 16.6 to 21.3 mV below OUT, with OUT 6.6 to
+8.3 mV above VCM. That is the true equilibrium with the junction leakage of the precharge
+switches and midpoint resets; it is listed in signoff/pending (op_points), and Design failures
+has the attempts.
 
 ## Block benches at the crossings
 
@@ -343,6 +359,7 @@ operating point came from ngspice's transient start.
 |---|---|---|---|---|---|
 | slow_cold | ss | 1.08 V | 0 C | typical | least headroom and switch drive |
 | fast_hot_low | ff | 1.08 V | 70 C | typical | most leakage with the least gate drive |
+| slow_cold_high | ss | 1.32 V | 0 C | typical | the longest hold of the timer that started from VDD |
 | ss_passives_bcs | ss | 1.08 V | 0 C | bcs | slow transistors against the smallest MIM |
 | ff_passives_wcs | ff | 1.32 V | 70 C | wcs | most leakage, the lowest pseudo-resistance and the largest MIM |
 
@@ -365,20 +382,25 @@ Every bench except settle_ctl therefore reads the same at ss_passives_bcs as at 
 The rows are the project's own, and each gives its reason in its `about`. The last run gave
 these figures.
 
-| row | limit | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
-|---|---|---|---|---|---|
-| bias_current | 0.94 to 1.56 uA | 1.267 | 1.334 | 1.267 | 1.366 |
-| ceiling_margin | at least 75 mV | 102.7 | 255.5 | 102.7 | 488.1 |
-| ota_offset | within 1.2 mV | 0.020 | 0.153 | 0.020 | 0.151 |
-| pseudores_low, pseudores_high | 1.2e13 to 1e15 Ohm | 4.49e13 | 2.07e13 | 4.49e13 | 2.04e13 |
-| precharge_ron | at most 0.4 MOhm, slow crossings | 0.396 | | 0.396 | |
-| short_ron | at most 1000 kOhm, slow crossings | 56.4 | | 56.4 | |
-| short_leakage | at most 100 pA, fast crossings | | 7.8 | | 8.4 |
-| hold_time_short, hold_time_long | 600 to 900 us | 733.3 | 614.4 | 660.5 | 854.5 |
-| follower_error | at most 5 mV | 3.68 | 3.61 | 3.68 | 3.49 |
-| follower_leakage | at most 100 pA, fast crossings | | 9.3 | | 13.2 |
-| hold_resistance_low, hold_resistance_high | 1 to 2 GOhm | 1.503 | 1.572 | 1.503 | 1.449 |
+| row | limit | slow_cold | fast_hot_low | slow_cold_high | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|
+| bias_current | 0.94 to 1.56 uA | 1.267 | 1.334 | 1.307 | 1.267 | 1.366 |
+| ceiling_margin | at least 75 mV | 102.7 | 255.5 | 335.3 | 102.7 | 488.1 |
+| ota_offset | within 1.2 mV | 0.020 | 0.153 | 0.020 | 0.020 | 0.151 |
+| pseudores_low, pseudores_high | 1.2e13 to 1e15 Ohm | 3.95e13 | 2.08e13 | 3.81e13 | 3.95e13 | 2.05e13 |
+| precharge_ron | at most 0.4 MOhm, slow crossings | 0.396 | | | 0.396 | |
+| short_ron | at most 1000 kOhm, slow crossings | 56.4 | | | 56.4 | |
+| short_leakage | at most 100 pA, fast crossings | | 7.8 | | | 8.4 |
+| hold_time_short, hold_time_long | 600 to 900 us | 604.4 | 799.2 | 582.5 (missed) | 545.2 (missed) | 862.6 |
+| follower_error | at most 5 mV | 3.68 | 3.61 | 3.48 | 3.68 | 3.49 |
+| follower_leakage | at most 100 pA, fast crossings | | 9.3 | | | 13.2 |
+| hold_resistance_low, hold_resistance_high | 1 to 2 GOhm | 1.271 | 1.594 | 1.156 | 1.271 | 1.481 |
+| hold over R_hold Cf (jerlo/crossings.py) | at least 3 | 4.75 | 5.00 | 5.03 | 4.28 | 5.81 |
 
 Every operating point of these runs was reached by Newton, and the settle control's transient ran
-to its end at every crossing. The hold ramp starts at VDD, so the hold spans a ratio of 1.39 over
-the crossings, inside the window's 1.5 with little to spare.
+to its end at every crossing. The hold timer's swing rises with absolute temperature and the MIM
+corner adds 10 % either way, so the hold spans 545 to 863 us, a ratio of 1.58 against the
+window's 1.5. The upper end was kept under 900 us for the start-up row, so hold_time_short misses
+at the two cold crossings; there the hold is still 4.3 and 5.0 times R_hold Cf, which falls with
+the same temperature and MIM corner. The miss is listed in signoff/pending
+(crossings:spec:hold_time_short).
