@@ -254,18 +254,18 @@ Control transient stops at an internal edge (partly mended)
    reset at slow, so that the fall pulse never came; both were changed. The channel's
    transients still stop now and then, so spicerun repeats such a run with eleven other
    maximum steps and then the trapezoidal method at five, and each try is printed in the run's
-   command.log with the time of its stop. A control built from thin-oxide devices only lost the channel's operating point
-   at slow (at the fall detector) and was not kept.
+   command.log with the time of its stop. A control built from thin-oxide devices only lost the
+   channel's operating point at slow (at the fall detector) and was not kept.
 
-   In the channel the stops gather at the end of the hold. The recovery deck at fast (+300 mV,
-   4 ms) stopped there at 3 of 5 maximum steps; with the hold path's hold input tied high it
-   stopped at none of the same 5, so the edge lies with the hold path turning off. Removing its
-   enable switch XNen (which disables the path) also ran through at both step limits tried; removing
-   the tie of pref, of ref_en, the gate pull-down or the middle switch did not. The hold path
-   alone with its bias and the same inverters driving hold ran through at 12 of 12 maximum steps,
-   so the stop needs the rest of the channel too, and it was not isolated further. Turning off
-   the kit's GIDL, impact-ionisation and gate-current terms (swgidl, swimpact, swigate in a copy
-   of the model cards) did not remove the stop in the recovery deck at slow either.
+   In the channel the stops gather at the end of the hold. The recovery deck at fast (+300 mV, 4
+   ms) stopped there at 3 of 5 maximum steps; with the hold path's hold input tied high it stopped
+   at none of the same 5, so the edge lies with the hold path turning off. Removing its enable
+   switch XNen (which disables the path) also ran through at both step limits tried; removing the
+   tie of pref, of ref_en, the gate pull-down or the middle switch did not. The hold path alone
+   with its bias and the same inverters driving hold ran through at 12 of 12 maximum steps, so the
+   stop needs the rest of the channel too, and it was not isolated further. Turning off the kit's
+   GIDL, impact-ionisation and gate-current terms (swgidl, swimpact, swigate in a copy of the
+   model cards) did not remove the stop in the recovery deck at slow either.
 
    In the short_drop deck at fast every gear step limit of the ladder stopped between 1.678 and
    1.686 ms, where the pulse after the rise of short ends, and the trapezoidal method at 0.2 of
@@ -376,45 +376,46 @@ No Newton point with the extracted OTA at 1.32 V and at fast
    reached Newton at 3 mV at all eleven points.
 
 Input nodes sink below their far ends at 70 C (open)
-   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM
-   and ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. The op bench at the
-   fast corner itself (70 C, 1.32 V) reached Newton with ninn 18 mV below OUT. At slow and 70 C each
-   pseudo-resistor's midpoint, which carries the wells of its chain and the reset switch's
-   drain, sat 9 to 12 mV below its far end, so the junction leakage of the midpoint to the
-   substrate draws the chain's femtoamperes. With the hold path removed from a copy of the
-   channel at slow and 70 C, both input nodes sat 14 mV below their far ends and OUT came to
-   within 0.2 mV of VCM, so the extra drop on ninn is leakage into the hold path. A fix must
-   feed these junction currents from a low-impedance node rather than through the chain, for
-   example by driving the chain wells from a copy of the midpoint.
+   At 70 C, at tt with either supply and at slow with 1.2 V, ninp sat 9.8 to 11.8 mV below VCM and
+   ninn 20 to 23 mV below OUT, and OUT rested 10 to 12 mV above VCM. The op bench at the fast
+   corner itself (70 C, 1.32 V) reached Newton with ninn 18 mV below OUT. At slow and 70 C each
+   pseudo-resistor's midpoint, which carries the wells of its chain and the reset switch's drain,
+   sat 9 to 12 mV below its far end, so the junction leakage of the midpoint to the substrate
+   draws the chain's femtoamperes. With the hold path removed from a copy of the channel at slow
+   and 70 C, both input nodes sat 14 mV below their far ends and OUT came to within 0.2 mV of VCM,
+   so the extra drop on ninn is leakage into the hold path. A fix must feed these junction
+   currents from a low-impedance node rather than through the chain, for example by driving the
+   chain wells from a copy of the midpoint.
 
    Attempt 2 measured the junctions on the kit's models, with one pseudo-resistor, its own
-   precharge switch on a floating node and the far end at 0.3 V. At tt and 70 C the node sat
-   11.7 mV below the far end and the midpoint 7.4 mV (ss 12.8 mV, ff 9.7 mV), so the two
-   minimum thick-oxide NMOS on these nodes, the precharge switch and the midpoint reset, account
-   for the drop. Each leaks 0.33 fA at 70 C and 0.058 fA at 27 C, the same at ss, tt and ff. A
-   thick-oxide PMOS junction in a well at VDD sources current the other way, but 17 fA at 70 C,
-   0.2 fA at 27 C and 0.008 fA at 0 C, so no size cancels the NMOS at more than one temperature,
-   and a p+ diode (dpantenna) leaks a twentieth of the NMOS at 70 C and a thousandth at 27 C.
-   A midpoint reset made a thick-oxide PMOS in the chain's own well moved the midpoint 64 to
-   173 mV down and the node 197 to 244 mV over ff, tt and ss at 70 C, so it was not kept. Attempt 3 tried the
+   precharge switch on a floating node and the far end at 0.3 V. At tt and 70 C the node sat 11.7
+   mV below the far end and the midpoint 7.4 mV (ss 12.8 mV, ff 9.7 mV), so the two minimum
+   thick-oxide NMOS on these nodes, the precharge switch and the midpoint reset, account for the
+   drop. Each leaks 0.33 fA at 70 C and 0.058 fA at 27 C, the same at ss, tt and ff. A thick-oxide
+   PMOS junction in a well at VDD sources current the other way, but 17 fA at 70 C, 0.2 fA at 27 C
+   and 0.008 fA at 0 C (tt), so no size cancels the NMOS at more than one temperature, and a p+
+   diode (dpantenna) leaks a 19th of the NMOS at 70 C and a 700th at 27 C (tt). A midpoint reset
+   made a thick-oxide PMOS in the chain's own well moved the midpoint 64 to 173 mV down and the
+   node 197 to 244 mV over ff, tt and ss at 70 C, so it was not kept. Attempt 3 tried the
    thin-oxide NMOS: 0.15u/0.13u and 0.15u/0.5u leak 2.8 to 19 fA at 70 C, 8 to 60 times the
-   thick-oxide device, from the gate. Lowering R by three, which would bring the drop to about
-   4 mV, puts R at 1.3 to 1.4e13 Ohm, at the pseudores_low row of the crossings (1.2e13 Ohm, the
-   pseudo-resistors' share of the noise budget), and the noise at fast was 2.98 uVrms against
-   the 3 uVrms stretch. The drop stays, as the true equilibrium with the junction leakage. With
-   the reference mended (below), the last `make op-points` passes 7 of its 11 points and fails
-   the four at 70 C: at worst ninp 13.9 mV below VCM and ninn 21.3 mV below OUT (slow, 70 C),
-   with OUT at most 8.3 mV above VCM. It is listed in signoff/pending (op_points).
+   thick-oxide device, from the gate. Lowering R by three, which would bring the drop to about 4
+   mV, puts R at 1.3e13 Ohm at tt and 0.7e13 Ohm at ff_passives_wcs, under the crossings'
+   pseudores_low row (1.2e13 Ohm, the pseudo-resistors' share of the noise budget), and the noise
+   at fast read 2.98 uVrms against the 3 uVrms stretch in the previous landing's sign-off. The
+   drop stays, as the true equilibrium with the junction leakage. With the reference mended
+   (below), the last `make op-points` passes 7 of its 11 points and fails the four at 70 C: at
+   worst ninp 13.9 mV below VCM and ninn 21.3 mV below OUT (slow, 70 C), with OUT at most 8.3 mV
+   above VCM. It is listed in signoff/pending (op_points).
 
 Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    XNref in each pseudo-resistor read 13.4 to 15.4 nA at every point of `make op-points`. The
    stack of 25 vbp copies is not the cause: on its own at tt it gives 9.93 nA, a 25th of the
    diode. XNref's drain sits near 0.75 V against the vps diode's 0.16 V, and in weak inversion a
-   1u/10u copy carries 12.8 nA at a 0.7 V drain and 14.7 nA at 1.2 V for the diode's 10 nA
-   (tt, 27 C). Two stacked 2u/10u copies still read 11.8 to 12.9 nA over ss, tt and ff at 0 and
-   70 C. XNref is now 1u/16u, which reads 9.86 to 10.95 nA over ss, tt and ff at 0, 27 and 70 C,
-   and the PMOS diode above it is seven units instead of ten, so that every current below it
+   1u/10u copy carries 12.8 nA at a 0.7 V drain and 14.7 nA at 1.2 V for the diode's 10 nA (tt, 27
+   C). Two stacked 2u/10u copies still read 11.3 to 13.6 nA at a 0.8 V drain over ss, tt and ff at
+   0 and 70 C. XNref is now 1u/16u, which reads 9.86 to 10.95 nA over ss, tt and ff at 0, 27 and
+   70 C, and the PMOS diode above it is seven units instead of ten, so that every current below it
    keeps the value the chain was sized at (about 1.5 nA a unit at tt). R at zero bias reads 3.75
    to 4.25e13 Ohm at ff, tt and ss and 27 C, against 3.74 to 4.81e13 Ohm before. A narrower
-   0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the
-   same copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.
+   0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the same
+   copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.
