@@ -31,7 +31,9 @@ Cload out 0 120p
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 20u 300m 0 20u
+* 100 us steps: 1000 a 10 Hz period and 200 a 50 Hz one; against 20 us the gain at tt
+* moved by under 0.001 dB and the run took a fifth of the time
+tran 100u 300m 0 100u
 wrdata tran.dat v(out)
 .endc
 .end

@@ -66,6 +66,7 @@ def test_retries_try_other_steps_before_the_trapezoidal_method():
     assert len(set(gear)) == len(gear) == 12 and len(set(trap)) == len(trap) == 5
     assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(gear)
     assert all(option in (None, "method=trap") for option, _ in spicerun.RETRIES)
+    assert trap[:3] == [0.1, 0.14, 0.5]
 
 
 def test_trap_early_keeps_every_try_and_moves_the_trapezoidal_ones_second():
