@@ -85,8 +85,10 @@ not been made yet says so.
    * - R11
      - CPU time of the whole sign-off run.
      - no fault
-     - Faults aimed at short benches.
-     - The CI run's own time, printed by .ci/run.
+     - Faults aimed at short benches; tran steps at 100 us and a stopped transient tries the
+       trapezoidal steps that passed before the others (Design failures, CI time).
+     - The CI run's own time, printed by .ci/run: 1559 s on 8 cores in the clean-clone run of
+       the corner work.
    * - R12
      - A hard settle switch from ninn to OUT closes a unity-gain loop that the OTA is not
        compensated for, and a switch of 1 to 100 MOhm leaves almost no margin.
@@ -186,21 +188,23 @@ unless a row says otherwise.
      - Settle leaves OUT 488 to 655 mV above VCM, which also spoils test_step at slow and fast.
      - blocks settle_recovery
      - The two-phase settle (S1 to S5) is in the channel.
-     - settle_recovery: 0.87, 0.81 and 0.97 mV at tt, slow and fast, 0.05 to 9.9 mV over 30
-       samples; test_step -0.12, -0.08 and -0.17 %.
+     - settle_recovery in the clean-clone CI run of the corner work: 0.83, 0.78 and 1.07 mV at
+       tt, slow and fast, 0.02 to 9.1 mV over 30 samples; test_step -0.13, -0.08 and -0.21 %.
    * - L4
      - The eight capacitors on ninp and ninn carried no mismatch.
      - hides a CMRR failure
      - jerlo_mim draws the kit's MIM mismatch once per instance when jerlo_mim_draw is 1,
        which the cmrr deck sets; it only runs as mismatch samples.
-     - cmrr over 30 samples on the extracted OTA: 70.2 to 74.5 dB; `make mim-draw`.
+     - cmrr over 30 samples on the extracted OTA, clean-clone CI run of the corner work: 70.1
+       to 73.2 dB; `make mim-draw`.
    * - L5
      - startup stopped at slow with "timestep too small" at the settle timer's edge.
      - blocks startup
      - The settle control's detectors are latched CMOS inverters, which removed the stop in the
        control's own deck, and the channel's transients retry other maximum steps where a NaN
        still stops them (Design failures, Settle control and follower).
-     - startup: 905, 906 and 800 us at tt, slow and fast.
+     - startup in the clean-clone CI run of the corner work: 807, 783 and 837 us at tt, slow
+       and fast.
    * - L6
      - The pseudo-resistor's follower stops tracking above VCM + 0.3 V at slow.
      - costs gain accuracy at slow

@@ -359,6 +359,16 @@ Hold under 0.6 ms at the cold crossings (open)
    which asks for 3). A timer that meets the window would need a reference voltage that is
    constant over temperature, which the channel has not got. Listed in signoff/pending.
 
+CI time
+   With the twelve gear tries first, a transient that stopped paid for every one of them before
+   the trapezoidal steps that ran it through, and the clean-clone CI ran past the 30 minutes it
+   aims at. The trapezoidal steps at 0.1, 0.14 and 0.5 of the maximum step, which had run every
+   stopped deck so far, now come first in the ladder, and the whole-channel transient (tran)
+   steps at 100 us instead of 20 us, which read 39.998 dB at fast and 40.001 dB at slow, the
+   figures of the 20 us step. The clean-clone CI run then took 1559 s on 8 cores, with every row
+   of the channel met at every corner. The short_drop deck at slow ran through only at the first
+   trapezoidal try in that run.
+
 Channel operating point between the corners
 -------------------------------------------
 

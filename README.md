@@ -27,29 +27,30 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 
 ## Results
 
-The figures below come from `signoff run signoff/jerlo.toml` on this landing (`make test`), with
-the OTA drawn and extracted (capacitance only) and every other block as its schematic with
-estimated wire loads. The CMRR row takes 30 fixed mismatch seeds at typical, with the kit's MOS
-mismatch and the MIM mismatch of the eight input-node capacitors. In that run 18 of the 48
-transient runs were repeated with other maximum steps after ngspice stopped on a NaN (Design
-failures, Settle control and follower), and each run's command.log lists its tries.
+The figures below come from `signoff run signoff/jerlo.toml` in the clean-clone CI run of this
+landing (`bash .ci/run`, 1559 s on 8 cores), with the OTA drawn and extracted (capacitance only)
+and every other block as its schematic with estimated wire loads. The CMRR and settle mismatch
+rows take 30 fixed mismatch seeds at typical, with the kit's MOS mismatch and the MIM mismatch of
+the eight input-node capacitors. A transient that ngspice stops with "timestep too small" is
+repeated with other maximum steps, and each run's command.log lists its tries; the number of
+repeated runs in this CI run was not counted.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 40.001 dB |
-| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.74 uVrms | 2.63 uVrms | 2.98 uVrms |
-| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.3 deg | 67.5 / 83.3 deg |
-| supply current, IREF included (op) | at most 8 uA | 5.61 uA | | |
-| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.038 Hz | 0.026 Hz | 0.082 Hz |
-| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.6 / 20.1 kHz | 24.7 / 19.3 kHz | 24.9 / 19.6 kHz |
-| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.2 to 74.5 dB | | |
-| test-mode step error at 2 ms (tstep) | within 5 % | -0.12 % | -0.08 % | -0.17 % |
-| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.995 dB | 40.001 dB | 39.998 dB |
+| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.999 dB | 40.002 dB | 40.000 dB |
+| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.63 uVrms | 2.98 uVrms |
+| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.2 deg | 67.5 / 83.3 deg |
+| supply current, IREF included (op) | at most 8 uA | 5.59 uA | | |
+| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.040 Hz | 0.029 Hz | 0.081 Hz |
+| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.5 / 20.1 kHz | 24.7 / 19.3 kHz | 24.8 / 19.6 kHz |
+| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.1 to 73.2 dB | | |
+| test-mode step error at 2 ms (tstep) | within 5 % | -0.13 % | -0.08 % | -0.21 % |
+| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.994 dB | 40.001 dB | 39.998 dB |
 | ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
-| start-up from 0 V (startup) | at most 1000 us | 905 us | 906 us | 800 us |
-| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.87 mV | 0.81 mV | 0.97 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.05 to 9.9 mV | | |
-| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.86 mV | 0.79 mV | 1.05 mV |
+| start-up from 0 V (startup) | at most 1000 us | 807 us | 783 us | 837 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.83 mV | 0.78 mV | 1.07 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.02 to 9.1 mV | | |
+| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.89 mV | 0.81 mV | 1.04 mV |
 
 The supply current is a row at typical only. Every row of the channel is met at every corner.
 The sequencer, the model and their rows are not built yet and stand in signoff/pending.
