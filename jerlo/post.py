@@ -84,16 +84,36 @@ def _at_50_hz(table):
     return _complex(table, "v(out)")[hits[0]]
 
 
-def tstep(folder, args):
-    table = measure.read_table(folder / "tstep.dat", ["time", "v(out)", "v(vcm)", "v(vtest)"])
+def _step_figures(table, edge, delay, ratio):
     time = table["time"]
-    before = args.edge - 1e-6
+    before = edge - 1e-6
     vcm = measure.value_before(time, table["v(vcm)"], before)
     step = measure.value_before(time, table["v(vtest)"], before) - vcm
-    expected = -step * args.ratio
+    expected = -step * ratio
     rest = measure.value_before(time, table["v(out)"], before) - vcm
-    return {"err_pct": measure.step_error_pct(time, table["v(out)"], before, args.delay, expected),
+    return {"err_pct": measure.step_error_pct(time, table["v(out)"], before, delay, expected),
             "tester_step_mv": step * 1e3, "out_offset_mv": abs(rest) * 1e3}
+
+
+def tstep(folder, args):
+    table = measure.read_table(folder / "tstep.dat", ["time", "v(out)", "v(vcm)", "v(vtest)"])
+    return _step_figures(table, args.edge, args.delay, args.ratio)
+
+
+def tstep_logic(folder, args):
+    names = ["time", "v(out)", "v(vcm)", "v(vtest)", "v(vdd)", "v(inj)", "v(settle)"]
+    table = measure.read_table(folder / "tstep.dat", names)
+    time = table["time"]
+
+    # find the sequencer's first inj edge and the settle release before it, at half the supply
+    half = 0.5 * float(np.median(table["v(vdd)"]))
+    edge = measure.crossing(time, table["v(inj)"], half, rising=True)
+    releases = [at for at in measure.crossings(time, table["v(settle)"], half, rising=False) if at < edge]
+    if not releases:
+        raise MeasureError(f"settle never fell before the first inj edge at {edge * 1e3:.4g} ms")
+    figures = _step_figures(table, edge, args.delay, args.ratio)
+    figures.update({"inj_edge_ms": edge * 1e3, "release_to_edge_ms": (edge - releases[-1]) * 1e3})
+    return figures
 
 
 def tran(folder, args):
@@ -292,7 +312,8 @@ def follower_off(folder, args):
 
 
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
-           "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores, "hold": hold,
+           "tstep": tstep, "tstep_logic": tstep_logic, "tran": tran, "pulse": pulse, "startup": startup,
+           "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "offset": offset, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
            "follower": follower, "follower_off": follower_off}
 

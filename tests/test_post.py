@@ -95,6 +95,47 @@ def test_tstep_with_vcm_shifted_by_75_mv(tmp_path):
     assert post.tstep(tmp_path, arguments())["err_pct"] == pytest.approx(300, rel=1e-6)
 
 
+def logic_files(path, edge, release, vdd=1.2, vcm=0.28, step=-0.1):
+    time = np.linspace(0, 6.8e-3, 6801)
+    out = np.where(time < edge, vcm + 0.002, vcm + 0.002 + step)
+    settle = np.where((time > 50e-6) & (time < release), vdd, 0.0)
+    write_table(path / "tstep.dat", {"time": time, "v(out)": out, "v(vcm)": np.full_like(time, vcm),
+                                     "v(vtest)": np.full_like(time, vcm + 0.1), "v(vdd)": np.full_like(time, vdd),
+                                     "v(inj)": np.where(time < edge, 0.0, vdd), "v(settle)": settle})
+
+
+def test_tstep_logic_finds_the_inj_edge(tmp_path):
+    logic_files(tmp_path, edge=4.7005e-3, release=0.6005e-3)
+    figures = post.tstep_logic(tmp_path, arguments(edge=None))
+    assert figures["inj_edge_ms"] == pytest.approx(4.7, abs=1e-3)
+    assert figures["release_to_edge_ms"] == pytest.approx(4.1, abs=2e-3)
+    assert figures["err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["out_offset_mv"] == pytest.approx(2, rel=1e-6)
+
+
+def test_tstep_logic_step_of_the_wrong_sign(tmp_path):
+    logic_files(tmp_path, edge=4.7005e-3, release=0.6005e-3, step=0.1)
+    assert post.tstep_logic(tmp_path, arguments(edge=None))["err_pct"] == pytest.approx(-200, rel=1e-6)
+
+
+def test_tstep_logic_without_an_inj_edge_fails(tmp_path):
+    logic_files(tmp_path, edge=7e-3, release=0.6005e-3)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        post.tstep_logic(tmp_path, arguments(edge=None))
+
+
+def test_tstep_logic_with_settle_still_high_fails(tmp_path):
+    logic_files(tmp_path, edge=4.7005e-3, release=6.0e-3)
+    with pytest.raises(MeasureError, match="settle never fell"):
+        post.tstep_logic(tmp_path, arguments(edge=None))
+
+
+def test_tstep_logic_without_the_inj_column_fails(tmp_path):
+    tstep_files(tmp_path, 0.28, 0.38, -0.1)
+    with pytest.raises(MeasureError):
+        post.tstep_logic(tmp_path, arguments(edge=None))
+
+
 def test_tran_gain(tmp_path):
     time = np.linspace(0, 0.3, 15001)
     out = 0.28 + 0.1 * np.sin(2 * np.pi * 10 * time) + 0.004 * np.sin(2 * np.pi * 50 * time)
