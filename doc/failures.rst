@@ -429,3 +429,32 @@ Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    to 4.25e13 Ohm at ff, tt and ss and 27 C, against 3.74 to 4.81e13 Ohm before. A narrower
    0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the same
    copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.
+
+Model
+-----
+
+OTA noise bench read the tail's noise on one input
+   The first OTA deck for the model closed the loop through 1 GOhm onto inn, which carried only
+   the pair's own 1.9 pF, while inp sat on 10 nF. The tail's noise, coupled through the pair's
+   gate capacitance, then reached inn alone and appeared as input noise rising above 10 Hz
+   (0.53 uV/sqrt(Hz) at 100 Hz against 0.095). The model gave 9.3 uVrms against the channel's
+   2.75 uVrms at tt. Both inputs now sit on 10 nF, as the channel's matched input nodes cancel
+   that coupling, and the model reads within 2 % of .noise at tt, slow and fast.
+
+OTA input capacitance read 16 pF at low frequency
+   Below the OTA's dominant pole the stage-1 drains move with the open-loop gain, and their
+   Miller current made the differential input capacitance read 16.1 pF at 1 mHz and 4.8 pF at 10
+   Hz (tt). In the channel that current is referred to OUT divided by the loop gain, so it is no
+   load on the input node. The capacitance and the gain-bandwidth are now read where the OTA
+   integrates (phase of A between -85 and -95 degrees), 1.92 pF at tt.
+
+Noise window read 8 % high with the mean alone removed
+   The tester's reading of a 1 s window, with only the mean removed, gave a median of 2.99 uVrms
+   over 32 windows against the model's 2.78 uVrms (tt), because 1/f noise below 1 Hz leaked into
+   the lowest bins. Removing each window's straight line gives 2.76 uVrms.
+
+Upper band edge from beta gm1/Cm reads 35 % low (open)
+   The model's upper edge, beta gm1/(2 pi Cm), is 16.5 kHz at tt against the ac bench's 25.0 kHz
+   with 120 pF. The OTA's phase at that frequency is already about -125 degrees, and the closed
+   loop's edge moves up with the excess phase. Closing beta around the OTA's measured A(f) gives
+   25.7 kHz (f_high_loop_hz). Both are printed, and neither is fitted.
