@@ -113,77 +113,77 @@ def _number(name, raw):
 
 # gain and band edges
 
-def input_node_capacitance(p):
-    return p.cin_f + p.cf_f + p.ctest_f + p.cp_f
+def input_node_capacitance(params):
+    return params.cin_f + params.cf_f + params.ctest_f + params.cp_f
 
 
-def beta(p):
-    return p.cf_f / input_node_capacitance(p)
+def beta(params):
+    return params.cf_f / input_node_capacitance(params)
 
 
-def ideal_gain(p):
-    return p.cin_f / p.cf_f
+def ideal_gain(params):
+    return params.cin_f / params.cf_f
 
 
-def gain(p):
-    return ideal_gain(p) / (1 + 1 / (p.a0_v_per_v * beta(p)))
+def gain(params):
+    return ideal_gain(params) / (1 + 1 / (params.a0_v_per_v * beta(params)))
 
 
-def gain_db(p):
-    return 20 * math.log10(gain(p))
+def gain_db(params):
+    return 20 * math.log10(gain(params))
 
 
-def gain_error_pct(p):
-    return 100 * (gain(p) / ideal_gain(p) - 1)
+def gain_error_pct(params):
+    return 100 * (gain(params) / ideal_gain(params) - 1)
 
 
-def f_low_hz(p):
-    return 1 / (2 * math.pi * p.r_pseudo_ohm * p.cf_f)
+def f_low_hz(params):
+    return 1 / (2 * math.pi * params.r_pseudo_ohm * params.cf_f)
 
 
-def f_high_hz(p):
-    return beta(p) * p.gm1_s / (2 * math.pi * p.cm_f)
+def f_high_hz(params):
+    return beta(params) * params.gm1_s / (2 * math.pi * params.cm_f)
 
 
-def loop_upper_edge_hz(p, freq, ota_gain):
+def loop_upper_edge_hz(params, freq, ota_gain):
     """Upper -3 dB edge of Cin/Cf closed through beta around a sampled open-loop gain A(f)."""
-    closed = ideal_gain(p) / (1 + 1 / (beta(p) * np.asarray(ota_gain)))
+    closed = ideal_gain(params) / (1 + 1 / (beta(params) * np.asarray(ota_gain)))
     try:
         return measure.band_edges(freq, closed, GAIN_REFERENCE_HZ)[1]
     except measure.MeasureError as error:
         raise ModelError(f"closed-loop edge: {error}") from None
 
 
-def transfer(p, freq):
+def transfer(params, freq):
     """Complex gain from the differential input to OUT - VCM."""
-    s_low = 1j * np.asarray(freq, dtype=float) / f_low_hz(p)
-    s_high = 1j * np.asarray(freq, dtype=float) / f_high_hz(p)
-    return gain(p) * s_low / (1 + s_low) / (1 + s_high)
+    s_low = 1j * np.asarray(freq, dtype=float) / f_low_hz(params)
+    s_high = 1j * np.asarray(freq, dtype=float) / f_high_hz(params)
+    return gain(params) * s_low / (1 + s_low) / (1 + s_high)
 
 
 # input-referred noise
 
-def noise_gain(p):
-    return input_node_capacitance(p) / p.cin_f
+def noise_gain(params):
+    return input_node_capacitance(params) / params.cin_f
 
 
-def ota_density(p, freq):
+def ota_density(params, freq):
     freq = np.asarray(freq, dtype=float)
-    table_freq, table_density = np.array(p.ota_noise_hz), np.array(p.ota_noise_v_per_rthz)
+    table_freq, table_density = np.array(params.ota_noise_hz), np.array(params.ota_noise_v_per_rthz)
     if np.any(freq < table_freq[0] * (1 - 1e-9)) or np.any(freq > table_freq[-1] * (1 + 1e-9)):
         raise ModelError(f"the OTA noise is known from {table_freq[0]:g} to {table_freq[-1]:g} Hz only")
     return np.exp(np.interp(np.log(freq), np.log(table_freq), np.log(table_density)))
 
 
-def pseudoresistor_density(p, freq):
+def pseudoresistor_density(params, freq):
     """Both pseudo-resistors' 4kT/R currents, each carried to the input as 1/(2 pi f Cin)."""
-    current = 4 * BOLTZMANN * p.temp_k / p.r_pseudo_ohm
-    to_input = 1 / (2 * math.pi * np.asarray(freq, dtype=float) * p.cin_f)
+    current = 4 * BOLTZMANN * params.temp_k / params.r_pseudo_ohm
+    to_input = 1 / (2 * math.pi * np.asarray(freq, dtype=float) * params.cin_f)
     return np.sqrt(2 * current * to_input ** 2)
 
 
-def input_noise_density(p, freq):
-    return np.hypot(ota_density(p, freq) * noise_gain(p), pseudoresistor_density(p, freq))
+def input_noise_density(params, freq):
+    return np.hypot(ota_density(params, freq) * noise_gain(params), pseudoresistor_density(params, freq))
 
 
 def integrate_rms(freq, density):
@@ -195,19 +195,19 @@ def integrate_rms(freq, density):
     return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freq))))
 
 
-def noise_rms(p, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1], points=2000):
+def noise_rms(params, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1], points=2000):
     freq = np.geomspace(low, high, points)
-    return integrate_rms(freq, input_noise_density(p, freq))
+    return integrate_rms(freq, input_noise_density(params, freq))
 
 
 # test mode
 
-def test_step_v(p, vtest_v):
-    return -(vtest_v - p.vcm_v) * p.ctest_f / p.cf_f
+def test_step_v(params, vtest_v):
+    return -(vtest_v - params.vcm_v) * params.ctest_f / params.cf_f
 
 
-def step_droop(p, delay_s=STEP_DELAY_S):
-    return 1 - math.exp(-delay_s * 2 * math.pi * f_low_hz(p))
+def step_droop(params, delay_s=STEP_DELAY_S):
+    return 1 - math.exp(-delay_s * 2 * math.pi * f_low_hz(params))
 
 
 # long records
@@ -265,38 +265,38 @@ def draw_noise(density, count, rate_hz, rng):
     return np.fft.irfft(white * np.asarray(density) * math.sqrt(rate_hz / 2), count)
 
 
-def _record_density(p, freq):
+def _record_density(params, freq):
     density = np.zeros_like(freq)
-    density[1:] = input_noise_density(p, freq[1:])
+    density[1:] = input_noise_density(params, freq[1:])
     return density
 
 
-def channel_output(p, vin, rate_hz):
+def channel_output(params, vin, rate_hz):
     """OUT - VCM for a sampled input, started at rest on the input's first value."""
-    numerator, denominator = _analog_transfer(p)
+    numerator, denominator = _analog_transfer(params)
     b, a = signal.bilinear(numerator, denominator, rate_hz)
     return signal.lfilter(b, a, vin, zi=signal.lfilter_zi(b, a) * vin[0])[0]
 
 
-def _analog_transfer(p):
-    low, high = 2 * math.pi * f_low_hz(p), 2 * math.pi * f_high_hz(p)
-    return [gain(p) * high, 0.0], np.polymul([1.0, low], [1.0, high])
+def _analog_transfer(params):
+    low, high = 2 * math.pi * f_low_hz(params), 2 * math.pi * f_high_hz(params)
+    return [gain(params) * high, 0.0], np.polymul([1.0, low], [1.0, high])
 
 
-def ecg_record(p, seed, seconds=ECG_SECONDS, rate_hz=ECG_RATE_HZ):
+def ecg_record(params, seed, seconds=ECG_SECONDS, rate_hz=ECG_RATE_HZ):
     """The synthetic ECG with electrode drift through the channel, with the model's noise added at the input."""
     count = int(round(seconds * rate_hz))
     time = np.arange(count) / rate_hz
     rng = np.random.default_rng(seed + 2)
     freq = np.fft.rfftfreq(count, 1 / rate_hz)
-    noise = draw_noise(_record_density(p, freq), count, rate_hz, rng)
+    noise = draw_noise(_record_density(params, freq), count, rate_hz, rng)
     vin = synthetic_ecg(time, seed) + electrode_drift(time, seed) + noise
-    vout = channel_output(p, vin, rate_hz)
+    vout = channel_output(params, vin, rate_hz)
     spectrum_freq, psd = signal.welch(vout, rate_hz, nperseg=int(8 * rate_hz))
     return {"t": time, "vin": vin, "vout": vout, "f": spectrum_freq, "psd_out": psd, "noise_in": noise}
 
 
-def noise_windows(p, seed, windows=32, clocks=WINDOW_CLOCKS, clock_hz=TESTER_CLOCK_HZ, band=NOISE_BAND_HZ):
+def noise_windows(params, seed, windows=32, clocks=WINDOW_CLOCKS, clock_hz=TESTER_CLOCK_HZ, band=NOISE_BAND_HZ):
     """Input-referred rms that a tester reads in each noise window, in V.
 
     The output is sampled at every clock over the window, its mean and slope are removed, and the
@@ -306,9 +306,9 @@ def noise_windows(p, seed, windows=32, clocks=WINDOW_CLOCKS, clock_hz=TESTER_CLO
     freq = np.fft.rfftfreq(count, 1 / clock_hz)
     rng = np.random.default_rng(seed)
     white = np.fft.rfft(rng.standard_normal(count))
-    shaped = white * _record_density(p, freq) * math.sqrt(clock_hz / 2) * transfer(p, freq)
+    shaped = white * _record_density(params, freq) * math.sqrt(clock_hz / 2) * transfer(params, freq)
     out = np.fft.irfft(shaped, count).reshape(windows, clocks)
-    return window_rms(out, clock_hz, band) / abs(transfer(p, GAIN_REFERENCE_HZ))
+    return window_rms(out, clock_hz, band) / abs(transfer(params, GAIN_REFERENCE_HZ))
 
 
 def window_rms(records, rate_hz, band):
@@ -329,17 +329,17 @@ def window_rms(records, rate_hz, band):
 
 # summaries
 
-def figures(p, vtest_v):
+def figures(params, vtest_v):
     return {
-        "gain_db": gain_db(p),
-        "gain_err_pct": gain_error_pct(p),
-        "beta": beta(p),
-        "noise_gain": noise_gain(p),
-        "f_low_hz": f_low_hz(p),
-        "f_high_hz": f_high_hz(p),
-        "vn_uvrms": noise_rms(p) * 1e6,
-        "step_mv": test_step_v(p, vtest_v) * 1e3,
-        "droop_2ms_pct": step_droop(p) * 100,
+        "gain_db": gain_db(params),
+        "gain_err_pct": gain_error_pct(params),
+        "beta": beta(params),
+        "noise_gain": noise_gain(params),
+        "f_low_hz": f_low_hz(params),
+        "f_high_hz": f_high_hz(params),
+        "vn_uvrms": noise_rms(params) * 1e6,
+        "step_mv": test_step_v(params, vtest_v) * 1e3,
+        "droop_2ms_pct": step_droop(params) * 100,
     }
 
 
@@ -357,24 +357,24 @@ def main(argv=None):
     parser.add_argument("--save", type=Path, help="ecg: write the record to this .npz file")
     args = parser.parse_args(argv)
     try:
-        p = Parameters.load(args.parameters)
+        params = Parameters.load(args.parameters)
         print(f"model: parameters from {args.parameters}", file=sys.stderr)
         if args.action == "figures":
-            _show(figures(p, args.vtest))
+            _show(figures(params, args.vtest))
         elif args.action == "ecg":
-            _ecg(p, args)
+            _ecg(params, args)
         else:
-            _window(p, args)
+            _window(params, args)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
 
 
-def _ecg(p, args):
+def _ecg(params, args):
     print(f"model: {_view(args.parameters)}")
     print(f"model: drawing {ECG_SECONDS:g} s of ECG at {ECG_RATE_HZ:g} Hz, seed {args.seed}", file=sys.stderr)
-    record = ecg_record(p, args.seed)
+    record = ecg_record(params, args.seed)
     print(ESTIMATE_NOTE)
     band = (record["f"] >= NOISE_BAND_HZ[0]) & (record["f"] <= NOISE_BAND_HZ[1])
     settled = record["t"] >= 10.0
@@ -394,12 +394,12 @@ def _ecg(p, args):
         print(f"model: record written to {args.save}", file=sys.stderr)
 
 
-def _window(p, args):
+def _window(params, args):
     print(f"model: {_view(args.parameters)}")
     print(f"model: drawing 32 noise windows of {WINDOW_CLOCKS} clocks at {TESTER_CLOCK_HZ:g} Hz, seed {args.seed}",
           file=sys.stderr)
-    readings = noise_windows(p, args.seed) * 1e6
-    model = noise_rms(p) * 1e6
+    readings = noise_windows(params, args.seed) * 1e6
+    model = noise_rms(params) * 1e6
     print(ESTIMATE_NOTE)
     values = {"window_s": WINDOW_CLOCKS / TESTER_CLOCK_HZ, "windows": readings.size,
               "window_est_median_uvrms": float(np.median(readings)), "window_est_min_uvrms": float(readings.min()),

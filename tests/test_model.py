@@ -42,65 +42,66 @@ def complex_columns(**vectors):
 # gain and band edges
 
 def test_gain_of_ratio_100_with_infinite_loop_gain():
-    p = parameters()
-    assert model.gain(p) == pytest.approx(100, rel=1e-9)
-    assert model.gain_db(p) == pytest.approx(40.0, abs=1e-6)
+    params = parameters()
+    assert model.gain(params) == pytest.approx(100, rel=1e-9)
+    assert model.gain_db(params) == pytest.approx(40.0, abs=1e-6)
 
 
 def test_gain_error_from_loop_gain_and_parasitic():
     # beta = 0.1/(10 + 0.1 + 0.1 + 1.8) = 1/120, so A0 beta = 1000 takes 0.1 % off
-    p = parameters(ctest_f=0.1e-12, cp_f=1.8e-12, a0_v_per_v=120e3)
-    assert model.beta(p) == pytest.approx(1 / 120)
-    assert model.gain(p) == pytest.approx(100 / 1.001)
-    assert model.gain_error_pct(p) == pytest.approx(-100 * 0.001 / 1.001)
+    params = parameters(ctest_f=0.1e-12, cp_f=1.8e-12, a0_v_per_v=120e3)
+    assert model.beta(params) == pytest.approx(1 / 120)
+    assert model.gain(params) == pytest.approx(100 / 1.001)
+    assert model.gain_error_pct(params) == pytest.approx(-100 * 0.001 / 1.001)
 
 
 def test_band_edges():
-    p = parameters(r_pseudo_ohm=1e13, cf_f=0.1e-12, cp_f=1.9e-12, gm1_s=25e-6, cm_f=2e-12)
-    assert model.f_low_hz(p) == pytest.approx(1 / (2 * math.pi))
-    assert model.f_high_hz(p) == pytest.approx(0.1 / 12 * 25e-6 / (2 * math.pi * 2e-12))
-    assert abs(model.transfer(p, 10.0)) == pytest.approx(model.gain(p), rel=1e-3)
-    assert abs(model.transfer(p, model.f_low_hz(p))) == pytest.approx(model.gain(p) / math.sqrt(2), rel=1e-3)
+    params = parameters(r_pseudo_ohm=1e13, cf_f=0.1e-12, cp_f=1.9e-12, gm1_s=25e-6, cm_f=2e-12)
+    assert model.f_low_hz(params) == pytest.approx(1 / (2 * math.pi))
+    assert model.f_high_hz(params) == pytest.approx(0.1 / 12 * 25e-6 / (2 * math.pi * 2e-12))
+    assert abs(model.transfer(params, 10.0)) == pytest.approx(model.gain(params), rel=1e-3)
+    corner = abs(model.transfer(params, model.f_low_hz(params)))
+    assert corner == pytest.approx(model.gain(params) / math.sqrt(2), rel=1e-3)
 
 
 def test_loop_edge_of_single_pole_is_beta_gbw():
-    p = parameters(cp_f=1.9e-12)
+    params = parameters(cp_f=1.9e-12)
     freq = np.logspace(-3, 7, 401)
-    edge = model.loop_upper_edge_hz(p, freq, 1e5 / (1 + 1j * freq / 20.0))
-    assert edge == pytest.approx(model.beta(p) * 2e6, rel=0.01)
+    edge = model.loop_upper_edge_hz(params, freq, 1e5 / (1 + 1j * freq / 20.0))
+    assert edge == pytest.approx(model.beta(params) * 2e6, rel=0.01)
 
 
 def test_loop_edge_rises_with_excess_phase():
-    p = parameters(cp_f=1.9e-12)
+    params = parameters(cp_f=1.9e-12)
     freq = np.logspace(-3, 7, 401)
     two_pole = 1e5 / (1 + 1j * freq / 20.0) / (1 + 1j * freq / 30e3)
-    assert model.loop_upper_edge_hz(p, freq, two_pole) > 1.2 * model.beta(p) * 2e6
+    assert model.loop_upper_edge_hz(params, freq, two_pole) > 1.2 * model.beta(params) * 2e6
 
 
 def test_loop_edge_outside_the_sweep_fails():
-    p = parameters(cp_f=1.9e-12)
+    params = parameters(cp_f=1.9e-12)
     freq = np.logspace(-3, 3, 61)
     with pytest.raises(ModelError, match="upper"):
-        model.loop_upper_edge_hz(p, freq, 1e5 / (1 + 1j * freq / 20.0))
+        model.loop_upper_edge_hz(params, freq, 1e5 / (1 + 1j * freq / 20.0))
 
 
 # noise
 
 def test_noise_of_flat_density():
-    p = parameters(r_pseudo_ohm=1e30)
-    assert model.noise_gain(p) == pytest.approx(1.01)
-    assert model.noise_rms(p) == pytest.approx(100e-9 * 1.01 * math.sqrt(199), rel=1e-4)
+    params = parameters(r_pseudo_ohm=1e30)
+    assert model.noise_gain(params) == pytest.approx(1.01)
+    assert model.noise_rms(params) == pytest.approx(100e-9 * 1.01 * math.sqrt(199), rel=1e-4)
 
 
 def test_noise_gain_counts_parasitic():
-    p = parameters(r_pseudo_ohm=1e30, ctest_f=0.1e-12, cp_f=1.8e-12)
-    assert model.noise_rms(p) == pytest.approx(100e-9 * 1.2 * math.sqrt(199), rel=1e-4)
+    params = parameters(r_pseudo_ohm=1e30, ctest_f=0.1e-12, cp_f=1.8e-12)
+    assert model.noise_rms(params) == pytest.approx(100e-9 * 1.2 * math.sqrt(199), rel=1e-4)
 
 
 def test_pseudoresistor_noise_matches_closed_form():
-    p = parameters(ota_noise_v_per_rthz=[1e-30, 1e-30], r_pseudo_ohm=1e13, temp_k=300.0)
+    params = parameters(ota_noise_v_per_rthz=[1e-30, 1e-30], r_pseudo_ohm=1e13, temp_k=300.0)
     one = measure.pseudoresistor_noise_rms(1e13, 10e-12, 300.0 - 273.15, 1.0, 200.0)
-    assert model.noise_rms(p, points=20000) == pytest.approx(math.sqrt(2) * one, rel=1e-3)
+    assert model.noise_rms(params, points=20000) == pytest.approx(math.sqrt(2) * one, rel=1e-3)
 
 
 def test_integrate_rms_rejects_falling_frequencies():
@@ -117,8 +118,8 @@ def test_ota_density_outside_its_sweep_fails():
 
 @pytest.mark.parametrize("vtest, expected", [(0.38, -0.1), (0.18, 0.1)])
 def test_step_sign_and_size(vtest, expected):
-    p = parameters(ctest_f=0.1e-12, vcm_v=0.28)
-    assert model.test_step_v(p, vtest) == pytest.approx(expected)
+    params = parameters(ctest_f=0.1e-12, vcm_v=0.28)
+    assert model.test_step_v(params, vtest) == pytest.approx(expected)
 
 
 def test_step_scales_with_ratio():
@@ -126,8 +127,8 @@ def test_step_scales_with_ratio():
 
 
 def test_droop_at_2ms():
-    p = parameters(r_pseudo_ohm=1 / (2 * math.pi * 0.13 * 0.1e-12))
-    assert model.step_droop(p) == pytest.approx(1 - math.exp(-2e-3 * 2 * math.pi * 0.13))
+    params = parameters(r_pseudo_ohm=1 / (2 * math.pi * 0.13 * 0.1e-12))
+    assert model.step_droop(params) == pytest.approx(1 - math.exp(-2e-3 * 2 * math.pi * 0.13))
 
 
 # records
@@ -144,7 +145,8 @@ def test_window_rms_keeps_only_the_band():
     time = np.arange(count) / rate
     inside = np.cos(2 * math.pi * 10 * time)
     outside = 3 * np.cos(2 * math.pi * 300 * time)
-    assert model.window_rms(inside + outside + 0.5 + 0.2 * time, rate, (1, 200))[0] == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    reading = model.window_rms(inside + outside + 0.5 + 0.2 * time, rate, (1, 200))[0]
+    assert reading == pytest.approx(1 / math.sqrt(2), rel=1e-6)
 
 
 def test_window_rms_of_too_short_window_fails():
@@ -153,8 +155,8 @@ def test_window_rms_of_too_short_window_fails():
 
 
 def test_noise_windows_read_the_flat_density():
-    p = parameters(r_pseudo_ohm=1e30)
-    readings = model.noise_windows(p, seed=3, windows=8)
+    params = parameters(r_pseudo_ohm=1e30)
+    readings = model.noise_windows(params, seed=3, windows=8)
     assert readings.shape == (8,)
     assert np.median(readings) == pytest.approx(100e-9 * 1.01 * math.sqrt(200), rel=0.1)
 
@@ -170,12 +172,12 @@ def test_ecg_beats_and_size():
 
 
 def test_channel_output_gain_and_rest():
-    p = parameters(r_pseudo_ohm=1e13)
+    params = parameters(r_pseudo_ohm=1e13)
     rate = 1000.0
     time = np.arange(0, 5, 1 / rate)
-    out = model.channel_output(p, 1e-3 * np.sin(2 * math.pi * 10 * time), rate)
+    out = model.channel_output(params, 1e-3 * np.sin(2 * math.pi * 10 * time), rate)
     assert np.max(np.abs(out[time > 4])) == pytest.approx(0.1, rel=0.01)
-    assert np.max(np.abs(model.channel_output(p, np.full_like(time, 20e-3), rate))) < 1e-9
+    assert np.max(np.abs(model.channel_output(params, np.full_like(time, 20e-3), rate))) < 1e-9
 
 
 def test_ecg_record_arrays():
