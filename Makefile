@@ -24,7 +24,7 @@ test: pytest signoff
 
 $(VENV):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest klayout
+	$(VENV)/bin/pip install -q numpy pytest klayout matplotlib
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
@@ -121,3 +121,13 @@ offci: op-report op-points hold-r settle-ctl pseudores-r recovery tstep-offset l
 
 clean:
 	rm -rf build
+
+# datasheet plots from sign-off run folders, the model's ECG record and the OTA picture
+# RUNS already names doc/runs, so the run roots go in PLOT_RUNS, one or more, each holding spec/ or
+# being a spec folder.
+PLOT_RUNS ?= build/signoff/jerlo/spec
+
+.PHONY: plots
+
+plots: $(VENV) ecg layout-png
+	$(PYTHON) -m jerlo.plots $(foreach root,$(PLOT_RUNS),--runs $(root)) --ecg build/model/ecg.npz --out doc/plots

@@ -41,11 +41,11 @@ set final_vcm = "$&final_vcm"
 set final_idd = "$&final_idd"
 
 * start every node at 0 V
-save v(out) v(vcm) i(Vdd)
+save v(out) v(vcm) v(vdd) i(Vdd)
 tran 0.2u 3m 0 2u uic
 let out_final = $final_out + 0 * time
 let vcm_final = $final_vcm + 0 * time
 let idd_final = $final_idd + 0 * time
-wrdata startup.dat v(out) v(vcm) i(Vdd) out_final vcm_final idd_final
+wrdata startup.dat v(out) v(vcm) v(vdd) i(Vdd) out_final vcm_final idd_final
 .endc
 .end

@@ -1,0 +1,2 @@
+* The cells of bench ac
+* jerlo_ota, extracted by Magic
