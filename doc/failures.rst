@@ -429,3 +429,18 @@ Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    to 4.25e13 Ohm at ff, tt and ss and 27 C, against 3.74 to 4.81e13 Ohm before. A narrower
    0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the same
    copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.
+
+Datasheet plots
+---------------
+
+The start-up bench does not start its internal nodes at 0 V
+   The start-up plot at every corner shows OUT at 0.269 V and VCM at 0.271 V at the first time
+   point (2 ns, tt), while the supply is at 2 mV and pushes 2.1 mA back into its source. The
+   .nodeset lines that `jerlo.spicerun --nodeset` places ahead of the control block act as
+   initial conditions for the `tran ... uic` run, so only the supply, the reference and the
+   controls start from 0 V. With the .nodeset lines left out of a copy of the tt deck, OUT and VCM
+   start at 0.2 uV and settle within 10 mV and 2 % in 809 and 55 us, against 807 and 38 us in the
+   bench, and the supply current in 797 against 795 us. That copy's own operating point then
+   lands at 0.396 V, away from the channel's, so its final values were taken from the bench's run.
+   The bench is not mended on this branch. Its start values are meant for the operating point
+   only, and must be kept out of the transient to mend it.

@@ -93,7 +93,9 @@ Plots
      - the drawn OTA, scaled to the plot size
 
 The limits drawn on loop.png and cmrr.png are read from signoff/jerlo.limits.toml. The startup
-bench writes v(vdd) beside OUT and VCM so that the supply is plotted from the simulation.
+bench writes v(vdd) beside OUT and VCM so that the supply is plotted from the simulation. Note that
+OUT and VCM start near their resting values on startup.png, because the bench's start values reach
+its transient (see the design failures, Datasheet plots).
 
 Plots in this folder
 --------------------

@@ -349,11 +349,13 @@ def plot_cmrr(values, minimum, out, caption):
     figure, axes = _figure()
     axis = axes[0][0]
     seeds = list(values)
-    axis.bar(seeds, [values[seed] for seed in seeds], color="tab:blue", width=0.7)
-    axis.axhline(minimum, color="tab:red", lw=1, ls="--", label=f"limit {minimum:g} dB")
     seed, worst = worst_sample(values)
-    axis.annotate(f"least {worst:.1f} dB (sample {seed})", (seed, worst), xytext=(0, 6),
-                  textcoords="offset points", ha="center", fontsize=7)
+    colours = ["tab:orange" if each == seed else "tab:blue" for each in seeds]
+    axis.bar(seeds, [values[each] for each in seeds], color=colours, width=0.7)
+    axis.axhline(minimum, color="tab:red", lw=1, ls="--", label=f"limit {minimum:g} dB")
+    axis.annotate(f"least {worst:.1f} dB (sample {seed})", (seed, worst), xytext=(0, 14),
+                  textcoords="offset points", ha="center", fontsize=7,
+                  bbox=dict(boxstyle="round", fc="white", ec="tab:orange", lw=0.6))
     axis.set_ylim(0, max(max(values.values()), minimum) * 1.15)
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("CMRR at 50 Hz (dB)")
