@@ -5,7 +5,8 @@ The datasheet plots are drawn by jerlo/plots.py from the data files that the cha
 leave in their sign-off run folders, from the model's ECG record and from the OTA layout picture.
 Each plot is a PNG of 600 x 400 pixels in 256 colours, under 100 kB, written to doc/plots. A
 caption under each plot names the view that was simulated and the folder that the data was read
-from, and the script prints every run folder as it reads it.
+from, and the script prints every run folder as it reads it. The same source and the name of the
+generator are stored in each PNG's text chunks (Source, Software).
 
 Drawing the plots
 -----------------
