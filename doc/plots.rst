@@ -18,9 +18,12 @@ roots in PLOT_RUNS:
 
 .. code-block:: sh
 
-   signoff sim signoff/jerlo.toml ac noise loop tstep startup --corner tt,slow,fast -j 2 --out build/sim_plots
+   signoff sim signoff/jerlo.toml ac noise loop tstep startup --corner tt,slow,fast --samples 0 -j 2 --out build/sim_plots
    signoff sim signoff/jerlo.toml cmrr --corner tt --samples 30 -j 1 --out build/sim_cmrr
    make plots PLOT_RUNS="build/sim_plots build/sim_cmrr"
+
+The first command needs --samples 0, or else it also runs the 30 mismatch samples of the tstep
+row settle_recovery_mismatch, which the plots do not use.
 
 A root is either a folder that holds spec/ (the --out folder of `signoff sim`, or
 build/signoff/jerlo for `signoff run`) or a spec folder itself. The variable is not called RUNS
@@ -102,6 +105,9 @@ Plots in this folder
 --------------------
 
 The plots committed in doc/plots were drawn by `python3 -m jerlo.plots --runs build/sim_plots
---runs build/sim_cmrr --only gain,noise,loop,tstep,startup,cmrr,layout` from the two `signoff sim`
-commands above, on the schematic with the extracted OTA. ecg.png is not committed, because the
-model's record was not available when they were drawn.
+--runs build/sim_cmrr --only gain,noise,loop,tstep,startup,cmrr,layout` on the schematic with the
+extracted OTA. The first folder came from the first `signoff sim` command above without
+--samples 0, stopped during the tstep mismatch samples once every nominal run had printed its
+figures. The second came from the cmrr command above, which gave 70.1 to 73.2 dB. ota_layout.png
+was drawn from doc/ota_layout.png, which `make layout-png` renders unchanged. ecg.png is not
+committed, because the model's record was not available when they were drawn.
