@@ -462,14 +462,13 @@ Upper band edge from beta gm1/Cm reads 35 % low (open)
 Datasheet plots
 ---------------
 
-The start-up bench does not start its internal nodes at 0 V
-   The start-up plot at every corner shows OUT at 0.269 V and VCM at 0.271 V at the first time
-   point (2 ns, tt), while the supply is at 2 mV and pushes 2.1 mA back into its source. The
-   .nodeset lines that `jerlo.spicerun --nodeset` places ahead of the control block act as
-   initial conditions for the `tran ... uic` run, so only the supply, the reference and the
-   controls start from 0 V. With the .nodeset lines left out of a copy of the tt deck, OUT and VCM
-   start at 0.2 uV and settle within 10 mV and 2 % in 809 and 55 us, against 807 and 38 us in the
-   bench, and the supply current in 797 against 795 us. That copy's own operating point then
-   lands at 0.396 V, away from the channel's, so its final values were taken from the bench's run.
-   The bench is not mended on this branch. Its start values are meant for the operating point
-   only, and must be kept out of the transient to mend it.
+The start-up bench did not start its internal nodes at 0 V
+   The start-up plot at every corner showed OUT at 0.269 V and VCM at 0.271 V at the first time
+   point (2 ns, tt), while the supply was at 2 mV and pushed 2.1 mA back into its source. Under
+   uic, ngspice starts each node from its .nodeset value, and the .nodeset lines that
+   `jerlo.spicerun --nodeset` places ahead of the control block, meant only for the deck's own
+   operating point, set the transient's start too, so only the supply, the reference and the
+   controls started from 0 V. spicerun now adds an .ic line at 0 V for every node of the point
+   when the deck's transient uses uic. The op command ignores .ic, so the final values are
+   unchanged. At tt OUT now starts at 0.17 uV and the bench reads 807 us, against 807 us with the
+   wrong start (startup bench).

@@ -136,6 +136,16 @@ def initial_state(ic_text, deck, kind=".ic"):
     return "* the operating point solved by Newton in op.sp\n" + lines
 
 
+def zero_state(ic_text, deck):
+    """.ic lines at 0 V for every node of the operating point.
+
+    Under uic ngspice starts each node from its .nodeset value, so a transient that must start from
+    0 V and was given the point as start values for its own op needs these as well.
+    """
+    zeroed = [IC_LINE.sub(lambda match: f".ic v({match.group(1)})=0", line.strip()) for line in ic_text.splitlines()]
+    return initial_state("\n".join(zeroed), deck, ".ic")
+
+
 def check_log(text):
     hit = FAILURES.search(text)
     if hit:
@@ -286,8 +296,11 @@ def main(argv=None):
         if args.op_first:
             print(f"spicerun: {args.deck}: solving the operating point", file=sys.stderr)
             point, tolerance = operating_point(folder, deck, header, netlist, Path.cwd())
-            if args.nodeset or not re.search(r"(?im)^\s*tran\b", CONTROL.search(deck).group(0)):
+            control = CONTROL.search(deck).group(0)
+            if args.nodeset or not re.search(r"(?im)^\s*tran\b", control):
                 start = initial_state(point, deck, ".nodeset") + f".option vntol={tolerance}\n"
+                if re.search(r"(?im)^\s*tran\b.*\buic\b", control):
+                    start += zero_state(point, deck)
             else:
                 start = initial_state(point, deck)
             deck = ahead_of_control(deck, start)

@@ -117,6 +117,17 @@ def test_initial_state_leaves_out_driven_and_internal_nodes():
     assert ".nodeset v(vdd)=1.19999" in spicerun.initial_state(OP_IC, DECK, ".nodeset")
 
 
+def test_zero_state_starts_every_start_value_at_zero():
+    lines = spicerun.zero_state(OP_IC, DECK)
+    assert ".ic v(vdd)=0 v(out)=0" in lines
+    assert "1.19999" not in lines and "0.2731" not in lines and "vdd_src" not in lines
+
+
+def test_zero_state_refuses_garbled_point():
+    with pytest.raises(RunError, match="unreadable"):
+        spicerun.zero_state(OP_IC + ".ic v(out) 0.27\n", DECK)
+
+
 def test_initial_state_refuses_garbled_nan_or_empty_point():
     with pytest.raises(RunError, match="unreadable"):
         spicerun.initial_state(OP_IC + ".ic v(out) 0.27\n", DECK)

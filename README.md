@@ -96,7 +96,9 @@ shunt from that state as start values, accepted at 3 mV of node change (1 mV, 10
 are tried where Newton misses). A deck with the extracted OTA starts from the same solve on the
 schematic, and a mismatch sample starts from the nominal point of its corner. A small-signal
 deck then runs from the point as start values, and a transient deck from it as initial
-conditions at the default tolerances. A run that ngspice stops with "timestep too small" is
+conditions at the default tolerances. The startup deck, whose transient starts from 0 V (uic),
+gets the point as start values for its own operating point and an .ic line at 0 V for every
+node, because under uic ngspice would start each node from its start value. A run that ngspice stops with "timestep too small" is
 repeated with eleven other maximum steps, and last with the trapezoidal method at five maximum
 steps; each retry names the time of the stop. The short_drop and recovery decks, which measure
 neither ringing nor a supply current, try the trapezoidal steps right after the first stop
