@@ -470,5 +470,5 @@ The start-up bench did not start its internal nodes at 0 V
    operating point, set the transient's start too, so only the supply, the reference and the
    controls started from 0 V. spicerun now adds an .ic line at 0 V for every node of the point
    when the deck's transient uses uic. The op command ignores .ic, so the final values are
-   unchanged. At tt OUT now starts at 0.17 uV and the bench reads 807 us, against 807 us with the
-   wrong start (startup bench).
+   unchanged. OUT now starts below 0.2 uV, and the bench reads 807, 783 and 837 us at tt, slow and
+   fast, the figures of the wrong start (startup bench).
