@@ -6,7 +6,7 @@ from pathlib import Path
 
 MIM_AREA_LIMIT_UM2 = 5625.0
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "cparasitic",
-               "rppd", "rsil", "rhigh"}
+               "rppd", "rsil", "rhigh", "dantenna", "dpantenna"}
 THICK_OXIDE = {"sg13_hv_nmos", "sg13_hv_pmos"}
 MIM_CORE = "cmim_core"
 MIM_CELL = "jerlo_mim"

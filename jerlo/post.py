@@ -291,10 +291,56 @@ def follower_off(folder, args):
             "idd_off_na": float(np.abs(sweep["i(vfol)"][keep]).max()) * 1e9}
 
 
+def seq_cells(folder, args):
+    names = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(test_en)", "v(settle_host)", "v(short)", "v(inj)",
+             "v(settle)", "v(noise_win)", "i(vdd)"]
+    table = measure.read_table(folder / "seq_cells.dat", names)
+    time = table["time"]
+    half = float(np.median(table["v(vdd)"])) / 2
+    settle, short = table["v(settle)"], table["v(short)"]
+
+    # find the stimulus edges
+    release = measure.crossing(time, table["v(rst_n)"], half, rising=True)
+    test = measure.crossing(time, table["v(test_en)"], half, rising=True, start=release)
+    host_rise = measure.crossing(time, table["v(settle_host)"], half, rising=True)
+    host_fall = measure.crossing(time, table["v(settle_host)"], half, rising=False, start=host_rise)
+    if host_fall > release:
+        raise MeasureError("the host settle pulse does not end in reset")
+    clock = measure.crossings(time, table["v(clk)"], half, rising=True)
+
+    # hold every output low in reset, and pass the host's settle
+    in_reset = time < release
+    figures = {"reset_high_mv": max(float(table[name][in_reset].max()) for name in
+                                    ("v(short)", "v(inj)", "v(noise_win)")) * 1e3}
+    settle_rise = measure.crossing(time, settle, half, rising=True)
+    settle_fall = measure.crossing(time, settle, half, rising=False, start=settle_rise)
+    if settle_fall > release:
+        raise MeasureError("settle stays high in reset after the host settle falls")
+    figures["host_delay_ns"] = (settle_rise - host_rise) * 1e9
+    figures["host_release_ns"] = (settle_fall - host_fall) * 1e9
+
+    # time short and the settle pulse after test_en
+    short_rise = measure.crossing(time, short, half, rising=True, start=test)
+    pulse_rise = measure.crossing(time, settle, half, rising=True, start=test)
+    figures["short_delay_us"] = (short_rise - test) * 1e6
+    figures["pulse_start_ns"] = (pulse_rise - short_rise) * 1e9
+    if measure.value_before(time, settle, time[-1]) < half:
+        raise MeasureError("settle falls before the end of the record, well inside its pulse")
+
+    # take the supply current over whole clock periods, idle and counting
+    idle = [edge for edge in clock if release < edge < test]
+    counting = [edge for edge in clock if edge > short_rise]
+    if len(idle) < 2 or len(counting) < 2:
+        raise MeasureError("no whole clock period idle before test_en or counting after short rises")
+    figures["idle_ua"] = -measure.average(time, table["i(vdd)"], idle[-2], idle[-1]) * 1e6
+    figures["count_ua"] = -measure.average(time, table["i(vdd)"], counting[0], counting[1]) * 1e6
+    return figures
+
+
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
            "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "offset": offset, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
-           "follower": follower, "follower_off": follower_off}
+           "follower": follower, "follower_off": follower_off, "seq_cells": seq_cells}
 
 
 def main(argv=None):

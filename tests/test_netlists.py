@@ -1,5 +1,6 @@
 """Design rules on the schematic netlists."""
 
+import os
 from pathlib import Path
 
 import pytest
@@ -10,17 +11,21 @@ from jerlo.netlist import NetlistError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 IP = sorted((ROOT / "ip").glob("*.spice"))
+STDCELL = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 @pytest.fixture(scope="module")
 def design():
-    print(f"reading {len(IP)} netlists")
-    return netlist.read(IP)
+    # Read the kit's standard cells beside the blocks, so the sequencer's cells are known with their ports.
+    print(f"reading {len(IP)} netlists and {STDCELL}")
+    assert STDCELL.is_file(), f"no standard cell netlist at {STDCELL}"
+    return netlist.read(IP + [STDCELL])
 
 
 def test_every_block_is_there(design):
     for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_ota", "jerlo_bias", "jerlo_pseudores",
-                 "jerlo_settle", "jerlo_settle_ctl", "jerlo_follower", "jerlo_hold", "jerlo_inject", "jerlo_mim"]:
+                 "jerlo_settle", "jerlo_settle_ctl", "jerlo_follower", "jerlo_hold", "jerlo_inject", "jerlo_mim",
+                 "jerlo_seq"]:
         assert name in design
 
 
