@@ -39,9 +39,10 @@ XCw_settle settle 0 cparasitic c=8f
 * noise_win leaves the channel for the tester's logic
 XCw_noise_win noise_win 0 cparasitic c=10f
 
-* Integrate with the trapezoidal method at a 50 ns step limit. Gear stopped every trial run
-* with "timestep too small" at a clock edge, at 40 and 100 ns limits and with no limit.
-.option method=trap
+* Hold the truncation error tight, so that the flip-flops' clock inverters are resolved. At the
+* default trtol a 20 ns step let the kit's dfrbpq_1 take data on a falling clock edge.
+* The trapezoidal method stopped less often than gear with "timestep too small" at clock edges.
+.option method=trap trtol=1
 
 .control
 set wr_singlescale

@@ -429,3 +429,29 @@ Pseudo-resistor reference 34 to 54 % above its 10 nA design value
    to 4.25e13 Ohm at ff, tt and ss and 27 C, against 3.74 to 4.81e13 Ohm before. A narrower
    0.7u/10u copy was tried first and spread 8.5 to 11.3 nA. The hold path's reference had the same
    copy and got the same change; R_hold reads 1.37 GOhm at tt against 1.46 before.
+
+Test-mode sequencer
+-------------------
+
+Hold repair filled the sequencer with delay cells
+   The first flow run applied the 0.5 ns clock uncertainty to hold as well as setup, with a hold
+   margin of 0.2 ns. The repair after the clock tree inserted 84 sg13g2_dlygate4sd3_1 cells, which
+   more than doubled the netlist that the channel's transient must carry. The hold uncertainty is
+   now 0.05 ns and the margin 0.05 ns, and the routed block has no delay cell, with 0.075 ns of
+   hold slack left at the fast corner.
+
+The kit's flip-flop took data on a falling clock edge in ngspice
+   In the first run of benches/seq_cells.sp (trapezoidal, 50 ns step limit) short toggled at
+   falling clock edges and noise_win rose while test_en was low, although the same routed
+   netlist passes the self-checking testbench in Icarus on the kit's Verilog cells. Four
+   sg13g2_dfrbpq_1 in a chain, clocked through 1 kOhm with 20 ns edges, showed the cause: at a
+   20 ns step limit and the default trtol, a flip-flop took data on a falling edge. With trtol=1,
+   or with a 1 ns step limit, every edge was right. The deck now sets trtol=1.
+
+Transient of the sequencer's netlist stops at clock edges (open)
+   Every run of the whole netlist longer than a few clock periods stopped at least once with
+   "timestep too small" at a clock edge, mostly at an inner node of a flip-flop or at clk. Gear
+   and the trapezoidal method, step limits of 5, 40, 50 and 100 ns or none, trtol=1, gmin=1e-10
+   and rshunt=1e9 each stopped somewhere between 4 and 15 us. This looks like the NaN of the
+   kit's MOS that the settle control met (above). The deck runs through jerlo.spicerun, which
+   repeats a stopped run with other step limits.

@@ -329,3 +329,77 @@ def test_follower_off_short_sweep_fails(tmp_path):
     follower_off_files(tmp_path, top=0.8)
     with pytest.raises(MeasureError, match="sweep"):
         post.follower_off(tmp_path, arguments())
+
+
+def step(time, at, high=1.2):
+    return np.where(time >= at, high, 0.0)
+
+
+def seq_cells_files(path, short_at=17.05e-6, pulse_at=None, settle_tail=True, reset_glitch=False,
+                    idle=-2e-6, counting=-5e-6):
+    time = np.linspace(0, 22e-6, 22001)
+    clock = np.where((time >= 1e-6) & (((time - 1e-6) % 2e-6) < 1e-6), 1.2, 0.0)
+    host = step(time, 1.51e-6) - step(time, 2.51e-6)
+    settle = step(time, 1.5102e-6) - step(time, 2.5103e-6)
+    pulse_at = short_at if pulse_at is None else pulse_at
+    if settle_tail:
+        settle = settle + step(time, pulse_at)
+    short = step(time, short_at)
+    if reset_glitch:
+        short = short + step(time, 3e-6, 0.7) - step(time, 3.1e-6, 0.7)
+    current = np.where(time < short_at, idle, counting)
+    write_table(path / "seq_cells.dat", {
+        "time": time, "v(vdd)": np.full_like(time, 1.2), "v(clk)": clock, "v(rst_n)": step(time, 4.01e-6),
+        "v(test_en)": step(time, 12.01e-6), "v(settle_host)": host, "v(short)": short,
+        "v(inj)": np.zeros_like(time), "v(settle)": settle, "v(noise_win)": np.zeros_like(time), "i(Vdd)": current})
+
+
+def test_seq_cells_known(tmp_path):
+    seq_cells_files(tmp_path, pulse_at=17.06e-6)
+    figures = post.seq_cells(tmp_path, arguments())
+    assert figures["short_delay_us"] == pytest.approx(5.04, abs=0.002)
+    assert figures["pulse_start_ns"] == pytest.approx(10, abs=1.5)
+    assert figures["host_delay_ns"] == pytest.approx(0.2, abs=1.5)
+    assert figures["idle_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["count_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["reset_high_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("idle, counting", [(-2e-6, -5e-6), (-5e-6, -2e-6)])
+def test_seq_cells_currents_in_both_orders(tmp_path, idle, counting):
+    seq_cells_files(tmp_path, idle=idle, counting=counting)
+    figures = post.seq_cells(tmp_path, arguments())
+    assert figures["idle_ua"] == pytest.approx(-idle * 1e6, rel=1e-3)
+    assert figures["count_ua"] == pytest.approx(-counting * 1e6, rel=1e-3)
+
+
+def test_seq_cells_reset_glitch_is_reported(tmp_path):
+    seq_cells_files(tmp_path, reset_glitch=True)
+    assert post.seq_cells(tmp_path, arguments())["reset_high_mv"] == pytest.approx(700, abs=1)
+
+
+def test_seq_cells_without_short_fails(tmp_path):
+    seq_cells_files(tmp_path, short_at=30e-6)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        post.seq_cells(tmp_path, arguments())
+
+
+def test_seq_cells_without_settle_pulse_fails(tmp_path):
+    seq_cells_files(tmp_path, settle_tail=False)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        post.seq_cells(tmp_path, arguments())
+
+
+def test_seq_cells_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.seq_cells(tmp_path, arguments())
+
+
+def test_seq_cells_garbled_file_fails(tmp_path):
+    seq_cells_files(tmp_path)
+    path = tmp_path / "seq_cells.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.seq_cells(tmp_path, arguments())
