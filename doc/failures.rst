@@ -452,6 +452,14 @@ Transient of the sequencer's netlist stops at clock edges (open)
    Every run of the whole netlist longer than a few clock periods stopped at least once with
    "timestep too small" at a clock edge, mostly at an inner node of a flip-flop or at clk. Gear
    and the trapezoidal method, step limits of 5, 40, 50 and 100 ns or none, trtol=1, gmin=1e-10
-   and rshunt=1e9 each stopped somewhere between 4 and 15 us. This looks like the NaN of the
-   kit's MOS that the settle control met (above). The deck runs through jerlo.spicerun, which
-   repeats a stopped run with other step limits.
+   and rshunt=1e9, abstol=1e-10 and the Sparse solver in place of KLU each stopped somewhere
+   between 4 and 17 us. This looks like the NaN of the kit's MOS that the settle control met
+   (above). The deck runs through jerlo.spicerun, which repeats a stopped run with other step
+   limits, and no run has finished yet.
+
+Co-simulated sequencer counted two clock edges for one
+   The first run of benches/seq_cosim.sp gave a 398 us settle pulse and a first inj edge 2.89 ms
+   after it, where 512 us and 4.096 ms were due. adc_bridge passed an unknown state while the
+   20 ns clock edge crossed the band between its two thresholds, and Icarus took both 0 to X and
+   X to 1 as rising edges. Both thresholds are now vdd/2, and the three corners read 512 us and
+   4.096 ms.

@@ -122,8 +122,28 @@ The block deck benches/seq_cells.sp runs the netlist in ngspice at 500 kHz, with
 through 1 kOhm and 20 ns edges, the other inputs through 1 kOhm, and each output loaded with the
 channel gates it drives. It prints the delay from test_en to short, the start of the settle pulse
 against short, the host's settle through the OR gate in reset, the highest output level in reset
-and the supply current over one idle clock period and one counting period. It runs 22 us, which
-is as far as a transistor-level run can go here: the netlist costs about 7 s of CPU for each
-clock period, so the 7 ms that reach the first inj edge would take several hours at each
-corner, and every run of more than a few periods has stopped at least once with "timestep too
-small" at a clock edge (see the failure record).
+and the supply current over one idle clock period and one counting period. It covers 22 us,
+because the netlist costs about 12 s of CPU for each clock period at a 50 ns step limit, so the
+7 ms that reach the first inj edge would take about 12 hours at each corner. Every run of more
+than a few clock periods has also stopped at least once with "timestep too small" at a clock
+edge (see the failure record), and no run of the deck has yet finished at any corner.
+
+Co-simulation
+-------------
+
+To drive the channel through a whole test sequence, the RTL runs in Icarus inside ngspice
+(d_cosim with ivlng) and each output reaches the channel through a kit buffer (sg13g2_buf_1) at
+transistor level. The block deck benches/seq_cosim.sp shows this with the same stimulus and
+loads as seq_cells and prints short_delay_us, pulse_us and inj_delay_ms. The inputs are
+thresholded at vdd/2 by adc_bridge, and rtl/tb/jerlo_seq_cosim.sv gives the model its time unit.
+
+=======  ==============  ========  ============  ===========
+Corner   short_delay_us  pulse_us  inj_delay_ms  run time
+=======  ==============  ========  ============  ===========
+tt       5.006           512       4.096         33 s
+slow     5.006           512       4.096         32 s
+fast     5.006           512       4.096         37 s
+=======  ==============  ========  ============  ===========
+
+These figures come from `signoff sim signoff/jerlo.toml seq_cosim` at each corner, a 7 ms
+transient with one ngspice thread.

@@ -337,10 +337,31 @@ def seq_cells(folder, args):
     return figures
 
 
+def seq_cosim(folder, args):
+    table = measure.read_table(folder / "seq_cosim.dat",
+                               ["time", "v(vdd)", "v(test_en)", "v(short)", "v(inj)", "v(settle)", "v(noise_win)"])
+    time = table["time"]
+    half = float(np.median(table["v(vdd)"])) / 2
+
+    # time short, the settle pulse and the first inj edge after test_en
+    test = measure.crossing(time, table["v(test_en)"], half, rising=True)
+    short_rise = measure.crossing(time, table["v(short)"], half, rising=True, start=test)
+    pulse_rise = measure.crossing(time, table["v(settle)"], half, rising=True, start=test)
+    pulse_fall = measure.crossing(time, table["v(settle)"], half, rising=False, start=pulse_rise)
+    inj_rise = measure.crossing(time, table["v(inj)"], half, rising=True, start=test)
+    if inj_rise < pulse_fall:
+        raise MeasureError("inj rises inside the settle pulse")
+    if float(table["v(noise_win)"].max()) > half:
+        raise MeasureError("noise_win rises although gain_only is high")
+    return {"short_delay_us": (short_rise - test) * 1e6, "pulse_us": (pulse_fall - pulse_rise) * 1e6,
+            "inj_delay_ms": (inj_rise - pulse_fall) * 1e3}
+
+
 BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
            "tstep": tstep, "tran": tran, "pulse": pulse, "startup": startup, "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "offset": offset, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
-           "follower": follower, "follower_off": follower_off, "seq_cells": seq_cells}
+           "follower": follower, "follower_off": follower_off, "seq_cells": seq_cells,
+           "seq_cosim": seq_cosim}
 
 
 def main(argv=None):

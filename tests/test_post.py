@@ -403,3 +403,47 @@ def test_seq_cells_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         post.seq_cells(tmp_path, arguments())
+
+
+def seq_cosim_files(path, short_at=17.006e-6, pulse=512e-6, inj_after=4.096e-3, window=False):
+    time = np.linspace(0, 7e-3, 70001)
+    settle = step(time, short_at) - step(time, short_at + pulse)
+    inj = step(time, short_at + pulse + inj_after)
+    noise_win = step(time, short_at + pulse) if window else np.zeros_like(time)
+    write_table(path / "seq_cosim.dat", {
+        "time": time, "v(vdd)": np.full_like(time, 1.2), "v(test_en)": step(time, 12.01e-6),
+        "v(short)": step(time, short_at), "v(inj)": inj, "v(settle)": settle, "v(noise_win)": noise_win})
+
+
+def test_seq_cosim_known(tmp_path):
+    seq_cosim_files(tmp_path)
+    figures = post.seq_cosim(tmp_path, arguments())
+    assert figures["short_delay_us"] == pytest.approx(4.996, abs=0.2)
+    assert figures["pulse_us"] == pytest.approx(512, abs=0.2)
+    assert figures["inj_delay_ms"] == pytest.approx(4.096, abs=2e-4)
+
+
+def test_seq_cosim_half_pulse_is_read(tmp_path):
+    seq_cosim_files(tmp_path, pulse=256e-6, inj_after=2.048e-3)
+    figures = post.seq_cosim(tmp_path, arguments())
+    assert figures["pulse_us"] == pytest.approx(256, abs=0.2)
+    assert figures["inj_delay_ms"] == pytest.approx(2.048, abs=2e-4)
+
+
+def test_seq_cosim_window_with_gain_only_fails(tmp_path):
+    seq_cosim_files(tmp_path, window=True)
+    with pytest.raises(MeasureError, match="noise_win"):
+        post.seq_cosim(tmp_path, arguments())
+
+
+def test_seq_cosim_without_inj_fails(tmp_path):
+    seq_cosim_files(tmp_path, inj_after=8e-3)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        post.seq_cosim(tmp_path, arguments())
+
+
+def test_seq_cosim_missing_column_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 11)
+    write_table(tmp_path / "seq_cosim.dat", {"time": time, "v(vdd)": np.full_like(time, 1.2)})
+    with pytest.raises(MeasureError, match="no column"):
+        post.seq_cosim(tmp_path, arguments())
