@@ -76,8 +76,9 @@ reset_unknowns.
 The planted fault tests/faults/short_window_counter.patch makes the shared counter one bit
 short, so the window never ends. The testbench reports failures = 5 on it.
 
-`make seq-gates` runs the same testbench on the routed netlist with the kit's Verilog cells and
-records it in doc/runs/seq_gates.txt (failures = 0, 62666 clocks).
+`make seq-gates` runs the same testbench and the reset test on the routed netlist with the
+kit's Verilog cells and records them in doc/runs/seq_gates.txt (failures = 0 over 62666 clocks,
+reset_unknowns = 0).
 
 Flow
 ----
