@@ -41,8 +41,7 @@ XCw_noise_win noise_win 0 cparasitic c=10f
 
 * Hold the truncation error tight, so that the flip-flops' clock inverters are resolved. At the
 * default trtol a 20 ns step let the kit's dfrbpq_1 take data on a falling clock edge.
-* The trapezoidal method stopped less often than gear with "timestep too small" at clock edges.
-.option method=trap trtol=1
+.option trtol=1
 
 .control
 set wr_singlescale
