@@ -448,14 +448,16 @@ The kit's flip-flop took data on a falling clock edge in ngspice
    20 ns step limit and the default trtol, a flip-flop took data on a falling edge. With trtol=1,
    or with a 1 ns step limit, every edge was right. The deck now sets trtol=1.
 
-Transient of the sequencer's netlist stops at clock edges (open)
+Transient of the sequencer's netlist stops at clock edges (partly mended)
    Every run of the whole netlist longer than a few clock periods stopped at least once with
    "timestep too small" at a clock edge, mostly at an inner node of a flip-flop or at clk. Gear
-   and the trapezoidal method, step limits of 5, 40, 50 and 100 ns or none, trtol=1, gmin=1e-10
-   and rshunt=1e9, abstol=1e-10 and the Sparse solver in place of KLU each stopped somewhere
-   between 4 and 17 us. This looks like the NaN of the kit's MOS that the settle control met
-   (above). The deck runs through jerlo.spicerun, which repeats a stopped run with other step
-   limits, and no run has finished yet.
+   and the trapezoidal method, step limits of 5, 40, 50 and 100 ns or none, trtol=1,
+   gmin=1e-10, rshunt=1e9, abstol=1e-10 and the Sparse solver in place of KLU each stopped
+   somewhere between 4 and 17 us. This looks like the NaN of the kit's MOS that the settle
+   control met (above). With every net loaded by its wire capacitance from the flow's SPEF
+   (0.1 to 8 fF), gear with trtol=1 ran the 22 us deck through on its first try at tt and at
+   fast. At slow the first six tries still stopped between 4 and 8 us. The deck runs through
+   jerlo.spicerun, which repeats a stopped run with other step limits.
 
 Co-simulated sequencer counted two clock edges for one
    The first run of benches/seq_cosim.sp gave a 398 us settle pulse and a first inj edge 2.89 ms

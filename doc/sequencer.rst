@@ -116,18 +116,35 @@ SPICE netlist
 fill cells from OpenROAD, and passes it to Yosys, which writes ip/jerlo_seq.spice with
 write_spice. The kit's cells are read as blackboxes whose ports follow the kit's SPICE
 subcircuits (jerlo.stdcell_stubs), and a wrapper (flow/jerlo_seq_ports.v) puts vdd and vss first.
-The netlist holds 134 cells, 28 of them flip-flops. The kit's cell SPICE comes in through the
-[spice] include of signoff/jerlo.toml.
+jerlo.wire_caps then loads every net with its wire capacitance from the flow's SPEF, as a
+cparasitic to vss. The netlist holds 134 cells, 28 of them flip-flops, and 139 wire loads. The
+kit's cell SPICE comes in through the [spice] include of signoff/jerlo.toml.
 
 The block deck benches/seq_cells.sp runs the netlist in ngspice at 500 kHz, with the clock
 through 1 kOhm and 20 ns edges, the other inputs through 1 kOhm, and each output loaded with the
 channel gates it drives. It prints the delay from test_en to short, the start of the settle pulse
 against short, the host's settle through the OR gate in reset, the highest output level in reset
-and the supply current over one idle clock period and one counting period. It covers 22 us,
-because the netlist costs about 12 s of CPU for each clock period at a 50 ns step limit, so the
-7 ms that reach the first inj edge would take about 12 hours at each corner. Every run of more
-than a few clock periods has also stopped at least once with "timestep too small" at a clock
-edge (see the failure record), and no run of the deck has yet finished at any corner.
+and the supply current over one idle clock period and one counting period. The deck sets
+trtol=1, without which the kit's flip-flop took data on a falling clock edge.
+
+=================  ======  ======
+Figure             tt      fast
+=================  ======  ======
+short_delay_us     5.002   5.001
+pulse_start_ns     -0.005  -0.002
+host_delay_ns      0.84    0.51
+reset_high_mv      0.004   0.008
+idle_ua            0.83    1.31
+count_ua           0.82    1.39
+run time           168 s   170 s
+=================  ======  ======
+
+These figures come from `signoff sim signoff/jerlo.toml seq_cells` at each corner, a 22 us
+transient with one ngspice thread. At slow every try so far has stopped with "timestep too
+small" at a clock edge between 4 and 8 us (see the failure record). The deck covers 11 clock
+periods only, because each period costs about 15 s of CPU, so the 7 ms that reach the first inj
+edge would take about 15 hours at each corner. The settle pulse and the inj timing are therefore
+checked in Icarus and in the co-simulation below.
 
 Co-simulation
 -------------
