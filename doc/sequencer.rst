@@ -139,8 +139,8 @@ count_ua           0.82    1.39
 run time           168 s   170 s
 =================  ======  ======
 
-These figures come from `signoff sim signoff/jerlo.toml seq_cells` at each corner, a 22 us
-transient with one ngspice thread. At slow every try so far has stopped with "timestep too
+These figures come from `make seq-cells CORNER=tt` and `CORNER=fast` (doc/runs/seq_cells_tt.txt
+and seq_cells_fast.txt), a 22 us transient with one ngspice thread. At slow every try so far has stopped with "timestep too
 small" at a clock edge between 4 and 8 us (see the failure record). The deck covers 11 clock
 periods only, because each period costs about 15 s of CPU, so the 7 ms that reach the first inj
 edge would take about 15 hours at each corner. The settle pulse and the inj timing are therefore
@@ -163,5 +163,5 @@ slow     5.006           512       4.096         32 s
 fast     5.006           512       4.096         37 s
 =======  ==============  ========  ============  ===========
 
-These figures come from `signoff sim signoff/jerlo.toml seq_cosim` at each corner, a 7 ms
-transient with one ngspice thread.
+These figures come from `make seq-cosim` at each corner (doc/runs/seq_cosim_tt.txt and the
+others), a 7 ms transient with one ngspice thread.
