@@ -87,7 +87,9 @@ flow/run.sh runs OpenROAD-flow-scripts on the ihp-sg13g2 platform in build/flow 
 $SIGNOFF_DIR as the command bench flow), with flow/config.mk and flow/constraint.sdc. It then
 times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners, each in an OpenROAD session of its own, and prints
-setup_slack_ns, hold_slack_ns (the worst over both corners) and route_violations.
+setup_slack_ns, hold_slack_ns (the worst over both corners) and route_violations. A missing
+report, a tool warning in a timing run, or any max slew, capacitance or fanout violation makes
+the bench fail.
 
 The block is constrained at 50 MHz, 40 times the fastest tester clock, so that every path is
 still a real check at the slow corner. Inputs and outputs are budgeted at 20 % of the period,

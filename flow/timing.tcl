@@ -17,3 +17,6 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "corner $::env(JERLO_CORNER)"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+puts "max slew violation count [sta::max_slew_violation_count]"
+puts "max cap violation count [sta::max_capacitance_violation_count]"
+puts "max fanout violation count [sta::max_fanout_violation_count]"

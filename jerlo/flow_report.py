@@ -9,6 +9,8 @@ from pathlib import Path
 
 CORNER_LINE = re.compile(r"^corner (\w+)$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+LIMIT_LINE = re.compile(r"^max (slew|cap|fanout) violation count (\S+)$")
+LIMITS = ("slew", "cap", "fanout")
 TOOL_MESSAGE = re.compile(r"^(\[?WARNING|Warning|\[?ERROR|Error)\b")
 VIOLATION_LINE = re.compile(r"^\s*violation type:", re.I)
 DRC_METRIC = "detailedroute__route__drc_errors"
@@ -41,6 +43,7 @@ def read_timing(path):
     """Corner name and its worst setup and hold slacks from one timing log."""
     corner = None
     slacks = {}
+    limits = {}
     for number, line in enumerate(read_text(path).splitlines(), 1):
         where = f"{path}:{number}"
         line = line.strip()
@@ -60,11 +63,25 @@ def read_timing(path):
             if kind in slacks:
                 raise FlowReportError(f"{where}: a second {kind} slack")
             slacks[kind] = slack(match.group(2), where)
+            continue
+        match = LIMIT_LINE.match(line)
+        if match:
+            kind, count = match.groups()
+            if kind in limits:
+                raise FlowReportError(f"{where}: a second max {kind} count")
+            if not count.isdigit():
+                raise FlowReportError(f"{where}: max {kind} count {count!r} is no count")
+            limits[kind] = int(count)
     if corner is None:
         raise FlowReportError(f"{path}: no corner line")
     for kind in ("setup", "hold"):
         if kind not in slacks:
             raise FlowReportError(f"{path}: no {kind} slack")
+    for kind in LIMITS:
+        if kind not in limits:
+            raise FlowReportError(f"{path}: no max {kind} count")
+        if limits[kind]:
+            raise FlowReportError(f"{path}: {limits[kind]} max {kind} violations at {corner}")
     return corner, slacks
 
 

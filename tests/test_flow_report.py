@@ -94,6 +94,10 @@ def test_missing_log_fails(tmp_path):
     ("worst slack min 0.3000", "worst slack min 0.3000\nworst slack min 0.2000", "second hold"),
     ("corner slow", "Warning: There is 1 input port missing set_input_delay.\ncorner slow", "Warning"),
     ("corner slow", "[ERROR STA-0001] no such file\ncorner slow", "ERROR"),
+    ("max fanout violation count 0\n", "", "no max fanout count"),
+    ("max slew violation count 0", "max slew violation count 3", "3 max slew violations at slow"),
+    ("max cap violation count 0", "max cap violation count -1", "is no count"),
+    ("max cap violation count 0", "max cap violation count 0\nmax cap violation count 0", "second max cap"),
 ])
 def test_garbled_timing_fails(cases, old, new, message):
     replace(cases / "timing_slow.log", old, new)
