@@ -456,8 +456,8 @@ Transient of the sequencer's netlist stops at clock edges (partly mended)
    somewhere between 4 and 17 us. This looks like the NaN of the kit's MOS that the settle
    control met (above). With every net loaded by its wire capacitance from the flow's SPEF
    (0.1 to 8 fF), gear with trtol=1 ran the 22 us deck through on its first try at tt and at
-   fast. At slow the first six tries still stopped between 4 and 8 us. The deck runs through
-   jerlo.spicerun, which repeats a stopped run with other step limits.
+   fast. At slow all 17 tries of jerlo.spicerun (gear at twelve step limits, then the
+   trapezoidal method at five) stopped between 2 and 12 us, so the deck has no figures there.
 
 Co-simulated sequencer counted two clock edges for one
    The first run of benches/seq_cosim.sp gave a 398 us settle pulse and a first inj edge 2.89 ms

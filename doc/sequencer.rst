@@ -142,8 +142,9 @@ run time           168 s   170 s
 =================  ======  ======
 
 These figures come from `make seq-cells CORNER=tt` and `CORNER=fast` (doc/runs/seq_cells_tt.txt
-and seq_cells_fast.txt), a 22 us transient with one ngspice thread. At slow every try so far has stopped with "timestep too
-small" at a clock edge between 4 and 8 us (see the failure record). The deck covers 11 clock
+and seq_cells_fast.txt), a 22 us transient with one ngspice thread. At slow every one of the 17 tries of jerlo.spicerun stopped
+with "timestep too small" at a clock edge between 2 and 12 us, in 1210 s in all (see the
+failure record), so the deck has no figures at slow. The deck covers 11 clock
 periods only, because each period costs about 15 s of CPU, so the 7 ms that reach the first inj
 edge would take about 15 hours at each corner. The settle pulse and the inj timing are therefore
 checked in Icarus and in the co-simulation below.
