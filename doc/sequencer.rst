@@ -107,9 +107,9 @@ hold_slack_ns          0.075       at least 0
 route_violations       0           0
 =====================  ==========  ==========
 
-These figures come from flow/run.sh in build/flow. The worst setup slack is at the slow corner
-and the worst hold slack at the fast corner. The flow took 71 s to route and about 80 s in all
-with both timing runs, on two cores.
+These figures come from `signoff sim signoff/jerlo.toml flow`, which routed the block in 72 s
+and finished in 73 s on two cores. The worst setup slack is at the slow corner and the worst
+hold slack at the fast corner.
 
 SPICE netlist
 -------------
@@ -142,12 +142,12 @@ run time           168 s   170 s
 =================  ======  ======
 
 These figures come from `make seq-cells CORNER=tt` and `CORNER=fast` (doc/runs/seq_cells_tt.txt
-and seq_cells_fast.txt), a 22 us transient with one ngspice thread. At slow every one of the 17 tries of jerlo.spicerun stopped
-with "timestep too small" at a clock edge between 2 and 12 us, in 1210 s in all (see the
-failure record), so the deck has no figures at slow. The deck covers 11 clock
-periods only, because each period costs about 15 s of CPU, so the 7 ms that reach the first inj
-edge would take about 15 hours at each corner. The settle pulse and the inj timing are therefore
-checked in Icarus and in the co-simulation below.
+and seq_cells_fast.txt), a 22 us transient with one ngspice thread. At slow every one of the 17
+tries of jerlo.spicerun stopped with "timestep too small" at a clock edge between 2 and 12 us,
+in 1210 s in all (see the failure record), so the deck has no figures at slow. The deck covers
+11 clock periods only, because each period costs about 15 s of CPU, so the 7 ms that reach the
+first inj edge would take about 15 hours at each corner. The settle pulse and the inj timing are
+therefore checked in Icarus and in the co-simulation below.
 
 Co-simulation
 -------------
