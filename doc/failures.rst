@@ -472,3 +472,39 @@ The start-up bench did not start its internal nodes at 0 V
    when the deck's transient uses uic. The op command ignores .ic, so the final values are
    unchanged. OUT now starts below 0.2 uV, and the bench reads 807, 783 and 837 us at tt, slow and
    fast, the figures of the wrong start (startup bench).
+
+Test-mode sequencer
+-------------------
+
+Hold repair filled the sequencer with delay cells
+   The first flow run applied the 0.5 ns clock uncertainty to hold as well as setup, with a hold
+   margin of 0.2 ns. The repair after the clock tree inserted 84 sg13g2_dlygate4sd3_1 cells, which
+   more than doubled the netlist that the channel's transient must carry. The hold uncertainty is
+   now 0.05 ns and the margin 0.05 ns, and the routed block has no delay cell, with 0.075 ns of
+   hold slack left at the fast corner.
+
+The kit's flip-flop took data on a falling clock edge in ngspice
+   In the first run of benches/seq_cells.sp (trapezoidal, 50 ns step limit) short toggled at
+   falling clock edges and noise_win rose while test_en was low, although the same routed
+   netlist passes the self-checking testbench in Icarus on the kit's Verilog cells. Four
+   sg13g2_dfrbpq_1 in a chain, clocked through 1 kOhm with 20 ns edges, showed the cause: at a
+   20 ns step limit and the default trtol, a flip-flop took data on a falling edge. With trtol=1,
+   or with a 1 ns step limit, every edge was right. The deck now sets trtol=1.
+
+Transient of the sequencer's netlist stops at clock edges (partly mended)
+   Every run of the whole netlist longer than a few clock periods stopped at least once with
+   "timestep too small" at a clock edge, mostly at an inner node of a flip-flop or at clk. Gear
+   and the trapezoidal method, step limits of 5, 40, 50 and 100 ns or none, trtol=1,
+   gmin=1e-10, rshunt=1e9, abstol=1e-10 and the Sparse solver in place of KLU each stopped
+   somewhere between 4 and 17 us. This looks like the NaN of the kit's MOS that the settle
+   control met (above). With every net loaded by its wire capacitance from the flow's SPEF
+   (0.1 to 8 fF), gear with trtol=1 ran the 22 us deck through on its first try at tt and at
+   fast. At slow all 17 tries of jerlo.spicerun (gear at twelve step limits, then the
+   trapezoidal method at five) stopped between 2 and 12 us, so the deck has no figures there.
+
+Co-simulated sequencer counted two clock edges for one
+   The first run of benches/seq_cosim.sp gave a 398 us settle pulse and a first inj edge 2.89 ms
+   after it, where 512 us and 4.096 ms were due. adc_bridge passed an unknown state while the
+   20 ns clock edge crossed the band between its two thresholds, and Icarus took both 0 to X and
+   X to 1 as rising edges. Both thresholds are now vdd/2, and the three corners read 512 us and
+   4.096 ms.
