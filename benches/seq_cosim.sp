@@ -1,4 +1,4 @@
-Jerlo sequencer in Icarus, driving the channel's gates through kit buffers
+Jerlo sequencer netlist in Icarus, driving the channel's gates through kit buffers
 * supplies: the buffers' own, and one for the channel gates that they load
 Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
@@ -17,7 +17,7 @@ Rtest test_src test_en 1k
 Rgain gain_src gain_only 1k
 Rhost host_src settle_host 1k
 
-* run the RTL in Icarus, compiled into the run folder as jerlo_seq
+* run the routed netlist on the kit's Verilog cells in Icarus, compiled as jerlo_seq by rtl/tb/cosim.sh
 * Threshold the inputs at one level. With a band between in_low and in_high the bridge passes
 * an unknown state on a 20 ns edge, and Icarus takes 0 to X and X to 1 as two rising edges.
 Ainputs [clk rst_n test_en gain_only settle_host] [clk_d rst_d test_d gain_d host_d] to_logic

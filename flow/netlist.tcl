@@ -12,3 +12,6 @@ foreach library [[ord::get_db] getLibs] {
     }
 }
 write_verilog -include_pwr_gnd -remove_cells $physical $::env(JERLO_NETLIST)
+
+# Write the same block without supplies for co-simulation on the kit's Verilog cells
+write_verilog -remove_cells $physical $::env(JERLO_GATES)
