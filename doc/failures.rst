@@ -508,3 +508,20 @@ Co-simulated sequencer counted two clock edges for one
    20 ns clock edge crossed the band between its two thresholds, and Icarus took both 0 to X and
    X to 1 as rising edges. Both thresholds are now vdd/2, and the three corners read 512 us and
    4.096 ms.
+
+Co-simulated routed netlist held settle high from the start
+   The first tstep run on the routed netlist in Icarus raised settle at 0 s and never raised
+   short. d_cosim joins its input and output vectors to the module's ports in the order in which
+   they are declared, and the routed netlist declares them alphabetically, so rst_n went to
+   gain_only and gain_only to settle_host. A wrapper (rtl/tb/jerlo_seq_cosim.sv) now restores the
+   RTL's port order, and the same deck reads short at 56 us, settle released at 568 us and the
+   first inj edge 4.096 ms later at tt, slow and fast.
+
+An analog clock made the test-mode bench cost half an hour a corner
+   With the clock fed to the co-simulated netlist through 1 kOhm and 20 ns edges, the tstep deck
+   took 3057 time points for its first 0.2 ms at tt, about 18 ms of CPU each, so 6.8 ms would
+   have taken about half an hour at each corner and over an hour for the 30 mismatch samples. A
+   run stopped after 18 CPU minutes. The clock now comes from a digital oscillator (d_osc)
+   straight into the co-simulation, which took 587 time points for the same 0.2 ms, and the
+   whole bench takes 95 to 210 s a corner, as the port-driven deck did (tstep_offset, 92 s at tt).
+

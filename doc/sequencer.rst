@@ -152,19 +152,34 @@ therefore checked in Icarus and in the co-simulation below.
 Co-simulation
 -------------
 
-To drive the channel through a whole test sequence, the RTL runs in Icarus inside ngspice
-(d_cosim with ivlng) and each output reaches the channel through a kit buffer (sg13g2_buf_1) at
-transistor level. The block deck benches/seq_cosim.sp shows this with the same stimulus and
-loads as seq_cells and prints short_delay_us, pulse_us and inj_delay_ms. The inputs are
-thresholded at vdd/2 by adc_bridge, and rtl/tb/jerlo_seq_cosim.sv gives the model its time unit.
+A transient of the whole channel must see the sequencer act, and the netlist in transistors is
+out of reach there. The routed netlist itself (ip/jerlo_seq.v, written by `make seq-netlist`
+beside the SPICE view) therefore runs on the kit's Verilog cells in Icarus inside ngspice
+(d_cosim with ivlng), and each output reaches the channel through a kit buffer (sg13g2_buf_1) in
+transistors, as the netlist's own outputs end in sg13g2_buf_1. rtl/tb/cosim.sh compiles it into
+the run folder with a wrapper (rtl/tb/jerlo_seq_cosim.sv) that gives it a time unit and the
+RTL's port order, because d_cosim joins its vectors to the ports in the order in which they are
+declared and the routed netlist declares them alphabetically. Icarus leaves out the cells'
+specify delays, so the netlist runs as zero-delay logic. The inputs are thresholded at vdd/2 by
+adc_bridge.
 
-=======  ==============  ========  ============  ===========
-Corner   short_delay_us  pulse_us  inj_delay_ms  run time
-=======  ==============  ========  ============  ===========
-tt       5.006           512       4.096         33 s
-slow     5.006           512       4.096         32 s
-fast     5.006           512       4.096         37 s
-=======  ==============  ========  ============  ===========
+The block deck benches/seq_cosim.sp clocks it through 1 kOhm with 20 ns edges, with the same
+stimulus and loads as seq_cells, and prints short_delay_us, pulse_us and inj_delay_ms.
+
+=======  ==============  ========  ============
+Corner   short_delay_us  pulse_us  inj_delay_ms
+=======  ==============  ========  ============
+tt       5.006           512       4.096
+slow     5.006           512       4.096
+fast     5.006           512       4.096
+=======  ==============  ========  ============
 
 These figures come from `make seq-cosim` at each corner (doc/runs/seq_cosim_tt.txt and the
-others), a 7 ms transient with one ngspice thread.
+others), a 7 ms transient with one ngspice thread, about 40 s each.
+
+The channel's test-mode bench (tstep) runs the same compiled netlist with gain_only high and
+takes its clock at 500 kHz from a digital oscillator (d_osc), not through an analog edge. With
+the channel in the deck an analog clock cost about 30 time points a period at about 18 ms of
+CPU each, about half an hour a corner, while digital clock events leave the analog steps
+to the channel. The bench finds the first inj edge and the settle release from the sequencer's
+outputs at the channel's ports, and prints them with the step error.
