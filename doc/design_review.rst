@@ -75,7 +75,10 @@ not been made yet says so.
      - A noise window of 4096 clocks is 125 ms at 32.768 kHz and is blind below 8 Hz.
      - production check reads low
      - A window of 2^15 clocks, with gain_only to skip it.
-     - The sequencer's bench (not built yet).
+     - Row logic_bench (seq bench): the self-checking testbench measures a window of exactly
+       32768 clocks and the gain_only skip, failures = 0; the model's production noise check
+       over the 1 s window (`make noise-window`) reads 2.76, 2.63 and 3.02 uVrms against .noise
+       2.75, 2.63 and 2.98 uVrms at tt, slow and fast, an estimate.
    * - R10
      - At the slow corner the lower edge falls below a 1 mHz sweep start.
      - band_low unmeasurable
@@ -86,7 +89,10 @@ not been made yet says so.
      - CPU time of the whole sign-off run.
      - no fault
      - Faults aimed at short benches; tran steps at 100 us and a stopped transient tries the
-       trapezoidal steps that passed before the others (Design failures, CI time).
+       trapezoidal steps that passed before the others (Design failures, CI time). The tstep
+       bench runs the sequencer's routed netlist co-simulated in Icarus with a digital clock,
+       because the netlist in transistors costs about 15 s of CPU a clock period (listed in
+       signoff/pending).
      - The CI run's own time, printed by .ci/run: 1559 s on 8 cores in the clean-clone run of
        the corner work.
    * - R12
@@ -116,16 +122,19 @@ not been made yet says so.
      - blocks startup, test_step
      - A strong switch from ninn to VCM during settle, and the weak feedback switch held on for
        about 0.6 ms after release by an on-chip delay. The input-side switch is about 1 MOhm.
-     - startup; tstep; the settle_recovery row of the project's own configuration, which is
-       still missed (pending): the weak switch saturates near 35 pA, so OUT rests 655 mV above
-       VCM 4 ms after settle on entering test mode.
+     - startup; tstep; the settle_recovery row of the project's own configuration, met since
+       the two-phase settle (S1 to S5): 0.88, 0.81 and 1.06 mV at tt, slow and fast with the
+       sequencer driving tstep.
    * - C3
      - Settle stays asserted in an ECG product with no tester, because the sequencer holds it in
        reset and its clock is the tester's.
      - costs the product its use
-     - The channel's settle port is the host's. The sequencer, when built, drives its own settle
-       pulse ORed with it without a clock, and holds settle, short and inj low in reset.
-     - Not built yet (sequencer), listed in signoff/pending.
+     - The channel's settle port is the host's. The sequencer drives its own settle pulse ORed
+       with it in one gate without a clock, and holds short, inj and its pulse low in reset.
+     - Row logic_reset (seq bench): no unknown output in reset with the clock stopped and
+       running, reset_unknowns = 0; row logic_bench: the host's settle passes with the clock
+       stopped and in reset, failures = 0; the same two benches on the routed netlist (`make
+       seq-gates`).
    * - C4
      - A start-up figure taken against the transient's own last sample passes with the output
        stuck at a wrong level for minutes.
@@ -216,8 +225,8 @@ unless a row says otherwise.
      - The README's set-up was two raw commands, and `make plots` named a missing module.
      - costs the user's first run
      - `make demo` sets up and runs the whole channel at typical and prints its gain; `make
-       test` runs the tests. The plots target waits for the datasheet.
-     - The README.
+       test` runs the tests. `make plots` draws the datasheet plots with jerlo/plots.py.
+     - The README; the Datasheet plots guide.
    * - S1
      - The release step is 117 Vos, against about 0.2 V of swing below VCM, and the hold path
        must lie between 1 and 2 GOhm for the 20 mV check at 4 ms.
@@ -266,5 +275,5 @@ unless a row says otherwise.
      - blocks the exit from test mode
      - jerlo_settle_ctl raises pre for about 200 us after every edge of short, without a clock,
        and the hold follows.
-     - settle_exit (short_drop, own row): 0.86, 0.79 and 1.05 mV at tt, slow and fast. The
-       sequencer's reset test is not built yet.
+     - settle_exit (short_drop, own row): 0.89, 0.81 and 1.04 mV at tt, slow and fast; row
+       logic_bench checks that a reset while inj toggles drops short and the pulse at once.
