@@ -1,0 +1,192 @@
+# Jerlo biopotential readout channel
+
+Jerlo is a single-ended readout channel for ECG and EEG sensor chips on the IHP SG13G2 PDK. It
+amplifies the difference of two AC-coupled electrode inputs by 40 dB from below 0.1 Hz to above
+19 kHz, and its three-stage OTA with single-Miller-capacitor compensation drives the 120 pF
+sampling capacitor of a multiplexed ADC directly. The channel draws 5.6 uA from a 1.2 V supply,
+its reference current included, and its input-referred noise is 2.6 to 3.0 uVrms from 1 to
+200 Hz. A test-injection network and a test-mode sequencer let a tester check gain and noise
+with the electrodes disconnected.
+
+You supply the channel with 1.08 to 1.32 V, a 250 nA reference current and a test level, and
+you read OUT against the VCM port. Every figure in this datasheet names its bench, its view
+(schematic, the extracted OTA, or the Python model) and its run.
+
+## Signal path
+
+INP and INN each reach an input node through Cin (2 x 5 pF). Cf (100 fF) and a MOS
+pseudo-resistor close the loop from OUT to the inverting node, and the same pair ties the
+non-inverting node to VCM, so the midband gain is Cin/Cf = 100. The pseudo-resistors (about
+4e13 Ohm) set the lower band edge with Cf, and the OTA's bandwidth sets the upper edge. OUT rests
+at VCM, about 0.27 V at typical, and can swing about 0.2 V below it.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog input | electrode pads, AC-coupled through Cin |
+| out | analog output | channel output, rests at VCM, drives up to 120 pF |
+| vcm | analog output | input bias voltage, 0.25 to 0.31 V over the corners; the reference for the tester's step |
+| iref | current input | 250 nA drawn from vdd |
+| vtest | analog input | the tester's step level, about VCM + 100 mV |
+| short | logic input | ties inp and inn to VCM |
+| inj | logic input | moves Ctest's far plate from VCM to vtest |
+| settle | logic input | requests a precharge and hold |
+
+The test-mode sequencer is a separate block on sg13g2_stdcell that drives short, inj and settle.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | tester clock, 32.768 kHz to 500 kHz |
+| rst_n | input | asynchronous reset, active low |
+| test_en | input | test mode request |
+| gain_only | input | skip the noise window |
+| settle_host | input | the host's settle request |
+| short, inj | output | to the channel's short and inj |
+| settle | output | settle_host ORed with the sequencer's own pulse, to the channel's settle |
+| noise_win | output | high while the tester should record noise |
+
+## Operating modes
+
+### Normal operation
+
+With short, inj and settle low the channel amplifies INP - INN by 100 in the passband. The input
+nodes move only through the pseudo-resistors, at femtoamperes, so after power-up, an overload or
+a change of short they must be settled before the output is valid.
+
+### Settle
+
+While settle is high, a matched pair of switches precharges both input nodes to VCM, the
+pseudo-resistors' midpoints are tied to VCM, the OTA's output stage idles and a follower of its
+own holds OUT at VCM. When settle falls, a weak hold path of 1.2 to 1.6 GOhm joins the inverting
+node to OUT for 0.55 to 0.86 ms and brings OUT back to VCM after the OTA's offset step. The
+channel also settles itself for about 0.2 ms after every edge of short, without a clock. Assert
+settle for at least 100 us after power-up; OUT is then within 10 mV of its final level 0.78
+to 0.84 ms after the supply ramp (startup bench). Settle stays under your control in a product with no tester: the sequencer's settle output
+follows settle_host in reset and with its clock stopped.
+
+### Test mode
+
+Assert test_en with the clock running. The sequencer raises short, which ties both inputs to VCM,
+and gives a settle pulse of 256 clocks. It then holds noise_win high for 2^15 clocks (1 s at
+32.768 kHz), during which you record OUT for the noise check. After the window inj toggles every
+2^11 clocks (62.5 ms at 32.768 kHz), and each edge steps OUT by -(VTEST - VCM) Ctest/Cf, with
+Ctest = Cf, so you compute the expected step from the vtest and vcm ports alone. With gain_only
+high the window is skipped, and at a 500 kHz clock the first inj edge comes 4.096 ms after the
+settle pulse ends. Release test_en to leave test mode; short falls and another settle pulse
+follows.
+
+| interval | clocks | at 32.768 kHz | at 500 kHz |
+|---|---|---|---|
+| test_en to short | 2 to 3 | 61 to 92 us | 4 to 6 us |
+| settle pulse | 256 | 7.8 ms | 512 us |
+| noise window | 32768 | 1 s | 65.5 ms |
+| end of pulse or window to the first inj edge, and inj half period | 2048 | 62.5 ms | 4.096 ms |
+
+## Electrical characteristics
+
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C),
+with 120 pF on OUT unless stated. Min and max are taken over the three corners and typ is the
+typical corner. Mismatch figures come from 30 fixed seeds at typical, with the kit's MOS
+mismatch and the MIM mismatch of the eight input-node capacitors. Every channel figure was
+simulated with the OTA drawn and extracted (capacitance only) and every other block as its
+schematic with estimated wire loads. The figures come from `signoff run signoff/jerlo.toml` in
+the clean-clone CI run of this landing (`bash .ci/run`).
+
+| parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
+|---|---|---|---|---|---|---|---|
+| midband gain at 10 Hz | ac | 39.999 | 39.999 | 40.002 | | 39.5 to 40.5 | dB |
+| gain of a 10 Hz, 2 mVpp signal under 100 mVpp of 50 Hz common mode, transient | tran | 39.994 | 39.994 | 40.001 | | 39.5 to 40.5 | dB |
+| input-referred noise, 1 to 200 Hz | noise | 2.63 | 2.75 | 2.98 | | at most 6 (stretch 3) | uVrms |
+| loop-gain phase margin, 120 pF | loop | 67.5 | 69.6 | 72.2 | | at least 55 (stretch 60) | deg |
+| loop-gain phase margin, 10 pF | loop | 82.2 | 82.9 | 83.3 | | at least 55 (stretch 60) | deg |
+| ringing peaks after a step and an ADC kick, 120 pF / 10 pF | pulse | 1 / 1 | 2 / 1 | 2 / 1 | | at most 4 | |
+| supply current, IREF included | op | | 5.59 | | | at most 8 (typical only) | uA |
+| lower -3 dB edge | ac | 0.029 | 0.040 | 0.081 | | at most 1 | Hz |
+| upper -3 dB edge, 120 pF | ac | 24.7 | 25.5 | 25.5 | | at least 250 | kHz |
+| upper -3 dB edge, 10 pF | ac | 19.3 | 20.1 | 20.1 | | at least 250 | kHz |
+| CMRR at 50 Hz, untrimmed | cmrr | | | | 70.1 to 73.2 | at least 46 | dB |
+| test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.22 | -0.11 | -0.05 | | within 5 | % |
+| start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 783 | 807 | 837 | | at most 1000 | us |
+| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.81 | 0.88 | 1.06 | 0.02 to 9.1 | at most 20 | mV |
+| OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.81 | 0.89 | 1.04 | | at most 20 | mV |
+
+The OTA alone, from `signoff run signoff/ota.toml` on its extracted layout, has an
+open-loop gain at 10 Hz of 103.9 to 105.0 dB over the corners (at least 80 dB), no DRC error in
+the kit's deck and an LVS match.
+
+### Model and logic
+
+| parameter | bench | tt | slow | fast | limit | view |
+|---|---|---|---|---|---|---|
+| model's 1 to 200 Hz noise against .noise | model | 1.09 | 0.86 | 1.75 | within 15 % | model against schematic with the extracted OTA |
+| model's midband gain | model | 39.996 | 40.005 | 39.984 | | model |
+| model's lower band edge, 1/(2 pi R Cf) | model | 0.042 | 0.030 | 0.087 | | model, Hz |
+| model's upper band edge, beta gm1/(2 pi Cm) | model | 16.5 | 16.1 | 16.1 | | model, kHz |
+| sequencer, failed checks of its testbench | seq | 0 | | | 0 | RTL in Icarus |
+| sequencer, unknown outputs after reset | seq | 0 | | | 0 | RTL in Icarus |
+| sequencer, worst setup / hold slack, 5 % derate | flow | 10.91 / 0.075 | | | at least 0 | routed, slow and fast Liberty |
+| sequencer, routing violations | flow | 0 | | | 0 | routed |
+
+The model's upper band edge follows the single-pole formula and reads about 35 % below the
+channel's, because the OTA carries about 35 degrees of excess phase at that frequency. The
+model bench also prints the edge of the closed loop around the OTA's measured gain (25.7 kHz at
+tt). The model's figures come from `signoff sim signoff/jerlo.toml model` at each corner on this
+landing, and the sequencer's from the seq and flow benches.
+
+## Typical curves
+
+The plots are drawn by `make plots` from sign-off run folders (Datasheet plots guide). The
+gain, noise, loop and CMRR plots come from `signoff sim` runs at tt, slow and fast on this
+landing, the test-step plot from the sequencer-driven tstep bench, and the start-up plot from
+the startup bench started from 0 V.
+
+![Gain against frequency at each corner and load](plots/gain.png)
+
+![Input-referred noise density](plots/noise.png)
+
+![Loop gain and phase margin](plots/loop.png)
+
+![Test-mode step at each corner](plots/tstep.png)
+
+![Start-up from 0 V](plots/startup.png)
+
+![CMRR over 30 mismatch seeds](plots/cmrr.png)
+
+![A 60 s synthetic ECG through the model, an estimate with noise drawn from the model's spectrum](plots/ecg.png)
+
+![The OTA layout with Cm](plots/ota_layout.png)
+
+## Production noise check
+
+ngspice's transient is noiseless, so the noise that a tester reads in the 1 s window is an
+estimate from the model, with noise drawn from the model's spectrum at the same corner, whose
+integral agrees with .noise within 2 %.
+Over 32 windows the median reads 2.76, 2.63 and 3.02 uVrms at tt, slow and fast, against .noise
+2.75, 2.63 and 2.98 uVrms, and single windows spread from 2.2 to 4.2 uVrms (`make
+noise-window`, doc/runs/noise_window.txt). Set a production limit with that spread in mind.
+
+## Integration notes
+
+- Drive iref with 250 nA from vdd. VCM follows the reference and the corner from 0.25 to 0.31 V,
+  so take the test step's reference from the vcm port.
+- OUT can swing about 0.2 V below VCM, so an input step larger than about 2 mV in the negative
+  direction clips until the pseudo-resistors recover; settle after an overload.
+- While short is high with the electrodes still attached, the shorting gates carry the
+  electrodes' current into VCM, which moved VCM from 0.307 V to 0.122 V at fast with the
+  electrodes 20 mV apart through 10 kOhm. Disconnect the electrodes, or expect VCM to move during
+  test mode.
+- At 70 C the junction leakage of the precharge switches holds the input nodes up to 21 mV from
+  their pseudo-resistors' far ends, and OUT rests up to 8.3 mV above VCM.
+- The sequencer's outputs are standard-cell outputs on the channel's supply; the tstep bench
+  drives the channel through sg13g2_buf_1.
+
+## Verification status
+
+Every binding row of the specification is met at every corner, and every mismatch row over its
+30 seeds. These items are open and are listed in signoff/pending:
+
+| item | status |
+|---|---|
+| channel operating point at 70 C (op_points) | Newton at every point between the corners; at 70 C the input nodes sit up to 21.3 mV from their far ends against the checker's 10 mV, from junction leakage |
+| hold time at the cold crossings (hold_time_short) | 545 us at slow with bcs MIM and 583 us at slow with 1.32 V against 600 us, still 4.3 and 5.0 times R_hold Cf |
+| the test-mode bench with the sequencer in transistors (seq_transistors) | the tstep bench runs the routed netlist co-simulated on the kit's Verilog cells; the netlist in transistors costs about 15 h a corner and stops at clock edges |
