@@ -70,11 +70,11 @@ Co-simulation).
 
 ## Setting up and running
 
-Jerlo needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout,
-Python 3 with venv, and the project's sign-off tool `signoff`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. The specification names scipy as well, but no measurement needs it, so it is
-not installed.
+Jerlo needs ngspice 45 with the kit's OSDI models and its Icarus co-simulation (d_cosim with
+ivlng), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Icarus Verilog, OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD and Yosys, Python 3 with venv, and the project's sign-off tool
+`signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
 
 To set up and run the whole channel in transient at typical, printing its gain:
 
@@ -88,10 +88,11 @@ To run the unit tests and every sign-off check:
 make test
 ```
 
-Both set up build/venv with numpy, pytest and the klayout module from PyPI on first use. `make
-test` runs the unit tests, draws the OTA, signs it off on its own with `signoff run
-signoff/ota.toml`, and then runs `signoff run signoff/jerlo.toml`, which simulates every bench at
-the three corners and the mismatch rows over 30 fixed seeds. `bash .ci/run` does the same from a
+Both set up build/venv with numpy, scipy, matplotlib, pytest and the klayout module from PyPI on
+first use. `make test` runs the unit tests, draws the OTA, signs it off on its own with `signoff
+run signoff/ota.toml`, and then runs `signoff run signoff/jerlo.toml`, which simulates every
+bench at the three corners and the mismatch rows over 30 fixed seeds, runs the sequencer's
+benches and its flow, and the model bench at each corner. `bash .ci/run` does the same from a
 clean clone and prints the open items. While you design, run one bench at one corner:
 
 ```
