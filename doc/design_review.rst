@@ -94,7 +94,8 @@ not been made yet says so.
        because the netlist in transistors costs about 15 s of CPU a clock period (listed in
        signoff/pending).
      - The CI run's own time, printed by .ci/run: 1559 s on 8 cores in the clean-clone run of
-       the corner work.
+       the corner work, 1400 s with the model, the sequencer and its flow in the run of this
+       landing.
    * - R12
      - A hard settle switch from ninn to OUT closes a unity-gain loop that the OTA is not
        compensated for, and a switch of 1 to 100 MOhm leaves almost no margin.
@@ -199,6 +200,8 @@ unless a row says otherwise.
      - The two-phase settle (S1 to S5) is in the channel.
      - settle_recovery in the clean-clone CI run of the corner work: 0.83, 0.78 and 1.07 mV at
        tt, slow and fast, 0.02 to 9.1 mV over 30 samples; test_step -0.13, -0.08 and -0.21 %.
+       With the sequencer driving tstep, in the clean-clone CI run of this landing: 0.88, 0.81
+       and 1.06 mV, 0.21 to 5.0 mV over 30 samples; test_step -0.11, -0.05 and -0.22 %.
    * - L4
      - The eight capacitors on ninp and ninn carried no mismatch.
      - hides a CMRR failure

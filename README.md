@@ -31,12 +31,13 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 ## Results
 
 The figures below come from `signoff run signoff/jerlo.toml` in the clean-clone CI run of this
-landing (`bash .ci/run`, 1559 s on 8 cores), with the OTA drawn and extracted (capacitance only)
+landing (`bash .ci/run`, 1400 s on 8 cores), with the OTA drawn and extracted (capacitance only)
 and every other block as its schematic with estimated wire loads. The CMRR and settle mismatch
 rows take 30 fixed mismatch seeds at typical, with the kit's MOS mismatch and the MIM mismatch of
 the eight input-node capacitors. A transient that ngspice stops with "timestep too small" is
-repeated with other maximum steps, and each run's command.log lists its tries; the number of
-repeated runs in this CI run was not counted.
+repeated with other maximum steps, and each run's command.log lists its tries. In that run 22 of
+the 49 transient runs were repeated, 18 of them tstep runs, and no operating point came from
+ngspice's transient start.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -52,7 +53,7 @@ repeated runs in this CI run was not counted.
 | ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
 | start-up from 0 V (startup) | at most 1000 us | 807 us | 783 us | 837 us |
 | OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.88 mV | 0.81 mV | 1.06 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.02 to 9.1 mV | | |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.21 to 5.0 mV | | |
 | OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.89 mV | 0.81 mV | 1.04 mV |
 | model's 1 to 200 Hz noise against .noise (model, model view) | within 15 % | 1.09 % | 0.86 % | 1.75 % |
 | sequencer's self-checking bench, failed checks (seq) | 0 | 0 | | |

@@ -90,7 +90,7 @@ typical corner. Mismatch figures come from 30 fixed seeds at typical, with the k
 mismatch and the MIM mismatch of the eight input-node capacitors. Every channel figure was
 simulated with the OTA drawn and extracted (capacitance only) and every other block as its
 schematic with estimated wire loads. The figures come from `signoff run signoff/jerlo.toml` in
-the clean-clone CI run of this landing (`bash .ci/run`).
+the clean-clone CI run of this landing (`bash .ci/run`, 1400 s on 8 cores).
 
 | parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ the clean-clone CI run of this landing (`bash .ci/run`).
 | CMRR at 50 Hz, untrimmed | cmrr | | | | 70.1 to 73.2 | at least 46 | dB |
 | test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.22 | -0.11 | -0.05 | | within 5 | % |
 | start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 783 | 807 | 837 | | at most 1000 | us |
-| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.81 | 0.88 | 1.06 | 0.02 to 9.1 | at most 20 | mV |
+| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.81 | 0.88 | 1.06 | 0.21 to 5.0 | at most 20 | mV |
 | OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.81 | 0.89 | 1.04 | | at most 20 | mV |
 
 The OTA alone, from `signoff run signoff/ota.toml` on its extracted layout, has an
@@ -130,8 +130,8 @@ the kit's deck and an LVS match.
 The model's upper band edge follows the single-pole formula and reads about 35 % below the
 channel's, because the OTA carries about 35 degrees of excess phase at that frequency. The
 model bench also prints the edge of the closed loop around the OTA's measured gain (25.7 kHz at
-tt). The model's figures come from `signoff sim signoff/jerlo.toml model` at each corner on this
-landing, and the sequencer's from the seq and flow benches.
+tt). The model's other figures come from `signoff sim signoff/jerlo.toml model` at each corner on
+this landing, and its noise agreement and the sequencer's figures from the CI run above.
 
 ## Typical curves
 
