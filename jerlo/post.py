@@ -95,6 +95,10 @@ def _step_figures(table, edge, delay, ratio):
             "tester_step_mv": step * 1e3, "out_offset_mv": abs(rest) * 1e3}
 
 
+def _half_supply(table):
+    return float(np.median(table["v(vdd)"])) / 2
+
+
 def tstep(folder, args):
     table = measure.read_table(folder / "tstep.dat", ["time", "v(out)", "v(vcm)", "v(vtest)"])
     return _step_figures(table, args.edge, args.delay, args.ratio)
@@ -106,7 +110,7 @@ def tstep_logic(folder, args):
     time = table["time"]
 
     # find the sequencer's first inj edge and the settle release before it, at half the supply
-    half = 0.5 * float(np.median(table["v(vdd)"]))
+    half = _half_supply(table)
     edge = measure.crossing(time, table["v(inj)"], half, rising=True)
     releases = [at for at in measure.crossings(time, table["v(settle)"], half, rising=False) if at < edge]
     if not releases:
@@ -316,7 +320,7 @@ def seq_cells(folder, args):
              "v(settle)", "v(noise_win)", "i(vdd)"]
     table = measure.read_table(folder / "seq_cells.dat", names)
     time = table["time"]
-    half = float(np.median(table["v(vdd)"])) / 2
+    half = _half_supply(table)
     settle, short = table["v(settle)"], table["v(short)"]
 
     # find the stimulus edges
@@ -361,7 +365,7 @@ def seq_cosim(folder, args):
     table = measure.read_table(folder / "seq_cosim.dat",
                                ["time", "v(vdd)", "v(test_en)", "v(short)", "v(inj)", "v(settle)", "v(noise_win)"])
     time = table["time"]
-    half = float(np.median(table["v(vdd)"])) / 2
+    half = _half_supply(table)
 
     # time short, the settle pulse and the first inj edge after test_en
     test = measure.crossing(time, table["v(test_en)"], half, rising=True)
