@@ -20,7 +20,9 @@ set wr_vecnames
 echo "admittance of b at zero bias"
 op
 ac dec 1 1m 100m
-let yb = -i(Vb)
+* Take the current that arrives at a, so that the junctions on b's side of the link, whose
+* wells sit on vdd, stay out of R.
+let yb = i(Va)
 wrdata pseudores.dat real(yb) imag(yb)
 .endc
 .end

@@ -280,3 +280,61 @@ unless a row says otherwise.
        and the hold follows.
      - settle_exit (short_drop, own row): 0.89, 0.81 and 1.04 mV at tt, slow and fast; row
        logic_bench checks that a reset while inj toggles drops short and the pulse at once.
+
+Review of the array and drawn-block plan
+----------------------------------------
+
+The single channel met its specification at every corner with the OTA drawn. The plan then
+gained the four-channel array on one bias distributor and the next drawn blocks, and it was read
+again for faults between the parts: a multiplexed ADC on OUT, overloads, settles, test mode and
+power-up in the array, and the budgets. A1 was checked by a transient before it was mended. The
+cases A2, A3 and A5 belong to the array and A4 to the drawn capacitor array, and none of them has
+been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The ADC's 120 pF arrives from a neighbour 0.6 V above VCM and lifts OUT by about 0.57 V for
+       about 20 us. The OUT-side devices of Rps_n, whose gate bias lags, fill the midpoint of the
+       chain (0.27 V to 0.84 V after one kick at tt), and the midpoint then drains into ninn for
+       seconds. Ten kicks moved OUT by -1.09 mV at tt, -0.98 mV of it at the first kick.
+     - blocks the channel's use under a multiplexed ADC
+     - Each pseudo-resistor reaches its far end through a link of a thin-oxide NMOS and PMOS in
+       series with both gates on the chain's side, which passes no more than its off current in
+       either direction, and a 1 pF MIM holds the chain's end. The chain's end is reset to VCM
+       with the midpoint.
+     - mux_kick_drift (mux_kick bench, kicks from VCM + 0.6 V and from 0 V, every corner) and
+       mux_kick_null (the capacitor at OUT's own level). Figures under Results in the README.
+   * - A2
+     - A settle of one channel after a +-300 mV electrode step returns about 52 fC from Cf_p and
+       Ctd to the shared VCM, about 4.5 mV on its 11 pF, and the midpoint resets add more.
+     - blocks array_settle_isolation
+     - Precharge switches and midpoint resets on a precharge reference of their own, and VCM's
+       driver near 0.6 uA.
+     - Not run yet (array_settle_isolation).
+   * - A3
+     - One vbn line for four OTAs carries about 178 pF of gate and comes up in about 0.2 ms from
+       250 nA, after the 100 us power-up settle has released the input nodes.
+     - blocks array_startup
+     - The distributor hands out currents, and each core makes its own vbn, vbnc and vps.
+     - Not run yet (array_startup, array_current).
+   * - A4
+     - Magic returns the drawn input capacitors as cap_cmim, whose 55 mOhm plate resistor beside
+       the input nodes makes the DC matrix singular.
+     - blocks every channel row once the capacitors are drawn
+     - Sign the capacitor array off on the project's own extracted netlist, with jerlo_mim on
+       ninp and ninn.
+     - Not run yet (the capacitor array's own configuration).
+   * - A5
+     - The array's eight transients cost one to two CPU-hours beside the channel's sign-off.
+     - blocks the 30-minute CI
+     - Each array transient runs in CI at its worst corner, and the others are recorded make
+       targets.
+     - Not run yet (the array's make targets).

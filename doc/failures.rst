@@ -185,6 +185,40 @@ Settle recovery, attempt 1 (not kept)
    A next attempt should keep the OTA in a defined state during settle (for example with its
    output stage held near VCM), so that OUT never leaves the weak switch's range.
 
+The ADC's kick filled the feedback pseudo-resistor's midpoint
+   The ADC's 120 pF, arriving from a neighbour 0.6 V above VCM, lifts OUT to about 0.85 V, and
+   the OTA needs about 20 us to pull it back. The OUT-side devices of Rps_n then see their
+   source 0.57 V above a gate that follows the midpoint at about 1 mV/us, so they fill the
+   midpoint and its wells. At tt the midpoint rose from 0.27 V to 0.56 V during the first kick
+   and to 0.84 V over the next 150 us, because the gate caught up through the follower and its
+   gate-to-well capacitance carried the midpoint with it. From there the midpoint drains into
+   ninn at the chain's saturation current for seconds. Ten kicks 200 us apart moved OUT by
+   -1.09 mV (-982 uV at the first kick, then about -11 uV each), where kicks from 0 V moved it
+   by -0.4 uV, because a falling OUT only draws the saturation current out of the midpoint.
+   Attempt 1, kept: the chain reaches b through a link of a thin-oxide PMOS and NMOS in series,
+   both gates on the chain's end, which a 1 pF MIM holds. Whichever way b moves, one device of
+   the link sees a VGS of zero, so the link passes at most about an off current (23 pA at tt,
+   1.5 pA at slow and 0.78 nA at fast with b rising 0.57 V, 1.4, 0.09 and 71 pA with b falling to
+   0 V), and the chain's end moves by under 20 mV during a kick. The
+   kit's off currents at zero VGS were read from single-device operating points at the corners
+   first. The end is reset to VCM with the midpoint during the precharge. At tt the first kick
+   now moves OUT by a few uV and ten kicks by under 10 uV in either direction (mux_kick bench).
+
+The kick bench could not resolve its own null run
+   With the capacitor recharged to OUT's own level, which moves no charge, the first cut of the
+   mux_kick bench read -0.75 uV a kick at tt and took up to 4 uV steps between readings, against
+   the 0.5 uV that the bench must resolve. Steps of 2 us read -1.06 uV, reltol=1e-5 read 0.33 uV
+   and reltol=1e-6 0.26 uV, but reltol=1e-6 as a deck option stopped Newton at slow and fast,
+   because spicerun's operating-point runs took it too; it is now set in the control block for
+   the transient alone. At slow the null run then drifted steadily by -0.84 uV a kick, the
+   relaxation of an operating point that Newton accepts at 3 mV of node change, while the kick
+   runs there drifted by under 0.2 uV. The bench now runs five quiet periods before the first
+   kick, averages OUT over 60 us before each period, and takes the drift a kick against the
+   quiet periods' slope, which brought the slow null run to -0.08 uV a kick. At tt single
+   readings still stepped by 3 to 6 uV after each null kick at reltol=1e-5 and at 1e-6, and the
+   null run read -0.63 to -0.77 uV a kick. abstol=1e-15 for the transient was stopped after
+   14 CPU minutes a run.
+
 OTA layout
 ----------
 
@@ -212,6 +246,17 @@ Long tracks loaded node 1 and node 2
    second-stage and output NMOS sit in a row of their own above their PMOS loads, and the trunks
    of n1, n2, n2m and out lie nearest the rows. The extraction now gives 55 fF on n1, 19 fF on
    n2 and 11 fF on out.
+
+The + input's trunk ran beside the mirror node
+   The supply rejection of the channel was 64.5, 64.8 and 64.0 dB at 50 Hz (tt, slow, fast),
+   about 10 dB below the channel's schematic. The extracted OTA held 4.22 fF from inp to mir
+   against 0.044 fF from inn to mir, and mir follows VDD at 0.995 V/V, which alone put about
+   41 mV/V of ripple at OUT. The trunks after the nearest six were placed in alphabetical
+   order, so the inp trunk ran beside mir over the block's height. The input trunks now come
+   last, beside vss and each other, and the extraction gives 0.227 and 0.232 fF to mir and
+   0.467 and 0.504 fF to vdd. The supply rejection at 50 Hz is 74.6, 74.0 and 75.2 dB (`make
+   psrr`). The rest comes from VCM's own ripple (about 19 mV/V at OUT), and at 1 kHz (about
+   64 dB) from node 1, which follows VDD and reaches OUT through Cm.
 
 The channel found no operating point with the extracted OTA
    With the layout key of jerlo_ota set, the ac and loop benches lost Newton at typical and the

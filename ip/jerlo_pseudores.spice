@@ -5,13 +5,21 @@
 XMa1 a gate side_a1 mid sg13_hv_pmos w=0.3u l=10u $ narrow and long: femtoampere channel, small junctions on a and b
 XMa2 side_a1 gate side_a2 mid sg13_hv_pmos w=0.3u l=10u
 XMa3 side_a2 gate mid mid sg13_hv_pmos w=0.3u l=10u
-XMb1 b gate side_b1 mid sg13_hv_pmos w=0.3u l=10u
+XMb1 quiet gate side_b1 mid sg13_hv_pmos w=0.3u l=10u
 XMb2 side_b1 gate side_b2 mid sg13_hv_pmos w=0.3u l=10u
 XMb3 side_b2 gate mid mid sg13_hv_pmos w=0.3u l=10u
 
 * Reset the midpoint to vcm during the precharge. The wells hold charge that would otherwise
 * drain into the input node for seconds after an overload.
 XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakage stays far below the chain's femtoamperes
+
+* Join b to the chain through a link that passes only its off current either way. The ADC's
+* sampling capacitor kicks OUT by up to 0.5 V for about 20 us. Without the link the b-side devices,
+* whose gate lags, fill the midpoint in that time, and it drains into a for seconds.
+XMlink_n quiet quiet link vss sg13_lv_nmos w=0.3u l=1.5u $ off current bounds rising b: 23 pA at tt, 1.5 pA at slow, 0.78 nA at fast
+XMlink_p link quiet b vdd sg13_lv_pmos w=4u l=0.13u $ with XMlink_n bounds falling b: 1.4 pA at tt, 0.09 pA at slow, 71 pA at fast
+XCquiet quiet vss jerlo_mim w=25.8u l=25.8u $ 1.0 pF: a 0.8 nA kick of 20 us moves it 16 mV
+XMquiet_reset quiet pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ start the link from vcm after every precharge
 
 * follow the midpoint and shift down to the gate
 XMfollow vss mid follow follow sg13_hv_pmos w=0.3u l=1u $ 100 times the density of XMshift, so the pair runs 100 times below the replica
@@ -37,6 +45,7 @@ XPfollow follow ptop vdd vdd sg13_hv_pmos w=1u l=4u
 
 * add wire loads
 XCw_mid mid vss cparasitic c=2f
+XCw_link link vss cparasitic c=2f
 XCw_gate gate vss cparasitic c=5f
 XCw_follow follow vss cparasitic c=5f
 XCw_shift shift vss cparasitic c=5f

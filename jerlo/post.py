@@ -51,6 +51,69 @@ def noise(folder, args):
     return {"vn_uvrms": rms * 1e6}
 
 
+SAMPLED_BAND_HZ = (1.0, 1e6)
+
+
+def sampled_noise(folder, args):
+    table = measure.read_table(folder / "sampled_noise.dat", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    freq, inoise, onoise = table["frequency"], table["inoise_spectrum"], table["onoise_spectrum"]
+    out_rms = measure.integrated_rms(freq, onoise, *SAMPLED_BAND_HZ)
+    in_inband = measure.integrated_rms(freq, inoise, *NOISE_BAND_HZ)
+
+    # refer OUT's whole-band noise to the input through the midband gain
+    gain = measure.value_at(freq, onoise / inoise, GAIN_REFERENCE_HZ)
+    in_equiv = out_rms / gain
+    return {"out_uvrms": out_rms * 1e6, "out_inband_uvrms": measure.integrated_rms(freq, onoise, *NOISE_BAND_HZ) * 1e6,
+            "gain_db": 20 * math.log10(gain), "in_equiv_uvrms": in_equiv * 1e6,
+            "in_inband_uvrms": in_inband * 1e6, "ratio": in_equiv / in_inband}
+
+
+SMALL_SIGNAL_STAIRS = 5
+COMPRESSION = 0.01
+
+
+def input_range(folder, args):
+    table = measure.read_table(folder / "input_range.dat", ["time", "v(out)", "v(inp)", "v(inn)"])
+    time = table["time"]
+    last = args.first_edge + args.stairs * args.stair
+    if time[-1] < last - 2e-6:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the last stair ends at {last:g} s")
+    if args.stairs <= SMALL_SIGNAL_STAIRS:
+        raise MeasureError(f"{args.stairs} stairs leave none beyond the small-signal ones")
+
+    # read OUT and the pads at the end of every stair, just before the next edge
+    readings = [args.first_edge + index * args.stair - 2e-6 for index in range(args.stairs + 1)]
+    differential = table["v(inp)"] - table["v(inn)"]
+    inputs = np.array([measure.value_before(time, differential, at) for at in readings])
+    outputs = np.array([measure.value_before(time, table["v(out)"], at) for at in readings])
+    steps = np.diff(inputs)
+    direction = np.sign(steps[0])
+    if direction == 0 or np.any(np.sign(steps) != direction):
+        raise MeasureError("the input does not move the same way on every stair")
+
+    # incremental gain of each stair, placed at the stair's middle
+    gains = np.diff(outputs) / steps
+    middles = (inputs[:-1] + inputs[1:]) / 2 - inputs[0]
+    small = (outputs[SMALL_SIGNAL_STAIRS] - outputs[0]) / (inputs[SMALL_SIGNAL_STAIRS] - inputs[0])
+    if small <= 0:
+        raise MeasureError(f"the small-signal gain is {small:.4g}, so OUT does not follow the input")
+
+    # find where the gain first falls 1 % below the small-signal gain
+    floor = (1 - COMPRESSION) * small
+    below = np.nonzero(gains < floor)[0]
+    if below.size == 0:
+        raise MeasureError(f"the gain never falls {100 * COMPRESSION:g} % below {small:.4g} inside the staircase")
+    first = int(below[0])
+    if first < SMALL_SIGNAL_STAIRS:
+        raise MeasureError(f"the gain falls {100 * COMPRESSION:g} % already on stair {first + 1}, among the small-signal ones")
+    fraction = (gains[first - 1] - floor) / (gains[first - 1] - gains[first])
+    edge = middles[first - 1] + fraction * (middles[first] - middles[first - 1])
+    level = float(np.interp(direction * edge, direction * (inputs - inputs[0]), outputs))
+    side = "pos" if direction > 0 else "neg"
+    return {f"range_{side}_mv": edge * 1e3, f"out_{side}_v": level, "gain_db": 20 * math.log10(small),
+            "out_rest_v": outputs[0]}
+
+
 def loop(folder, args):
     vectors = ["v(out)", "i(vprobe)"]
     voltage = _ac_table(folder, "loop_voltage.dat", vectors)
@@ -70,18 +133,37 @@ def cmrr(folder, args):
     differential = _ac_table(folder, "cmrr_differential.dat", ["v(out)"])
     common = _ac_table(folder, "cmrr_common.dat", ["v(out)"])
     # differential input is 1 V between the electrodes, common mode 0.5 V on both
-    ad = abs(_at_50_hz(differential)) / 1.0
-    acm = abs(_at_50_hz(common)) / 0.5
+    ad = abs(_ac_point(differential, 50.0, "differential")) / 1.0
+    acm = abs(_ac_point(common, 50.0, "common-mode")) / 0.5
     if acm == 0:
         raise MeasureError("the common-mode gain is exactly zero, so the circuit is not what was simulated")
     return {"cmrr_db": 20 * math.log10(ad / acm), "ad_db": 20 * math.log10(ad)}
 
 
-def _at_50_hz(table):
-    hits = np.nonzero(np.isclose(table["frequency"], 50.0))[0]
+def _ac_point(table, hz, run):
+    hits = np.nonzero(np.isclose(table["frequency"], hz))[0]
     if len(hits) != 1:
-        raise MeasureError("a CMRR run has no point at 50 Hz")
+        raise MeasureError(f"the {run} run has no point at {hz:g} Hz")
     return _complex(table, "v(out)")[hits[0]]
+
+
+PSRR_POINTS = (("50hz", 50.0), ("1khz", 1e3))
+
+
+def psrr(folder, args):
+    differential = _ac_table(folder, "psrr_differential.dat", ["v(out)"])
+    supply = _ac_table(folder, "psrr_supply.dat", ["v(out)"])
+    figures = {}
+    for label, hz in PSRR_POINTS:
+        # both sources are 1 V: between the electrodes, and in series with the supply
+        ad = abs(_ac_point(differential, hz, "differential"))
+        ripple = abs(_ac_point(supply, hz, "supply"))
+        if ripple == 0:
+            raise MeasureError(f"the supply gain at {hz:g} Hz is exactly zero, so the ripple never reached the channel")
+        figures[f"psrr_{label}_db"] = 20 * math.log10(ad / ripple)
+        figures[f"ad_{label}_db"] = 20 * math.log10(ad)
+        figures[f"supply_gain_{label}_db"] = 20 * math.log10(ripple)
+    return figures
 
 
 def _step_figures(table, edge, delay, ratio):
@@ -185,6 +267,29 @@ def offset(folder, args):
         raise MeasureError(f"the run ends at {time[-1]:g} s, before {args.at:g} s")
     return {"out_offset_mv": abs(measure.value_before(time, offset, args.at)) * 1e3,
             "out_peak_mv": float(np.max(np.abs(offset[time > args.step_at]))) * 1e3}
+
+
+def mux_kick(folder, args):
+    table = measure.read_table(folder / "mux_kick.dat", ["time", "v(out)", "v(vcm)", "v(sample)"])
+    time, offset = table["time"], table["v(out)"] - table["v(vcm)"]
+    first = args.kick_at - args.quiet * args.period
+    if first - args.window < 0:
+        raise MeasureError(f"{args.quiet} quiet periods do not fit before the first kick at {args.kick_at:g} s")
+    ends = first + args.period * np.arange(args.quiet + args.kicks + 1) - 1e-6
+    if time[-1] < ends[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the reading after the last kick")
+
+    # average OUT - VCM over a window before each period's kick time, with the capacitor away
+    readings = np.array([measure.average(time, offset, end - args.window, end) for end in ends])
+    quiet, kicked = readings[:args.quiet + 1], readings[args.quiet:]
+    background = np.polyfit(np.arange(len(quiet)), quiet, 1)[0]
+    raw = np.polyfit(np.arange(len(kicked)), kicked, 1)[0]
+
+    # check that the capacitor arrived where the neighbour left it
+    arrival = measure.value_before(time, table["v(sample)"], ends[args.quiet]) - measure.value_before(
+        time, table["v(out)"], ends[args.quiet])
+    return {"drift_uv": (raw - background) * 1e6, "raw_drift_uv": raw * 1e6, "background_uv": background * 1e6,
+            "walk_uv": (kicked[-1] - kicked[0]) * 1e6, "rest_mv": kicked[0] * 1e3, "arrival_mv": arrival * 1e3}
 
 
 def distortion(folder, args):
@@ -381,10 +486,11 @@ def seq_cosim(folder, args):
             "inj_delay_ms": (inj_rise - pulse_fall) * 1e3}
 
 
-BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "cmrr": cmrr,
-           "tstep": tstep, "tstep_logic": tstep_logic, "tran": tran, "pulse": pulse, "startup": startup,
+BENCHES = {"op": op, "ac": ac, "noise": noise, "sampled_noise": sampled_noise, "input_range": input_range,
+           "loop": loop, "cmrr": cmrr, "psrr": psrr, "tstep": tstep, "tstep_logic": tstep_logic, "tran": tran, "pulse": pulse, "startup": startup,
            "pseudores": pseudores, "hold": hold,
-           "recovery": recovery, "offset": offset, "distortion": distortion, "peak": peak, "settle_ctl": settle_ctl,
+           "recovery": recovery, "offset": offset, "mux_kick": mux_kick, "distortion": distortion, "peak": peak,
+           "settle_ctl": settle_ctl,
            "follower": follower, "follower_off": follower_off, "seq_cells": seq_cells,
            "seq_cosim": seq_cosim}
 
@@ -400,8 +506,15 @@ def main(argv=None):
     parser.add_argument("--step-at", type=float, default=300e-6, help="pulse, recovery: time of the input step, s")
     parser.add_argument("--at", type=float, default=9.5e-3, help="offset: time of the check, s")
     parser.add_argument("--release", type=float, default=2.6e-3, help="recovery: time settle falls, s")
-    parser.add_argument("--kick-at", type=float, default=1.5e-3, help="pulse: time of the ADC connection, s")
+    parser.add_argument("--kick-at", type=float, default=1.5e-3, help="pulse, mux_kick: time of the (first) ADC connection, s")
     parser.add_argument("--kick", type=float, default=50e-3, help="pulse: precharge distance of the ADC, V")
+    parser.add_argument("--period", type=float, default=200e-6, help="mux_kick: time between kicks, s")
+    parser.add_argument("--kicks", type=int, default=10, help="mux_kick: number of kicks")
+    parser.add_argument("--quiet", type=int, default=5, help="mux_kick: quiet periods before the first kick")
+    parser.add_argument("--window", type=float, default=60e-6, help="mux_kick: averaging window of each reading, s")
+    parser.add_argument("--first-edge", type=float, default=100e-6, help="input_range: time of the first stair edge, s")
+    parser.add_argument("--stair", type=float, default=100e-6, help="input_range: time between stair edges, s")
+    parser.add_argument("--stairs", type=int, default=80, help="input_range: number of stairs")
     parser.add_argument("--enable-at", type=float, default=10e-6, help="follower: time of the en edge, s")
     parser.add_argument("--load-at", type=float, default=150e-6, help="follower: time the OTA load starts sourcing, s")
     parser.add_argument("--sink-at", type=float, default=250e-6, help="follower: time the OTA load turns to sinking, s")

@@ -148,7 +148,12 @@ def trunks(tracks, left):
     """Join each net's tracks with one Metal3 trunk; return {net: trunk x}."""
     places = {}
     nearest = ["n1", "n2", "n2m", "out", "fold_p", "fold_n"]
-    for index, net in enumerate(nearest + sorted(set(tracks) - set(nearest))):
+
+    # Put the input trunks last, beside vss and each other. Beside a net that follows VDD, such
+    # as mir, one input picked up 4.2 fF that the other lacked, which cost 10 dB of supply rejection.
+    outermost = ["vss", "inn", "inp"]
+    middle = sorted(set(tracks) - set(nearest) - set(outermost))
+    for index, net in enumerate(nearest + middle + outermost):
         x = left + index * TRUNK_PITCH
         places[net] = x
         ys = sorted({y for y, _ in tracks[net]})

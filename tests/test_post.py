@@ -55,6 +55,118 @@ def test_noise_missing_column_fails(tmp_path):
         post.noise(tmp_path, arguments())
 
 
+def sampled_noise_file(path, freq, onoise, inoise):
+    write_table(path / "sampled_noise.dat", {"frequency": freq, "inoise_spectrum": inoise, "onoise_spectrum": onoise})
+
+
+def test_sampled_noise_white(tmp_path):
+    # 1 uV/sqrt(Hz) at OUT over 1 Hz to 1 MHz is 1000 uVrms, and 10 nV/sqrt(Hz) at the input is a gain of 100
+    freq = np.logspace(0, 6, 121)
+    sampled_noise_file(tmp_path, freq, np.full_like(freq, 1e-6), np.full_like(freq, 1e-8))
+    figures = post.sampled_noise(tmp_path, arguments())
+    assert figures["out_uvrms"] == pytest.approx(1000, rel=0.01)
+    assert figures["out_inband_uvrms"] == pytest.approx(math.sqrt(199), rel=0.01)
+    assert figures["gain_db"] == pytest.approx(40, abs=0.01)
+    assert figures["in_equiv_uvrms"] == pytest.approx(10, rel=0.01)
+    assert figures["in_inband_uvrms"] == pytest.approx(0.01 * math.sqrt(199), rel=0.01)
+    assert figures["ratio"] == pytest.approx(10 / (0.01 * math.sqrt(199)), rel=0.01)
+
+
+def test_sampled_noise_ratio_with_a_band_edge(tmp_path):
+    # 100 nV/sqrt(Hz) at the input behind a gain of 100 with one pole at 25 kHz
+    freq = np.logspace(0, 6, 241)
+    inoise = np.full_like(freq, 1e-7)
+    onoise = 100 * inoise / np.sqrt(1 + (freq / 25e3) ** 2)
+    sampled_noise_file(tmp_path, freq, onoise, inoise)
+    figures = post.sampled_noise(tmp_path, arguments())
+    in_equiv = 1e-7 * math.sqrt(25e3 * (math.atan(1e6 / 25e3) - math.atan(1 / 25e3)))
+    assert figures["in_equiv_uvrms"] == pytest.approx(in_equiv * 1e6, rel=0.01)
+    assert figures["ratio"] == pytest.approx(in_equiv / (1e-7 * math.sqrt(199)), rel=0.01)
+
+
+def test_sampled_noise_short_sweep_fails(tmp_path):
+    freq = np.logspace(0, 5, 101)
+    sampled_noise_file(tmp_path, freq, np.full_like(freq, 1e-6), np.full_like(freq, 1e-8))
+    with pytest.raises(MeasureError, match="not inside the sweep"):
+        post.sampled_noise(tmp_path, arguments())
+
+
+def test_sampled_noise_missing_column_fails(tmp_path):
+    freq = np.logspace(0, 6, 121)
+    write_table(tmp_path / "sampled_noise.dat", {"frequency": freq, "inoise_spectrum": np.ones_like(freq)})
+    with pytest.raises(MeasureError, match="onoise_spectrum"):
+        post.sampled_noise(tmp_path, arguments())
+
+
+def staircase_file(path, stair_v, shape, stairs=80):
+    # stairs every 100 us from 100 us with 1 us edges, OUT a function of the differential input
+    corners = [0.0] + [time for index in range(1, stairs + 1) for time in (index * 1e-4, index * 1e-4 + 1e-6)]
+    levels = [0.0] + [stair_v * level for index in range(1, stairs + 1) for level in (index - 1, index)]
+    time = np.linspace(0, (stairs + 1) * 1e-4, (stairs + 1) * 200 + 1)
+    differential = np.interp(time, corners, levels)
+    write_table(path / "input_range.dat", {"time": time, "v(out)": shape(differential),
+                                           "v(inp)": differential / 2, "v(inn)": -differential / 2})
+
+
+def soft_clip(knee_pos, knee_neg):
+    # tanh whose slope falls 1 % at the knee of either side
+    scale_pos, scale_neg = (knee / math.acosh(1 / math.sqrt(0.99)) for knee in (knee_pos, knee_neg))
+    return lambda x: 0.28 + np.where(x >= 0, 100 * scale_pos * np.tanh(x / scale_pos),
+                                     100 * scale_neg * np.tanh(x / scale_neg))
+
+
+@pytest.mark.parametrize("stair_v, name, knee", [(1.5e-4, "range_pos_mv", 9e-3), (-5e-5, "range_neg_mv", -2e-3)])
+def test_input_range_soft_clip(tmp_path, stair_v, name, knee):
+    staircase_file(tmp_path, stair_v, soft_clip(9e-3, -2e-3))
+    figures = post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+    side = name.split("_")[1]
+    assert figures[name] == pytest.approx(knee * 1e3, rel=0.02)
+    assert figures[f"out_{side}_v"] == pytest.approx(float(soft_clip(9e-3, -2e-3)(knee)), abs=2e-3)
+    assert figures["gain_db"] == pytest.approx(40, abs=0.01)
+    assert figures["out_rest_v"] == pytest.approx(0.28)
+
+
+@pytest.mark.parametrize("stair_v, name, knee", [(1.5e-4, "range_pos_mv", 7.7e-3), (-5e-5, "range_neg_mv", -2.2e-3)])
+def test_input_range_hard_clip(tmp_path, stair_v, name, knee):
+    staircase_file(tmp_path, stair_v, lambda x: 0.28 + 100 * np.clip(x, -2.2e-3, 7.7e-3))
+    figures = post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+    assert figures[name] == pytest.approx(knee * 1e3, abs=abs(stair_v) * 1e3)
+
+
+def test_input_range_never_compressing_fails(tmp_path):
+    staircase_file(tmp_path, 1.5e-4, lambda x: 0.28 + 100 * x)
+    with pytest.raises(MeasureError, match="never falls"):
+        post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+
+
+def test_input_range_short_record_fails(tmp_path):
+    staircase_file(tmp_path, 1.5e-4, soft_clip(9e-3, -2e-3), stairs=60)
+    with pytest.raises(MeasureError, match="before the last stair"):
+        post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+
+
+def test_input_range_garbled_file_fails(tmp_path):
+    staircase_file(tmp_path, 1.5e-4, soft_clip(9e-3, -2e-3))
+    lines = (tmp_path / "input_range.dat").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e-0", "x-0", 1)
+    (tmp_path / "input_range.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+
+
+def test_input_range_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+
+
+def test_input_range_missing_column_fails(tmp_path):
+    time = np.linspace(0, 8.1e-3, 8101)
+    write_table(tmp_path / "input_range.dat", {"time": time, "v(out)": np.full_like(time, 0.28),
+                                               "v(inp)": np.zeros_like(time)})
+    with pytest.raises(MeasureError, match="v\\(inn\\)"):
+        post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
+
+
 @pytest.mark.parametrize("common, expected", [(0.01, 100 / 0.02), (0.02, 100 / 0.04)])
 def test_cmrr_known(tmp_path, common, expected):
     freq = np.array([49.0, 50.0, 51.0])
@@ -71,6 +183,52 @@ def test_cmrr_without_50_hz_fails(tmp_path):
         write_table(tmp_path / name, {"frequency": freq, "real(v(out))": np.ones(3), "imag(v(out))": np.zeros(3)})
     with pytest.raises(MeasureError, match="50 Hz"):
         post.cmrr(tmp_path, arguments())
+
+
+def psrr_files(path, differential, supply, freq=(50.0, 100.0, 1000.0)):
+    freq = np.array(freq)
+    for name, response in (("psrr_differential.dat", differential), ("psrr_supply.dat", supply)):
+        values = np.broadcast_to(np.asarray(response, dtype=complex), freq.shape)
+        write_table(path / name, {"frequency": freq, "real(v(out))": values.real, "imag(v(out))": values.imag})
+
+
+def test_psrr_known(tmp_path):
+    # supply gain 0.05 at 50 Hz, 0.2 at 1 kHz, both with a phase
+    psrr_files(tmp_path, [-100.0, -100.0, 100j], [0.03 + 0.04j, 0.1, 0.12 - 0.16j])
+    figures = post.psrr(tmp_path, arguments())
+    assert figures["psrr_50hz_db"] == pytest.approx(66.0206, abs=0.01)
+    assert figures["psrr_1khz_db"] == pytest.approx(53.9794, abs=0.01)
+    assert figures["ad_50hz_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["supply_gain_1khz_db"] == pytest.approx(-13.9794, abs=0.01)
+
+
+@pytest.mark.parametrize("missing", [50.0, 1000.0])
+def test_psrr_without_point_fails(tmp_path, missing):
+    freq = [hz for hz in (50.0, 100.0, 1000.0) if hz != missing]
+    psrr_files(tmp_path, 100.0, 0.05, freq=freq)
+    with pytest.raises(MeasureError, match=f"no point at {missing:g} Hz"):
+        post.psrr(tmp_path, arguments())
+
+
+def test_psrr_missing_file_fails(tmp_path):
+    psrr_files(tmp_path, 100.0, 0.05)
+    (tmp_path / "psrr_supply.dat").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        post.psrr(tmp_path, arguments())
+
+
+def test_psrr_missing_column_fails(tmp_path):
+    psrr_files(tmp_path, 100.0, 0.05)
+    freq = np.array([50.0, 100.0, 1000.0])
+    write_table(tmp_path / "psrr_differential.dat", {"frequency": freq, "real(v(out))": np.full(3, 100.0)})
+    with pytest.raises(MeasureError, match="imag"):
+        post.psrr(tmp_path, arguments())
+
+
+def test_psrr_zero_supply_gain_fails(tmp_path):
+    psrr_files(tmp_path, 100.0, 0.0)
+    with pytest.raises(MeasureError, match="exactly zero"):
+        post.psrr(tmp_path, arguments())
 
 
 def tstep_files(path, vcm, vtest, step):
@@ -224,6 +382,74 @@ def test_recovery_too_short_fails(tmp_path):
     write_table(tmp_path / "recovery.dat", {"time": time, "v(out)": time, "v(vcm)": time})
     with pytest.raises(MeasureError, match="before its last check"):
         post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
+
+
+KICKS = dict(kick_at=1.15e-3, period=200e-6, kicks=10, quiet=5, window=60e-6)
+
+
+def kick_record(path, per_kick, background=0.0, kick_level=0.88, kicks=10):
+    """OUT - VCM that ramps by background a period and moves by per_kick after each 90 us kick."""
+    first, period = KICKS["kick_at"], KICKS["period"]
+    time = np.linspace(0, first + kicks * period, 63001)
+    vcm = np.full_like(time, 0.28)
+    offset = 1e-3 + background * time / period
+    connected = np.zeros_like(time, dtype=bool)
+    for start in first + period * np.arange(kicks):
+        offset += per_kick * (time >= start + 90e-6)
+        connected |= (time >= start) & (time < start + 90e-6)
+    out = vcm + np.where(connected, offset + 0.3, offset)
+    sample = np.where(connected, out, kick_level)
+    write_table(path / "mux_kick.dat", {"time": time, "v(out)": out, "v(vcm)": vcm, "v(sample)": sample})
+
+
+@pytest.mark.parametrize("per_kick", [-3e-6, 1.5e-6])
+def test_mux_kick_drift_keeps_its_sign(tmp_path, per_kick):
+    kick_record(tmp_path, per_kick)
+    figures = post.mux_kick(tmp_path, arguments(**KICKS))
+    assert figures["drift_uv"] == pytest.approx(per_kick * 1e6, rel=0.02)
+    assert figures["walk_uv"] == pytest.approx(10 * per_kick * 1e6, rel=0.01)
+    assert figures["rest_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("background", [-0.8e-6, 0.5e-6])
+def test_mux_kick_takes_the_quiet_slope_away(tmp_path, background):
+    kick_record(tmp_path, 2e-6, background=background)
+    figures = post.mux_kick(tmp_path, arguments(**KICKS))
+    assert figures["background_uv"] == pytest.approx(background * 1e6, rel=0.01)
+    assert figures["raw_drift_uv"] == pytest.approx((2e-6 + background) * 1e6, rel=0.02)
+    assert figures["drift_uv"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_mux_kick_reads_the_arrival_level(tmp_path):
+    kick_record(tmp_path, 0.0, kick_level=0.0)
+    figures = post.mux_kick(tmp_path, arguments(**KICKS))
+    assert figures["arrival_mv"] == pytest.approx(-281.0, abs=0.01)
+    assert figures["drift_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_mux_kick_short_record_fails(tmp_path):
+    kick_record(tmp_path, 1e-6, kicks=9)
+    with pytest.raises(MeasureError, match="before the reading after the last kick"):
+        post.mux_kick(tmp_path, arguments(**KICKS))
+
+
+def test_mux_kick_without_room_for_the_quiet_periods_fails(tmp_path):
+    kick_record(tmp_path, 1e-6)
+    with pytest.raises(MeasureError, match="quiet periods do not fit"):
+        post.mux_kick(tmp_path, arguments(**dict(KICKS, quiet=6)))
+
+
+def test_mux_kick_without_the_sample_column_fails(tmp_path):
+    time = np.linspace(0, 3.15e-3, 101)
+    write_table(tmp_path / "mux_kick.dat", {"time": time, "v(out)": time, "v(vcm)": time})
+    with pytest.raises(MeasureError, match="v\\(sample\\)"):
+        post.mux_kick(tmp_path, arguments(**KICKS))
+
+
+def test_mux_kick_garbled_record_fails(tmp_path):
+    (tmp_path / "mux_kick.dat").write_text(" time v(out) v(vcm) v(sample)\n 0 0.28 0.28\n 1e-6 0.28 0.28 0.28\n")
+    with pytest.raises(MeasureError, match="fields"):
+        post.mux_kick(tmp_path, arguments(**KICKS))
 
 
 def test_recovery_missing_record_fails(tmp_path):
