@@ -306,12 +306,13 @@ been run yet.
        chain (0.27 V to 0.84 V after one kick at tt), and the midpoint then drains into ninn for
        seconds. Ten kicks moved OUT by -1.09 mV at tt, -0.98 mV of it at the first kick.
      - blocks the channel's use under a multiplexed ADC
-     - Each pseudo-resistor reaches its far end through a link of a thin-oxide NMOS and PMOS in
-       series with both gates on the chain's side, which passes no more than its off current in
-       either direction, and a 1 pF MIM holds the chain's end. The chain's end is reset to VCM
-       with the midpoint.
+     - Each pseudo-resistor reaches its far end through a link of a thin-oxide NMOS (10 um
+       long) and PMOS in series with both gates on the chain's end, which passes only
+       picoamperes in either direction (0.27 nA at most, rising at fast), and a 1 pF MIM holds
+       the chain's end. The chain's end is reset to VCM with the midpoint.
      - mux_kick_drift (mux_kick bench, kicks from VCM + 0.6 V and from 0 V, every corner) and
-       mux_kick_null (the capacitor at OUT's own level). Figures under Results in the README.
+       mux_kick_null (the capacitor at OUT's own level, tt); `make mux-kick` at tt, slow and
+       fast. Figures under Results in the README.
    * - A2
      - A settle of one channel after a +-300 mV electrode step returns about 52 fC from Cf_p and
        Ctd to the shared VCM, about 4.5 mV on its 11 pF, and the midpoint resets add more.

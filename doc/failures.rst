@@ -195,29 +195,44 @@ The ADC's kick filled the feedback pseudo-resistor's midpoint
    ninn at the chain's saturation current for seconds. Ten kicks 200 us apart moved OUT by
    -1.09 mV (-982 uV at the first kick, then about -11 uV each), where kicks from 0 V moved it
    by -0.4 uV, because a falling OUT only draws the saturation current out of the midpoint.
-   Attempt 1, kept: the chain reaches b through a link of a thin-oxide PMOS and NMOS in series,
-   both gates on the chain's end, which a 1 pF MIM holds. Whichever way b moves, one device of
-   the link sees a VGS of zero, so the link passes at most about an off current (23 pA at tt,
-   1.5 pA at slow and 0.78 nA at fast with b rising 0.57 V, 1.4, 0.09 and 71 pA with b falling to
-   0 V), and the chain's end moves by under 20 mV during a kick. The
-   kit's off currents at zero VGS were read from single-device operating points at the corners
-   first. The end is reset to VCM with the midpoint during the precharge. At tt the first kick
-   now moves OUT by a few uV and ten kicks by under 10 uV in either direction (mux_kick bench).
+   Attempt 1: the chain reaches b through a link of a thin-oxide PMOS and NMOS in series, both
+   gates on the chain's end, which a 1 pF MIM holds, reset to VCM with the midpoint during the
+   precharge. Whichever way b moves, one device of the link sees a VGS of zero. The kit's off
+   currents at zero VGS were read from single-device operating points at the corners first. At
+   tt the first kick then moved OUT by a few uV instead of -982 uV, but at fast the kicks from
+   VCM + 0.6 V still moved it by -2.2 uV a kick. There a rise of 0.57 V passed 0.78 nA into the
+   chain's end against 71 pA for a fall, so each kick lifted the end about 16 mV, and the chain
+   passed the rectified part to ninn. A single-device check showed that most of the rising
+   current at tt and slow is gate leakage of the link's thin-oxide PMOS, and at fast the NMOS's
+   off current under DIBL (a 1.5 um channel). A thick-oxide PMOS of 1u/0.45u passes about
+   1e-18 A at zero VGS at tt, which would leave the link open. Attempt 2, kept: the NMOS is
+   10 um long, so a rise passes 14 pA at tt, 1.5 pA at slow and 0.27 nA at fast (a fall 1.4, 0.09
+   and 65 pA), and the kicks from VCM + 0.6 V read +0.6 uV a kick at fast.
 
 The kick bench could not resolve its own null run
-   With the capacitor recharged to OUT's own level, which moves no charge, the first cut of the
-   mux_kick bench read -0.75 uV a kick at tt and took up to 4 uV steps between readings, against
-   the 0.5 uV that the bench must resolve. Steps of 2 us read -1.06 uV, reltol=1e-5 read 0.33 uV
-   and reltol=1e-6 0.26 uV, but reltol=1e-6 as a deck option stopped Newton at slow and fast,
-   because spicerun's operating-point runs took it too; it is now set in the control block for
-   the transient alone. At slow the null run then drifted steadily by -0.84 uV a kick, the
-   relaxation of an operating point that Newton accepts at 3 mV of node change, while the kick
-   runs there drifted by under 0.2 uV. The bench now runs five quiet periods before the first
-   kick, averages OUT over 60 us before each period, and takes the drift a kick against the
-   quiet periods' slope, which brought the slow null run to -0.08 uV a kick. At tt single
-   readings still stepped by 3 to 6 uV after each null kick at reltol=1e-5 and at 1e-6, and the
-   null run read -0.63 to -0.77 uV a kick. abstol=1e-15 for the transient was stopped after
-   14 CPU minutes a run.
+   With the capacitor recharged to OUT's own level, which moves no charge, the mux_kick bench
+   must read under 0.5 uV a kick. The first cut read -0.75 uV at tt, with steps of up to 4 uV
+   between single readings. Attempt 1 took the transient's tolerances. Under gear, steps of 2 us
+   read -1.06 uV, reltol=1e-5 0.33 uV, the same with chgtol=1e-17 0.08 uV and reltol=1e-6
+   0.26 uV, but the readings still stepped by 3 to 6 uV from period to period, even before the
+   first kick. abstol=1e-15 was stopped after 14 CPU minutes a run. reltol=1e-6 as a deck option
+   also stopped Newton at slow and fast, because spicerun's operating-point runs took it too, so
+   the transient's options now sit in the control block. The trapezoidal method at reltol=1e-5
+   reads smoothly, at about the cost of gear, and is kept, since the bench measures neither
+   ringing nor a supply current. Attempt 2 read the drift against the slope of quiet periods
+   before the first kick, because OUT still settles from an operating point that Newton accepts
+   at 3 mV (OUT moved 4.3 uV and then 2.6 uV over two 0.4 ms spans at slow while ninn - ninp
+   held still). With five quiet periods the slope was still falling, and kicks from 0 V read
+   2.0 uV at slow against a raw 0.12 uV. With fifteen, the last five wandered by up to 2.7 uV a
+   period in some runs and stopped at the first kick, so the fit added errors of 2 to 2.7 uV.
+   Attempt 3 ran a second, identical channel in the same deck with its gate held off, to take
+   its OUT away. Newton stopped the two copies at different points (ninn 2.2 mV apart at tt),
+   they relaxed by -5 and -27 uV over the record, and the null run read 1.77 uV a kick. The kept
+   bench waits 15 quiet periods, so that the settling of the first ms has passed, and takes the
+   slope of the eleven readings from the first kick on, printing the quiet periods' slope
+   beside it. Its figures are under Results in the README (make mux-kick). With the capacitor
+   0.6 V above OUT at the operating point Newton also ended in NaN at fast, so that offset now
+   ramps in over the first 20 us.
 
 OTA layout
 ----------

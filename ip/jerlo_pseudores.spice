@@ -13,12 +13,13 @@ XMb3 side_b2 gate mid mid sg13_hv_pmos w=0.3u l=10u
 * drain into the input node for seconds after an overload.
 XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakage stays far below the chain's femtoamperes
 
-* Join b to the chain through a link that passes only its off current either way. The ADC's
-* sampling capacitor kicks OUT by up to 0.5 V for about 20 us. Without the link the b-side devices,
-* whose gate lags, fill the midpoint in that time, and it drains into a for seconds.
-XMlink_n quiet quiet link vss sg13_lv_nmos w=0.3u l=1.5u $ off current bounds rising b: 23 pA at tt, 1.5 pA at slow, 0.78 nA at fast
-XMlink_p link quiet b vdd sg13_lv_pmos w=4u l=0.13u $ with XMlink_n bounds falling b: 1.4 pA at tt, 0.09 pA at slow, 71 pA at fast
-XCquiet quiet vss jerlo_mim w=25.8u l=25.8u $ 1.0 pF: a 0.8 nA kick of 20 us moves it 16 mV
+* Join b to the chain through a link that passes only picoamperes either way, its off current and
+* XMlink_p's gate leakage. The ADC's sampling capacitor kicks OUT by up to about 0.6 V for about
+* 20 us. Without the link the b-side devices, whose gate lags, fill the midpoint in that time, and
+* it drains into a for seconds.
+XMlink_n quiet quiet link vss sg13_lv_nmos w=0.3u l=10u $ long against DIBL: rising b passes 14 pA at tt, 1.5 pA at slow, 0.27 nA at fast
+XMlink_p link quiet b vdd sg13_lv_pmos w=4u l=0.13u $ falling b passes 1.4 pA at tt, 0.09 pA at slow, 65 pA at fast
+XCquiet quiet vss jerlo_mim w=25.8u l=25.8u $ 1.0 pF: a 20 us kick moves it 5 mV at fast
 XMquiet_reset quiet pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ start the link from vcm after every precharge
 
 * follow the midpoint and shift down to the gate

@@ -282,13 +282,16 @@ def mux_kick(folder, args):
     # average OUT - VCM over a window before each period's kick time, with the capacitor away
     readings = np.array([measure.average(time, offset, end - args.window, end) for end in ends])
     quiet, kicked = readings[:args.quiet + 1], readings[args.quiet:]
+
+    # The quiet periods' slope is printed, not taken away: OUT wanders by a few uV a period there
+    # as the operating point settles, and a fit over five periods added more than it removed.
+    drift = np.polyfit(np.arange(len(kicked)), kicked, 1)[0]
     background = np.polyfit(np.arange(len(quiet)), quiet, 1)[0]
-    raw = np.polyfit(np.arange(len(kicked)), kicked, 1)[0]
 
     # check that the capacitor arrived where the neighbour left it
     arrival = measure.value_before(time, table["v(sample)"], ends[args.quiet]) - measure.value_before(
         time, table["v(out)"], ends[args.quiet])
-    return {"drift_uv": (raw - background) * 1e6, "raw_drift_uv": raw * 1e6, "background_uv": background * 1e6,
+    return {"drift_uv": drift * 1e6, "quiet_slope_uv": background * 1e6,
             "walk_uv": (kicked[-1] - kicked[0]) * 1e6, "rest_mv": kicked[0] * 1e3, "arrival_mv": arrival * 1e3}
 
 
@@ -510,7 +513,7 @@ def main(argv=None):
     parser.add_argument("--kick", type=float, default=50e-3, help="pulse: precharge distance of the ADC, V")
     parser.add_argument("--period", type=float, default=200e-6, help="mux_kick: time between kicks, s")
     parser.add_argument("--kicks", type=int, default=10, help="mux_kick: number of kicks")
-    parser.add_argument("--quiet", type=int, default=5, help="mux_kick: quiet periods before the first kick")
+    parser.add_argument("--quiet", type=int, default=5, help="mux_kick: quiet periods read before the first kick")
     parser.add_argument("--window", type=float, default=60e-6, help="mux_kick: averaging window of each reading, s")
     parser.add_argument("--first-edge", type=float, default=100e-6, help="input_range: time of the first stair edge, s")
     parser.add_argument("--stair", type=float, default=100e-6, help="input_range: time between stair edges, s")

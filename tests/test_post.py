@@ -384,13 +384,13 @@ def test_recovery_too_short_fails(tmp_path):
         post.recovery(tmp_path, arguments(step_at=1.5e-3, release=2.6e-3))
 
 
-KICKS = dict(kick_at=1.15e-3, period=200e-6, kicks=10, quiet=5, window=60e-6)
+KICKS = dict(kick_at=3.15e-3, period=200e-6, kicks=10, quiet=5, window=60e-6)
 
 
 def kick_record(path, per_kick, background=0.0, kick_level=0.88, kicks=10):
     """OUT - VCM that ramps by background a period and moves by per_kick after each 90 us kick."""
     first, period = KICKS["kick_at"], KICKS["period"]
-    time = np.linspace(0, first + kicks * period, 63001)
+    time = np.linspace(0, first + kicks * period, 103001)
     vcm = np.full_like(time, 0.28)
     offset = 1e-3 + background * time / period
     connected = np.zeros_like(time, dtype=bool)
@@ -412,12 +412,11 @@ def test_mux_kick_drift_keeps_its_sign(tmp_path, per_kick):
 
 
 @pytest.mark.parametrize("background", [-0.8e-6, 0.5e-6])
-def test_mux_kick_takes_the_quiet_slope_away(tmp_path, background):
+def test_mux_kick_prints_the_quiet_slope_beside_the_drift(tmp_path, background):
     kick_record(tmp_path, 2e-6, background=background)
     figures = post.mux_kick(tmp_path, arguments(**KICKS))
-    assert figures["background_uv"] == pytest.approx(background * 1e6, rel=0.01)
-    assert figures["raw_drift_uv"] == pytest.approx((2e-6 + background) * 1e6, rel=0.02)
-    assert figures["drift_uv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["quiet_slope_uv"] == pytest.approx(background * 1e6, rel=0.01)
+    assert figures["drift_uv"] == pytest.approx((2e-6 + background) * 1e6, rel=0.02)
 
 
 def test_mux_kick_reads_the_arrival_level(tmp_path):
@@ -436,11 +435,11 @@ def test_mux_kick_short_record_fails(tmp_path):
 def test_mux_kick_without_room_for_the_quiet_periods_fails(tmp_path):
     kick_record(tmp_path, 1e-6)
     with pytest.raises(MeasureError, match="quiet periods do not fit"):
-        post.mux_kick(tmp_path, arguments(**dict(KICKS, quiet=6)))
+        post.mux_kick(tmp_path, arguments(**dict(KICKS, quiet=16)))
 
 
 def test_mux_kick_without_the_sample_column_fails(tmp_path):
-    time = np.linspace(0, 3.15e-3, 101)
+    time = np.linspace(0, 5.15e-3, 101)
     write_table(tmp_path / "mux_kick.dat", {"time": time, "v(out)": time, "v(vcm)": time})
     with pytest.raises(MeasureError, match="v\\(sample\\)"):
         post.mux_kick(tmp_path, arguments(**KICKS))

@@ -141,7 +141,7 @@ and every retry.
 |---|---|---|
 | OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port, node 1 held on the mirror node while hold_n is low (pre_n in the channel) |
 | bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
-| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica, midpoint reset to VCM while pre is high |
+| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica, midpoint reset to VCM while pre is high; its far end reached through a link that passes at most about an off current, beside 1 pF |
 | precharge switch | ip/jerlo_settle.spice | thick-oxide NMOS to VCM, one cell on ninp and one on ninn, under 0.4 MOhm at the slow crossings |
 | test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
 | input-node MIM | ip/jerlo_mim.spice | the kit's MIM core model with its area, perimeter and mismatch law, without the wrapper's plate resistor |
@@ -284,6 +284,19 @@ well (25.7 kHz).
 - Cin/Cf is 100 with the MIM perimeter term, since Cf is drawn at 8.12 um square, and Ctest and
   Ctd use the same geometry as Cf, so Ctest/Cf is exactly 1.
 
+- The ADC's sampling capacitor arrives on OUT holding the last channel's level, anywhere from
+  0 V to VCM + 0.6 V, and moves OUT by up to 0.57 V for about 20 us. Each pseudo-resistor
+  therefore reaches its far end (OUT for Rps_n) through a link of a thin-oxide PMOS and NMOS in
+  series with both gates on the chain's end, which a 1 pF MIM holds. Whichever way the far end
+  moves, one device of the link sees a VGS of zero, so the link passes only picoamperes (14 pA at
+  tt, 1.5 pA at slow and 0.27 nA at fast for a rise of 0.57 V, 1.4, 0.09 and 65 pA for a fall to
+  0 V), and the chain's end moves by at most about 5 mV during a kick. Without it the chain's OUT-side devices filled its midpoint, which then
+  drained into ninn for seconds (Design failures, Channel). The chain's end is reset to VCM with
+  the midpoint while pre is high.
+- The OTA's input trunks are drawn last, beside vss and each other. Beside the mirror node,
+  which follows VDD, one input picked up 4.2 fF that the other lacked, which cost 10 dB of supply
+  rejection.
+
 The failures met during design, with their causes and fixes, are kept in Design failures, and the
 review of the plan in Design review.
 
@@ -338,12 +351,15 @@ extracted OTA, and the results above are taken on it.
 ## Runs outside CI
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
-with `CORNER=tt`). The op-report, op-points, hold-r, settle-ctl, pseudores-r, recovery,
-tstep-offset and peak rows were run on this landing, with the hold timer that starts from a VGS
-(Settling); the last three name their corners. The loop-settle, distortion and mim-draw rows
-were run at typical two landings ago, ahead of the two-phase settle. The ecg, noise-window,
-seq-gates, seq-cosim, seq-cells and plots rows were run on this landing, after the model and the
-sequencer were built.
+with `CORNER=tt`). The psrr, sampled-noise, input-range, mux-kick and pseudores-r rows were run on
+this landing, with the link in the pseudo-resistor and the OTA's input trunks beside vss; the
+pseudores-r bench now takes the current that arrives at the chain's other end, because b's own
+admittance includes the link's junctions to its well on vdd. The op-report, op-points, hold-r,
+settle-ctl, recovery, tstep-offset and peak rows were run on the previous landing, before the
+link, and were not run again; the hold path and the settle control are unchanged. The
+loop-settle, distortion and mim-draw rows were run at typical three landings ago, ahead of the
+two-phase settle. The ecg, noise-window, seq-gates, seq-cosim, seq-cells and plots rows were run
+on the previous landing.
 
 | target | what it shows | result |
 |---|---|---|
@@ -351,7 +367,11 @@ sequencer were built.
 | op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | Newton at every point; 7 of 11 pass the checker, the four at 70 C fail it (see the next section) |
 | hold-r | the hold path's resistance at zero bias | 1.37, 1.27, 1.48 GOhm at tt, slow, fast; 1.59 GOhm at fast and 1.08 V |
 | settle-ctl | the settle control's pulses, holds, levels and idle current | hold 683, 664 and 709 us at tt, slow and fast; 639 us at slow with 1.32 V and 721 us at fast with 1.08 V (table under Settling) |
-| pseudores-r | one pseudo-resistor's R at zero bias, from its small-signal admittance | at tt 3.94e13 Ohm, 0.040 Hz with Cf |
+| pseudores-r | one pseudo-resistor's R at zero bias, from the small-signal current through it | at tt 3.87e13 Ohm, 0.041 Hz with Cf |
+| psrr | supply rejection at 50 Hz and 1 kHz, a ripple on VDD that reaches IREF and every block, against the differential gain | 74.6, 74.0 and 75.2 dB at 50 Hz, 64.0, 64.0 and 63.8 dB at 1 kHz (tt, slow, fast) |
+| sampled-noise | OUT's noise from 1 Hz to 1 MHz with 120 pF, which the ADC samples, and that figure over the midband gain | 1150, 1031 and 1318 uVrms at OUT, 11.5, 10.3 and 13.2 uVrms at the input, 4.2, 3.9 and 4.4 times the 1 to 200 Hz figure |
+| input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.82 / -2.26 mV at tt, +7.94 / -2.04 mV at slow, +9.45 / -2.53 mV at fast |
+| mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V and OUT's own level, at the three corners | MUXKICK |
 | recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s, one run a sign (`--at step_v`) | OUT from VCM 4 ms after release, +300 / -300 mV: -1.19 / +0.86 mV at tt, +0.75 / +0.85 mV at slow, -0.21 / +1.01 mV at fast; at 1 s +8.3 / -1.3, +7.9 / +14.5 and +13.3 / +5.6 mV, where OUT drifts to its resting point (6.4 mV above VCM at fast, from the input nodes' leakage); every run needed 1 to 3 retries after NaN stops |
 | tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.09 %, OUT 0.79 mV from VCM before the first inj edge |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |

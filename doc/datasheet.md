@@ -114,6 +114,37 @@ The OTA alone, from `signoff run signoff/ota.toml` on its extracted layout, has 
 open-loop gain at 10 Hz of 103.9 to 105.0 dB over the corners (at least 80 dB), no DRC error in
 the kit's deck and an LVS match.
 
+### Under the multiplexed ADC
+
+These figures come from make targets that run one bench at tt, slow and fast and record its
+output under doc/runs, with the OTA drawn and extracted and every other block as its
+schematic. Each was run on this landing.
+
+| parameter | bench, target | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| supply rejection at 50 Hz, ripple on VDD and IREF against the differential gain | psrr, `make psrr` | 74.6 | 74.0 | 75.2 | dB |
+| supply rejection at 1 kHz | psrr, `make psrr` | 64.0 | 64.0 | 63.8 | dB |
+| OUT's noise from 1 Hz to 1 MHz, 120 pF, what the ADC samples | sampled_noise, `make sampled-noise` | 1150 | 1031 | 1318 | uVrms |
+| the same over the midband gain | sampled_noise | 11.5 | 10.3 | 13.2 | uVrms |
+| input-referred noise from 1 to 200 Hz, for comparison | sampled_noise | 2.75 | 2.64 | 2.99 | uVrms |
+| positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.82 | +7.94 | +9.45 | mV |
+| negative input range, incremental gain 1 % down | input_range | -2.26 | -2.04 | -2.53 | mV |
+| OUT at those two points | input_range | 1.159 / 0.052 | 1.046 / 0.049 | 1.257 / 0.063 | V |
+
+The ADC samples every frequency up to the channel's upper band edge near 25 kHz, so the noise it
+sees is about 4 times the 1 to 200 Hz figure (3.9 to 4.4 over the corners). The input-referred
+density is flat at about 60 to 70 nV/sqrt(Hz) from 1 kHz to that edge, and most of OUT's noise
+lies above 2 kHz. Average or filter the samples digitally to the signal band, or expect about
+11 uVrms at the input per sample.
+
+OUT rests at VCM, so the input range is short on the negative side. The ranges come from a
+staircase of 0.15 mV (rising) and 0.05 mV (falling) steps, 100 us each, read at the end of each
+step, and OUT is then 34 to 63 mV from either rail.
+
+The supply rejection at 50 Hz is set by VCM's own ripple, which reaches OUT with a gain of one
+through Cf_p and the pseudo-resistor on the non-inverting side. At 1 kHz node 1, which follows
+VDD, reaches OUT through Cm.
+
 ### Model and logic
 
 | parameter | bench | tt | slow | fast | limit | view |
@@ -169,8 +200,14 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
 
 - Drive iref with 250 nA from vdd. VCM follows the reference and the corner from 0.25 to 0.31 V,
   so take the test step's reference from the vcm port.
-- OUT can swing about 0.2 V below VCM, so an input step larger than about 2 mV in the negative
-  direction clips until the pseudo-resistors recover; settle after an overload.
+- OUT can swing about 0.23 V below VCM, so an input more negative than about -2 mV (-2.04 mV at
+  slow) compresses and then clips until the pseudo-resistors recover; settle after an overload.
+- The ADC may switch its sampling capacitor onto OUT holding any level from 0 V to VCM + 0.6 V.
+  Each such kick leaves OUT within the mux_kick_drift row's 2 uV of where it was, so you need no
+  reset of the capacitor between channels. OUT takes time to pull the capacitor back, though: at
+  tt from VCM + 0.6 V it is within 10 mV after 64 us and within 1 mV after 87 us (0.73 mV
+  after 89 us), and from 0 V within 1 mV after 58 us and 0.1 mV after 83 us (mux_kick bench,
+  `make mux-kick`). Keep the capacitor on OUT for at least 90 us before you sample.
 - While short is high with the electrodes still attached, the shorting gates carry the
   electrodes' current into VCM, which moved VCM from 0.307 V to 0.122 V at fast with the
   electrodes 20 mV apart through 10 kOhm. Disconnect the electrodes, or expect VCM to move during
