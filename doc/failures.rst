@@ -209,6 +209,24 @@ The ADC's kick filled the feedback pseudo-resistor's midpoint
    10 um long, so a rise passes 14 pA at tt, 1.5 pA at slow and 0.27 nA at fast (a fall 1.4, 0.09
    and 65 pA), and the kicks from VCM + 0.6 V read +0.6 uV a kick at fast.
 
+The link put its junctions into the pseudo-resistor's measured R
+   The pseudores_r bench and the model's pseudo-resistor deck took R from b's own admittance.
+   With the link, b also carries the link PMOS's junctions to its well on vdd, and R read
+   5.45e12 Ohm at tt against 3.94e13 Ohm, while the channel's lower edge stayed at 0.039 Hz. In
+   the clean-clone CI run the model then missed the transistors' noise by 9.5 % at tt and 319 %
+   at fast, and at slow the model's deck, with gmin=1e-18 and abstol=1e-19, fell to ngspice's
+   transient operating point. Both decks now take the current that arrives at a, and the
+   model's deck runs at ngspice's default gmin and abstol, which Newton meets at slow. R reads
+   3.87e13 Ohm at tt (pseudores_r) and the model agrees with .noise within 1.14, 0.89 and
+   1.68 % (model bench at tt, slow and fast).
+
+short_drop stopped at every retry at fast
+   With the link, the short_drop deck at fast stopped with "timestep too small" at the end of
+   each settle pulse (1.68 ms and 5.18 ms) at all seventeen of spicerun's tries, with "trouble
+   with node vdd". Removing the chain end's reset switch and gear with trtol=1 stopped there
+   too. The trapezoidal method at 0.06 of the step (0.3 us) ran through in about seven CPU
+   minutes and read 1.03 mV, so spicerun now tries it last.
+
 The kick bench could not resolve its own null run
    With the capacitor recharged to OUT's own level, which moves no charge, the mux_kick bench
    must read under 0.5 uV a kick. The first cut read -0.75 uV at tt, with steps of up to 4 uV

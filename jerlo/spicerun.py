@@ -35,9 +35,11 @@ OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 # short_drop deck at fast every gear step limit stopped where the settle control's pulse ended,
 # and the trapezoidal method passed there at 0.1, 0.14 and 0.5 of the step but not at 0.2 or 0.28;
 # at slow it passed only at 0.1, after four trapezoidal tries that cost about nine minutes. So it
-# is tried at five step limits, those that passed first.
+# is tried at the step limits that passed first. With the link in the pseudo-resistors the same
+# deck at fast stopped at every one of those and passed at 0.06, which costs about seven CPU
+# minutes there, so that limit comes last.
 RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + tuple(
-    ("method=trap", factor) for factor in (0.1, 0.14, 0.5, 0.2, 0.35))
+    ("method=trap", factor) for factor in (0.1, 0.14, 0.5, 0.2, 0.35, 0.06))
 # A deck that measures neither ringing nor a supply current may try the trapezoidal method
 # right after its first stop (--trap-early): in the short_drop deck at fast every gear try stopped
 # at the same edge, and twelve of them cost about twelve minutes.

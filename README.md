@@ -370,8 +370,8 @@ on the previous landing.
 | pseudores-r | one pseudo-resistor's R at zero bias, from the small-signal current through it | at tt 3.87e13 Ohm, 0.041 Hz with Cf |
 | psrr | supply rejection at 50 Hz and 1 kHz, a ripple on VDD that reaches IREF and every block, against the differential gain | 74.6, 74.0 and 75.2 dB at 50 Hz, 64.0, 64.0 and 63.8 dB at 1 kHz (tt, slow, fast) |
 | sampled-noise | OUT's noise from 1 Hz to 1 MHz with 120 pF, which the ADC samples, and that figure over the midband gain | 1150, 1031 and 1318 uVrms at OUT, 11.5, 10.3 and 13.2 uVrms at the input, 4.2, 3.9 and 4.4 times the 1 to 200 Hz figure |
-| input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.82 / -2.26 mV at tt, +7.94 / -2.04 mV at slow, +9.45 / -2.53 mV at fast |
-| mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V and OUT's own level, at the three corners | MUXKICK |
+| input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.86 / -2.28 mV at tt, +7.95 / -2.04 mV at slow, +9.48 / -2.51 mV at fast |
+| mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V, VCM and OUT's own level (kick_mode 1, -1, 2 and 0) | drift a kick +0.07 / +0.20 / -0.60 / -0.41 uV at tt, +0.21 / -0.09 / -0.25 / +0.23 uV at slow, +0.62 / -0.48 / +1.30 / -0.24 uV at fast |
 | recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s, one run a sign (`--at step_v`) | OUT from VCM 4 ms after release, +300 / -300 mV: -1.19 / +0.86 mV at tt, +0.75 / +0.85 mV at slow, -0.21 / +1.01 mV at fast; at 1 s +8.3 / -1.3, +7.9 / +14.5 and +13.3 / +5.6 mV, where OUT drifts to its resting point (6.4 mV above VCM at fast, from the input nodes' leakage); every run needed 1 to 3 retries after NaN stops |
 | tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.09 %, OUT 0.79 mV from VCM before the first inj edge |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |

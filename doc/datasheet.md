@@ -127,9 +127,11 @@ schematic. Each was run on this landing.
 | OUT's noise from 1 Hz to 1 MHz, 120 pF, what the ADC samples | sampled_noise, `make sampled-noise` | 1150 | 1031 | 1318 | uVrms |
 | the same over the midband gain | sampled_noise | 11.5 | 10.3 | 13.2 | uVrms |
 | input-referred noise from 1 to 200 Hz, for comparison | sampled_noise | 2.75 | 2.64 | 2.99 | uVrms |
-| positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.82 | +7.94 | +9.45 | mV |
-| negative input range, incremental gain 1 % down | input_range | -2.26 | -2.04 | -2.53 | mV |
-| OUT at those two points | input_range | 1.159 / 0.052 | 1.046 / 0.049 | 1.257 / 0.063 | V |
+| positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.86 | +7.95 | +9.48 | mV |
+| negative input range, incremental gain 1 % down | input_range | -2.28 | -2.04 | -2.51 | mV |
+| OUT at those two points | input_range | 1.160 / 0.047 | 1.047 / 0.049 | 1.258 / 0.063 | V |
+| OUT's drift a kick, capacitor from VCM + 0.6 V / 0 V | mux_kick, `make mux-kick` | +0.07 / +0.20 | +0.21 / -0.09 | +0.62 / -0.48 | uV |
+| the same, capacitor reset to VCM / at OUT's own level | mux_kick | -0.60 / -0.41 | -0.25 / +0.23 | +1.30 / -0.24 | uV |
 
 The ADC samples every frequency up to the channel's upper band edge near 25 kHz, so the noise it
 sees is about 4 times the 1 to 200 Hz figure (3.9 to 4.4 over the corners). The input-referred
@@ -139,7 +141,7 @@ lies above 2 kHz. Average or filter the samples digitally to the signal band, or
 
 OUT rests at VCM, so the input range is short on the negative side. The ranges come from a
 staircase of 0.15 mV (rising) and 0.05 mV (falling) steps, 100 us each, read at the end of each
-step, and OUT is then 34 to 63 mV from either rail.
+step, and OUT is then 33 to 63 mV from either rail.
 
 The supply rejection at 50 Hz is set by VCM's own ripple, which reaches OUT with a gain of one
 through Cf_p and the pseudo-resistor on the non-inverting side. At 1 kHz node 1, which follows
@@ -204,10 +206,12 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
   slow) compresses and then clips until the pseudo-resistors recover; settle after an overload.
 - The ADC may switch its sampling capacitor onto OUT holding any level from 0 V to VCM + 0.6 V.
   Each such kick leaves OUT within the mux_kick_drift row's 2 uV of where it was, so you need no
-  reset of the capacitor between channels. OUT takes time to pull the capacitor back, though: at
-  tt from VCM + 0.6 V it is within 10 mV after 64 us and within 1 mV after 87 us (0.73 mV
-  after 89 us), and from 0 V within 1 mV after 58 us and 0.1 mV after 83 us (mux_kick bench,
-  `make mux-kick`). Keep the capacitor on OUT for at least 90 us before you sample.
+  reset of the capacitor between channels. OUT takes time to pull the capacitor back, though.
+  From VCM + 0.6 V it is within 10 mV after 61 to 66 us and within 1 mV after 74 to 87 us over
+  the corners, and still 0.73 to 0.76 mV away after 89 us. From 0 V it is within 1 mV after 56
+  to 62 us (mux_kick bench, `make mux-kick`, the worst of ten kicks). Keep the capacitor on OUT
+  for at least 90 us before you sample, and expect up to about 0.8 mV (8 uV at the input) of
+  settling error after a neighbour's R wave at that time.
 - While short is high with the electrodes still attached, the shorting gates carry the
   electrodes' current into VCM, which moved VCM from 0.307 V to 0.122 V at fast with the
   electrodes 20 mV apart through 10 kOhm. Disconnect the electrodes, or expect VCM to move during
