@@ -94,8 +94,9 @@ not been made yet says so.
        because the netlist in transistors costs about 15 s of CPU a clock period (listed in
        signoff/pending).
      - The CI run's own time, printed by .ci/run: 1559 s on 8 cores in the clean-clone run of
-       the corner work, 1400 s with the model, the sequencer and its flow in the run of this
-       landing.
+       the corner work, 1400 s with the model, the sequencer and its flow, and 1983 s and 171
+       CPU minutes with the kick and supply-rejection rows (the clean-clone run of the ADC-kick
+       landing), over the 30 minutes that CI aims at.
    * - R12
      - A hard settle switch from ninn to OUT closes a unity-gain loop that the OTA is not
        compensated for, and a switch of 1 to 100 MOhm leaves almost no margin.

@@ -31,43 +31,54 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 ## Results
 
 The figures below come from `signoff run signoff/jerlo.toml` in the clean-clone CI run of this
-landing (`bash .ci/run`, 1400 s on 8 cores), with the OTA drawn and extracted (capacitance only)
+landing (`bash .ci/run`, 1983 s and 171 CPU minutes on 8 cores), with the OTA drawn and extracted (capacitance only)
 and every other block as its schematic with estimated wire loads. The CMRR and settle mismatch
 rows take 30 fixed mismatch seeds at typical, with the kit's MOS mismatch and the MIM mismatch of
 the eight input-node capacitors. A transient that ngspice stops with "timestep too small" is
-repeated with other maximum steps, and each run's command.log lists its tries. In that run 22 of
-the 49 transient runs were repeated, 18 of them tstep runs, and no operating point came from
-ngspice's transient start.
+repeated with other maximum steps, and each run's command.log lists its tries. In that run 19
+of the 109 bench runs were repeated after such a stop (short_drop at fast passed only at the last
+trapezoidal step), and no operating point came from ngspice's transient start.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 39.999 dB | 40.002 dB | 40.000 dB |
-| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.63 uVrms | 2.98 uVrms |
-| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.2 deg | 67.5 / 83.3 deg |
+| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 40.001 dB | 40.003 dB | 40.005 dB |
+| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.64 uVrms | 2.99 uVrms |
+| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.3 deg | 67.6 / 83.3 deg |
 | supply current, IREF included (op) | at most 8 uA | 5.59 uA | | |
-| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.040 Hz | 0.029 Hz | 0.081 Hz |
-| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.5 / 20.1 kHz | 24.7 / 19.3 kHz | 24.8 / 19.6 kHz |
-| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.1 to 73.2 dB | | |
-| test-mode step error at 2 ms, driven by the sequencer (tstep) | within 5 % | -0.11 % | -0.05 % | -0.22 % |
-| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.994 dB | 40.001 dB | 39.998 dB |
+| lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.039 Hz | 0.021 Hz | 0.079 Hz |
+| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.5 / 20.0 kHz | 24.6 / 19.2 kHz | 24.8 / 19.6 kHz |
+| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.9 to 75.6 dB | | |
+| test-mode step error at 2 ms, driven by the sequencer (tstep) | within 5 % | -0.07 % | -0.08 % | -0.17 % |
+| whole channel in transient (tran) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 40.002 dB |
 | ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
-| start-up from 0 V (startup) | at most 1000 us | 807 us | 783 us | 837 us |
-| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.88 mV | 0.81 mV | 1.06 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.21 to 5.0 mV | | |
-| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.89 mV | 0.81 mV | 1.04 mV |
-| model's 1 to 200 Hz noise against .noise (model, model view) | within 15 % | 1.09 % | 0.86 % | 1.75 % |
+| start-up from 0 V (startup) | at most 1000 us | 808 us | 783 us | 837 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.83 mV | 0.84 mV | 1.04 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.16 to 8.87 mV | | |
+| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.88 mV | 0.80 mV | 1.03 mV |
+| supply rejection at 50 Hz (psrr, own row) | at least 60 dB | 74.6 dB | 74.0 dB | 75.2 dB |
+| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V / 0 V (mux_kick, own row) | within 2 uV | +0.07 / +0.20 uV | +0.21 / -0.09 uV | +0.62 / -0.48 uV |
+| the same with the capacitor at OUT's own level, what the bench resolves (mux_kick, own row) | within 0.5 uV | -0.41 uV | | |
+| model's 1 to 200 Hz noise against .noise (model, model view) | within 15 % | 1.14 % | 0.89 % | 1.68 % |
 | sequencer's self-checking bench, failed checks (seq) | 0 | 0 | | |
 | sequencer's outputs unknown after reset (seq) | 0 | 0 | | |
 | sequencer's worst setup / hold slack over the slow and fast Liberty, 5 % derate (flow) | at least 0 ns | 10.91 / 0.075 ns | | |
 | sequencer's routing violations (flow) | 0 | 0 | | |
 
-The supply current is a row at typical only. The sequencer's rows come from its command benches,
-which run once (the flow times its own slow and fast corners). Every row is met at every corner.
-The test-mode step runs the sequencer's routed netlist co-simulated on the kit's Verilog cells,
-with its output buffers and the whole channel in transistors. The run with the netlist itself in
-the kit's standard-cell transistors is out of reach (about 15 hours a corner, and it stops at
-clock edges), and stands in signoff/pending with its three attempts (Test-mode sequencer,
+The supply current is a row at typical only, and the kick bench's null run runs in CI at typical
+only, as a check of the bench; `make mux-kick` records it at every corner (-0.41, +0.23 and
+-0.24 uV). The sequencer's rows come from its command benches, which run once (the flow times
+its own slow and fast corners). Every row is met at every corner where it runs. The test-mode
+step runs the sequencer's routed netlist co-simulated on the kit's Verilog cells, with its
+output buffers and the whole channel in transistors. The run with the netlist itself in the
+kit's standard-cell transistors is out of reach (about 15 hours a corner, and it stops at clock
+edges), and stands in signoff/pending with its three attempts (Test-mode sequencer,
 Co-simulation).
+
+The kick bench reads OUT over 60 us before each of ten kicks, after 15 quiet periods in which
+the operating point settles, and takes the slope of those readings. Its resolution is about
+1 uV a kick at fast, because an operating point that Newton accepts at 3 mV still settles by a
+few uV a period (Design failures, Channel). The ADC itself must keep its capacitor on OUT for
+about 90 us (Jerlo datasheet, Integration notes).
 
 ## Setting up and running
 
@@ -77,7 +88,8 @@ ivlng), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Icarus Verilog, OpenROAD-
 `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
-To set up and run the whole channel in transient at typical, printing its gain:
+To set up, draw the OTA (every channel bench simulates it extracted) and run the whole channel in
+transient at typical, printing its gain:
 
 ```
 make demo

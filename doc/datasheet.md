@@ -90,25 +90,27 @@ typical corner. Mismatch figures come from 30 fixed seeds at typical, with the k
 mismatch and the MIM mismatch of the eight input-node capacitors. Every channel figure was
 simulated with the OTA drawn and extracted (capacitance only) and every other block as its
 schematic with estimated wire loads. The figures come from `signoff run signoff/jerlo.toml` in
-the clean-clone CI run of this landing (`bash .ci/run`, 1400 s on 8 cores).
+the clean-clone CI run of this landing (`bash .ci/run`, 1983 s and 171 CPU minutes on 8 cores).
 
 | parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
 |---|---|---|---|---|---|---|---|
-| midband gain at 10 Hz | ac | 39.999 | 39.999 | 40.002 | | 39.5 to 40.5 | dB |
-| gain of a 10 Hz, 2 mVpp signal under 100 mVpp of 50 Hz common mode, transient | tran | 39.994 | 39.994 | 40.001 | | 39.5 to 40.5 | dB |
-| input-referred noise, 1 to 200 Hz | noise | 2.63 | 2.75 | 2.98 | | at most 6 (stretch 3) | uVrms |
-| loop-gain phase margin, 120 pF | loop | 67.5 | 69.6 | 72.2 | | at least 55 (stretch 60) | deg |
-| loop-gain phase margin, 10 pF | loop | 82.2 | 82.9 | 83.3 | | at least 55 (stretch 60) | deg |
+| midband gain at 10 Hz | ac | 40.001 | 40.001 | 40.005 | | 39.5 to 40.5 | dB |
+| gain of a 10 Hz, 2 mVpp signal under 100 mVpp of 50 Hz common mode, transient | tran | 39.998 | 39.998 | 40.002 | | 39.5 to 40.5 | dB |
+| input-referred noise, 1 to 200 Hz | noise | 2.64 | 2.75 | 2.99 | | at most 6 (stretch 3) | uVrms |
+| loop-gain phase margin, 120 pF | loop | 67.6 | 69.6 | 72.2 | | at least 55 (stretch 60) | deg |
+| loop-gain phase margin, 10 pF | loop | 82.3 | 82.9 | 83.3 | | at least 55 (stretch 60) | deg |
 | ringing peaks after a step and an ADC kick, 120 pF / 10 pF | pulse | 1 / 1 | 2 / 1 | 2 / 1 | | at most 4 | |
 | supply current, IREF included | op | | 5.59 | | | at most 8 (typical only) | uA |
-| lower -3 dB edge | ac | 0.029 | 0.040 | 0.081 | | at most 1 | Hz |
-| upper -3 dB edge, 120 pF | ac | 24.7 | 25.5 | 25.5 | | at least 250 | kHz |
-| upper -3 dB edge, 10 pF | ac | 19.3 | 20.1 | 20.1 | | at least 250 | kHz |
-| CMRR at 50 Hz, untrimmed | cmrr | | | | 70.1 to 73.2 | at least 46 | dB |
-| test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.22 | -0.11 | -0.05 | | within 5 | % |
-| start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 783 | 807 | 837 | | at most 1000 | us |
-| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.81 | 0.88 | 1.06 | 0.21 to 5.0 | at most 20 | mV |
-| OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.81 | 0.89 | 1.04 | | at most 20 | mV |
+| lower -3 dB edge | ac | 0.021 | 0.039 | 0.079 | | at most 1 | Hz |
+| upper -3 dB edge, 120 pF | ac | 24.6 | 25.5 | 25.5 | | at least 250 | kHz |
+| upper -3 dB edge, 10 pF | ac | 19.2 | 20.0 | 20.0 | | at least 250 | kHz |
+| CMRR at 50 Hz, untrimmed | cmrr | | | | 70.9 to 75.6 | at least 46 | dB |
+| supply rejection at 50 Hz | psrr | 74.0 | 74.6 | 75.2 | | at least 60 | dB |
+| test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.17 | -0.07 | -0.07 | | within 5 | % |
+| start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 783 | 808 | 837 | | at most 1000 | us |
+| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.83 | 0.83 | 1.04 | 0.16 to 8.87 | at most 20 | mV |
+| OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.80 | 0.88 | 1.03 | | at most 20 | mV |
+| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V and from 0 V | mux_kick | -0.48 | +0.07 / +0.20 | +0.62 | | within 2 | uV |
 
 The OTA alone, from `signoff run signoff/ota.toml` on its extracted layout, has an
 open-loop gain at 10 Hz of 103.9 to 105.0 dB over the corners (at least 80 dB), no DRC error in
@@ -151,10 +153,10 @@ VDD, reaches OUT through Cm.
 
 | parameter | bench | tt | slow | fast | limit | view |
 |---|---|---|---|---|---|---|
-| model's 1 to 200 Hz noise against .noise | model | 1.09 | 0.86 | 1.75 | within 15 % | model against schematic with the extracted OTA |
+| model's 1 to 200 Hz noise against .noise | model | 1.14 | 0.89 | 1.68 | within 15 % | model against schematic with the extracted OTA |
 | model's midband gain | model | 39.996 | 40.005 | 39.984 | | model |
-| model's lower band edge, 1/(2 pi R Cf) | model | 0.042 | 0.030 | 0.087 | | model, Hz |
-| model's upper band edge, beta gm1/(2 pi Cm) | model | 16.5 | 16.1 | 16.1 | | model, kHz |
+| model's lower band edge, 1/(2 pi R Cf) | model | 0.040 | 0.029 | 0.083 | | model, Hz |
+| model's upper band edge, beta gm1/(2 pi Cm) | model | 16.5 | 16.0 | 16.0 | | model, kHz |
 | sequencer, failed checks of its testbench | seq | 0 | | | 0 | RTL in Icarus |
 | sequencer, unknown outputs after reset | seq | 0 | | | 0 | RTL in Icarus |
 | sequencer, worst setup / hold slack, 5 % derate | flow | 10.91 / 0.075 | | | at least 0 | routed, slow and fast Liberty |
@@ -169,9 +171,13 @@ this landing, and its noise agreement and the sequencer's figures from the CI ru
 ## Typical curves
 
 The plots are drawn by `make plots` from sign-off run folders (Datasheet plots guide). The
-gain, noise, loop and CMRR plots come from `signoff sim` runs at tt, slow and fast on this
-landing, the test-step plot from the sequencer-driven tstep bench, and the start-up plot from
-the startup bench started from 0 V.
+gain, noise, loop and CMRR plots come from `signoff sim` runs at tt, slow and fast on the
+previous landing, the test-step plot from the sequencer-driven tstep bench, and the start-up plot
+from the startup bench started from 0 V. They were not drawn again after the link was added to
+the pseudo-resistors and the OTA's input trunks were moved; the rows they show moved by at most
+0.005 dB of gain, 0.01 uVrms of noise, 0.01 Hz of lower edge and 2.4 dB of CMRR in the CI run
+above. The OTA layout picture was rendered again by `make layout-png` and jerlo.plots' layout
+plot.
 
 ![Gain against frequency at each corner and load](plots/gain.png)
 
@@ -224,10 +230,13 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
 ## Verification status
 
 Every binding row of the specification is met at every corner, and every mismatch row over its
-30 seeds. These items are open and are listed in signoff/pending:
+30 seeds. So are the rows of the project's own for the ADC's kick (mux_kick_drift) and the supply
+rejection (psrr_50hz). These items are open and are listed in signoff/pending:
 
 | item | status |
 |---|---|
 | channel operating point at 70 C (op_points) | Newton at every point between the corners; at 70 C the input nodes sit up to 21.3 mV from their far ends against the checker's 10 mV, from junction leakage |
 | hold time at the cold crossings (hold_time_short) | 545 us at slow with bcs MIM and 583 us at slow with 1.32 V against 600 us, still 4.3 and 5.0 times R_hold Cf |
 | the test-mode bench with the sequencer in transistors (seq_transistors) | the tstep bench runs the routed netlist co-simulated on the kit's Verilog cells; the netlist in transistors costs about 15 h a corner and stops at clock edges |
+| the four-channel array (jerlo_array4) | not built yet |
+| the drawn input capacitor array (jerlo_caps) | not drawn yet |
