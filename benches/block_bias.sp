@@ -4,8 +4,9 @@ Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Iref vdd iref 250n
 
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 
+.include benches/bias_one_core.spice
 .option method=gear reltol=1e-4
 .control
 op

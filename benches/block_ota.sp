@@ -6,12 +6,13 @@ Iref vdd iref 250n
 
 * Feed OUT back to the inverting input, so that both inputs rest at VCM as in the channel. The
 * loop is closed for the operating point only, and no transient is run.
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 Rvcm vcm inp 10k
 Rfeedback out inn 10k
 Xota vdd 0 inp inn out out vbp vbpc vbn vbnc vdd jerlo_ota
 Cload out 0 120p
 
+.include benches/bias_one_core.spice
 .option method=gear reltol=1e-4
 .control
 op

@@ -7,7 +7,7 @@ Vfol vdd_f 0 {vdd}
 Vfol_load vdd_l 0 {vdd}
 
 * bias distributor for vbn and vcm
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 
 * enable every follower at 10 us
 Ven en_src 0 dc 0 pwl(0 0 10u 0 10.005u {vdd})
@@ -41,6 +41,7 @@ Cload_l out_l 0 120p
 Iota 0 out_l dc 0 pwl(0 0 150u 0 151u 0.5u 250u 0.5u 251u -0.5u)
 .ic v(out_l)=0.28
 
+.include benches/bias_one_core.spice
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale

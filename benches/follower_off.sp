@@ -6,7 +6,7 @@ Iref vdd iref 250n
 Vfol vdd_f 0 {vdd}
 
 * bias distributor for vbn and vcm
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 
 * hold the follower off and force OUT
 Ven en_src 0 0
@@ -16,6 +16,7 @@ Ren_n en_n_src en_n 1k
 Xfollower vdd_f 0 vcm out en en_n vbn jerlo_follower
 Vforce out 0 dc 0.28 ac 1
 
+.include benches/bias_one_core.spice
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale

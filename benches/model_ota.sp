@@ -3,7 +3,7 @@ Jerlo OTA open-loop gain, differential input capacitance and input-referred nois
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Iref vdd iref 250n
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 
 * Feed inp from vcm through a 2 mHz low-pass, so that the noise of the VCM generator, which the
 * channel sees only through Cf, stays out of the OTA's input-referred figure.
@@ -22,6 +22,7 @@ Vprobe feedback inn dc 0
 Xota vdd 0 inp inn out out vbp vbpc vbn vbnc vdd jerlo_ota
 Cload out 0 120p
 
+.include benches/bias_one_core.spice
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,6 +32,6 @@ save v(out) v(vcm) i(Vdd)
 tran 2u 2m
 wrdata op.dat v(out) v(vcm) i(Vdd)
 * print the vbp diode and both pseudo-resistor references at the end of the run
-print @n.xdut.xcore.xbias.xmvbp.nsg13_lv_pmos[ids] @n.xdut.xcore.xrps_p.xnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xrps_n.xnref.nsg13_lv_nmos[ids] > currents.txt
+print @n.xdut.xbias.xmvbp.nsg13_lv_pmos[ids] @n.xdut.xcore.xrps_p.xnref.nsg13_lv_nmos[ids] @n.xdut.xcore.xrps_n.xnref.nsg13_lv_nmos[ids] > currents.txt
 .endc
 .end

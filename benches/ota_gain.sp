@@ -5,7 +5,7 @@ Rdd vdd_src vdd 1
 Iref vdd iref 250n
 
 * bias distributor
-Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm jerlo_bias
+Xbias vdd 0 iref vbp vbpc vbn vbnc vps vcm vpre jerlo_bias1
 
 * Close the DC loop through a 1.4 MOhm rhigh to a 7 pF MIM on inn. The follower sets the
 * operating point, and at 10 Hz the ratio below is the open-loop gain wherever inn settles.
@@ -19,6 +19,9 @@ Rhold hold_src hold_n 1k
 Cload out 0 120p
 
 .include ip/jerlo_bias.spice
+.include ip/jerlo_bias_tap.spice
+.include ip/jerlo_bias_diodes.spice
+.include benches/bias_one_core.spice
 .control
 save v(out) v(inp) v(inn)
 op

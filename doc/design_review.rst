@@ -289,8 +289,8 @@ The single channel met its specification at every corner with the OTA drawn. The
 gained the four-channel array on one bias distributor and the next drawn blocks, and it was read
 again for faults between the parts: a multiplexed ADC on OUT, overloads, settles, test mode and
 power-up in the array, and the budgets. A1 was checked by a transient before it was mended. The
-cases A2, A3 and A5 belong to the array and A4 to the drawn capacitor array, and none of them has
-been run yet.
+cases A2, A3 and A5 belong to the four-channel array and are covered by its rows and make targets.
+A4 belongs to the drawn capacitor array and has not been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -318,15 +318,24 @@ been run yet.
      - A settle of one channel after a +-300 mV electrode step returns about 52 fC from Cf_p and
        Ctd to the shared VCM, about 4.5 mV on its 11 pF, and the midpoint resets add more.
      - blocks array_settle_isolation
-     - Precharge switches and midpoint resets on a precharge reference of their own, and VCM's
-       driver near 0.6 uA.
-     - Not run yet (array_settle_isolation).
+     - Precharge switches, midpoint resets and the hold path's reference on vpre, a precharge
+       reference of its own matched to VCM (within 2 mV over the mismatch samples), and VCM's
+       driver at 625 nA. The array run then showed two more paths: the railing OTA kicked the
+       shared bias lines (mended by giving each core its own vbpc, then its own vbp from a
+       traveling current, and the settle control its own PMOS bias), and the electrode step
+       moves VCM itself (52.5 pF more on VCM in the array). Still open: a pad at -0.3 V turns on
+       its shorting NMOS, which draws about 48 nA from VCM at fast.
+     - array_settle_isolation (both signs, CI at its worst corner), `make array-settle`. Not met
+       at every corner; listed in signoff/pending with its three attempts (Design failures,
+       Four-channel array).
    * - A3
      - One vbn line for four OTAs carries about 178 pF of gate and comes up in about 0.2 ms from
        250 nA, after the 100 us power-up settle has released the input nodes.
      - blocks array_startup
-     - The distributor hands out currents, and each core makes its own vbn, vbnc and vps.
-     - Not run yet (array_startup, array_current).
+     - The distributor hands each core one current (jerlo_bias_tap), and each core makes its
+       own vbp, vbn, vbnc, vps and vbpc from it. vpre's follower runs at 625 nA, since it
+       precharges the eight input nodes of the array at power-up.
+     - array_startup (CI at its worst corner, `make array-startup`) and array_current (tt).
    * - A4
      - Magic returns the drawn input capacitors as cap_cmim, whose 55 mOhm plate resistor beside
        the input nodes makes the DC matrix singular.
@@ -338,5 +347,8 @@ been run yet.
      - The array's eight transients cost one to two CPU-hours beside the channel's sign-off.
      - blocks the 30-minute CI
      - Each array transient runs in CI at its worst corner, and the others are recorded make
-       targets.
-     - Not run yet (the array's make targets).
+       targets. The channel and array benches also simulate the extracted OTA with its parallel
+       fingers merged (1077 fingers in 44 devices), which cut a transient's time three- to
+       fivefold.
+     - The CI run's time in the README (Results) and the records of `make array-settle`,
+       `make array-mux`, `make array-startup` and `make array-tstep` under doc/runs.

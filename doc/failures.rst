@@ -358,6 +358,43 @@ Control transient stops at an internal edge (partly mended)
    cannot source the electrodes' current. OUT follows VCM and settle_exit is met, but a host
    that shorts the inputs with the electrodes on must expect VCM to move (open).
 
+short_drop spent 40 CPU minutes on retries (partly mended)
+   In the clean-clone CI run the short_drop deck stopped 14 times at slow and passed only at gear
+   with 0.2 of the maximum step, and at fast it passed only with the trapezoidal method at 0.06.
+   The stop at 1.70 ms is the end of the settle pulse after short rises. The rise timer's ramp
+   passes about 0.58 V, rise_1 leaves 0 V and grows two- to threefold at every step, and the step
+   control keeps the 5 us maximum step until the step in which rise_2, the pulse gate, pre_x,
+   pre_n and pre all switch. That step fails with NaN in the whole solution (vdd is merely the
+   first node named), and every smaller step fails after it. The other stops sit at edges of
+   the same control: the end of each hold (2.37 and 5.87 ms at slow) and the end of the pulse
+   after short falls (5.21 ms).
+   A deck of the bias distributor and the settle control alone, with the short_drop stimulus,
+   stops at the same times at 8 of 16 maximum steps between 1 and 9 us at slow and 7 of 16 at
+   fast, and runs in 2 to 5 s, so the channel's analog blocks are not needed for the stop. Each
+   device type of the detectors, biased alone at up to 10 kV in an operating point and swept to
+   100 V in a transient, gave no NaN, so the device whose evaluation fails was not named. With
+   the hold timer cut from pre_n the small deck ran 16 of 16 maximum steps at slow, and with only
+   the timer's discharge switch XMhold_enable held off it ran 15 of 16 at slow and 14 of 16 at
+   fast. These did not remove the stops: trtol=1 (8 of 8 in the small deck, but the channel
+   still stopped at all three corners), chgtol=1e-16 and 1e-17, abstol=1e-15, itl4=100, KLU,
+   pivrel=0.5, thick-oxide PMOS in the three second inverters, no latches, no clamps, 1 GOhm
+   and 1 MOhm ties on the floating stack nodes (hold_mid rests at -52 mV and fall_top 30 mV
+   above vdd at slow), and the ramp and timer switches placed below their current sinks. The
+   circuit was left as it was.
+   The tries that passed the deck are now the first retries of spicerun --trap-early: gear at
+   0.2 of the step, then the trapezoidal method at 0.1 and at 0.06. The table gives the CPU time
+   of signoff sim signoff/jerlo.toml short_drop --corner C with the extracted OTA, against the
+   run folders of the clean-clone CI run. Every operating point came from Newton, and the
+   figures did not change.
+
+   =========  =====================  ==============  ========  ==================
+   corner     try that passed        CPU in CI run   CPU now   out_offset_mv
+   =========  =====================  ==============  ========  ==================
+   slow       2 (gear, 0.2)          1133 s          239 s     0.795
+   typical    3 (trapezoidal, 0.1)   349 s           398 s     0.882
+   fast       4 (trapezoidal, 0.06)  961 s           718 s     1.029
+   =========  =====================  ==============  ========  ==================
+
 Follower missed 5 mV against the OTA's 0.5 uA
    A single-stage class-AB follower holds OUT within the load current over its transconductance,
    and at 4 uA that gave 13.5 mV for 0.5 uA at typical. A preamplifier with cross-coupled loads,
@@ -603,3 +640,62 @@ An analog clock made the test-mode bench cost half an hour a corner
    straight into the co-simulation, which took 587 time points for the same 0.2 ms, and the
    whole bench takes 95 to 210 s a corner, as the port-driven deck did (tstep_offset, 92 s at tt).
 
+
+Four-channel array
+------------------
+
+Every channel bench paid for the extracted OTA's 1077 fingers
+   Magic returns each finger of a multi-finger device as a device of its own, and the kit's
+   wrapper expands every device into several hundred lines, so an ngspice run of the array
+   spent about 14 s expanding its netlist and a channel bench two to five times its
+   schematic's time. The channel's benches simulate Magic's netlist with its parallel fingers
+   merged again into one device each (jerlo.merge_devices, `make extract`), which keeps every
+   wire capacitance and the junction areas and perimeters as drawn: 1077 fingers in 44 devices.
+   At tt the two netlists gave the same gain (40.0006 and 40.0007 dB), noise (2.7495 and
+   2.7502 uVrms), phase margin (69.59 and 69.65 deg) and upper edge (25486 and 25484 Hz), and
+   a transient bench ran three to five times faster (tstep 68 s to 29 s, mux_kick 265 s to
+   55 s, signoff sim at tt).
+
+No operating point for the array at slow
+   From 0 V Newton, both gmin-stepping methods and source stepping failed on the array at slow
+   with every shunt and tolerance that spicerun tries, and ngspice fell back to its transient
+   start. An array deck now starts from the operating point of one channel at rest (benches/
+   array_start.sp), copied onto each core with the array's node names, and Newton then meets
+   the array's point at the first shunt at every corner. From 0 V, source stepping alone
+   (gminsteps=0) now comes first, since Newton and gmin stepping failed before it on every
+   deck and cost three times as long.
+
+array_settle_isolation, attempt 1: shared vbpc carried one channel's overload to the others
+   With channel 0 railed by a -300 mV electrode step, array_settle moved OUT - VCM on the other
+   three channels by 14.1 mV at tt. A diagnostic run showed vbpc, the OTAs' PMOS cascode gate,
+   moving by +16.7 mV when OUT0 railed and -14.8 mV when its settle began: the railing OTA's
+   mirror nodes swing by volts under its cascodes' gate-drain capacitance. Each core now makes
+   its own vbpc from its own vbn (62.5 nA, jerlo_bias_diodes), and the figure fell to 10.7 mV.
+
+array_settle_isolation, attempt 2: the settle control kicked the shared vbp
+   The rest came from vbp, which the settle control of the settling channel loaded with its
+   timer's start source and the detector's load: when the detector tripped, timer_1 fell by
+   1.2 V under a 1u/50u device in triode and moved vbp by -1.6 mV, which reached the other
+   OTAs' second-stage loads and, through the taps, their vbn and vbnc lines. The settle control
+   now makes its own PMOS bias from the core's vbn (a ten-unit diode at 25 nA), and the figure
+   fell to 1.91 mV at tt. The hold of the settle control's block bench is unchanged (683.04 us
+   against 683.37 us at tt). At slow it still read 5.79 mV (+300 mV step), from OTA0's own
+   tail and second-stage load kicking vbp by about 0.9 mV while OUT0 slewed.
+
+array_settle_isolation, attempt 3: every core on a vbp of its own, and more VCM capacitance
+   The distributor now hands each core one current (jerlo_bias_tap, four stacked reference
+   copies), and the core makes vbp and every other bias line from it, so no voltage line but
+   vcm and vpre is shared. That took slow to 1.33 mV. What was left at every corner is VCM
+   itself: the electrode step's 1 us edge pushes about 36 fC through channel 0's Cf_p and Ctd
+   into vcm faster than its 54 kOhm follower answers, and the other OUTs, which follow VCM only
+   at the loop's speed, read 1.2 to 1.3 mV against it for about a microsecond (30 pF on vcm),
+   and the precharge's edge adds 0.65 mV. The array carries 52.5 pF more on vcm (62.5 pF in
+   all). The single channel keeps its 10 pF. The core currents were first 5 % lower than the
+   channel's with the tap at a quarter of IREF, which put array_noise at 3.007 uVrms at fast,
+   so the tap now sinks 65 nA (vbn 258.5 nA at tt, array_noise 2.996 uVrms at fast).
+
+vpre lagged at power-up
+   array_startup at fast ended with OUT 11.8 mV from its final value. At power-up vpre
+   precharges the eight input nodes of four cores, about 90 pF, and with a 125 nA follower it
+   was still 5.4 mV below VCM when the 100 us settle ended, so every input node was released
+   5 mV low. The vpre follower now runs at 625 nA, as VCM's does.

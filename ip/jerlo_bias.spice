@@ -1,5 +1,5 @@
 * Jerlo bias distributor
-.subckt jerlo_bias vdd vss iref vbp vbpc vbn vbnc vps vcm
+.subckt jerlo_bias vdd vss iref vcm vpre
 
 * take the reference current
 XMref iref iref vss vss sg13_lv_nmos w=1u l=8u $ bench reference, 250 nA
@@ -10,51 +10,10 @@ XMvbp_sink_a vbp iref vbp_mid vss sg13_lv_nmos w=2u l=8u ng=2
 XMvbp_sink_b vbp_mid iref vss vss sg13_lv_nmos w=2u l=8u ng=2
 XMvbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=8u $ interface diode, 250 nA
 
-* make vbn from vbp
+* make the distributor's own vbn for its sinks
 XMvbn_source_a vbn_mid vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ stacked like the vbp sink
 XMvbn_source_b vbn vbp vbn_mid vdd sg13_lv_pmos w=4u l=8u ng=2
-XMvbn vbn vbn vss vss sg13_lv_nmos w=1u l=8u $ interface diode, 250 nA
-
-* make vbpc
-XMvbpc_sink_a vbpc vbn vbpc_mid vss sg13_lv_nmos w=1u l=8u $ two stacked vbn copies, 125 nA
-XMvbpc_sink_b vbpc_mid vbn vss vss sg13_lv_nmos w=1u l=8u
-XMvbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=7u $ 0.12 V above VSG of the OTA's PMOS cascodes
-
-* make vbnc
-XMvbnc_source_a vbnc_top vbp vdd vdd sg13_lv_pmos w=2u l=8u $ two stacked vbp copies, 125 nA
-XMvbnc_source_b vbnc vbp vbnc_top vdd sg13_lv_pmos w=2u l=8u
-XMvbnc vbnc vbnc vbnc_low vss sg13_lv_nmos w=2u l=4u $ replica of the OTA's NMOS cascodes
-XMvbnc_low_a vbnc_low vbnc_low vbnc_bot vss sg13_lv_nmos w=1u l=8u $ sink replica, sets the sinks' VDS
-XMvbnc_low_b vbnc_bot vbnc_low vss vss sg13_lv_nmos w=1u l=8u
-
-* Derive the 10 nA of the vps diode from 25 stacked vbp copies. A single narrow copy
-* would not track the vbp diode.
-XMvps_source_1 vps_1 vbp vdd vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_2 vps_2 vbp vps_1 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_3 vps_3 vbp vps_2 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_4 vps_4 vbp vps_3 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_5 vps_5 vbp vps_4 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_6 vps_6 vbp vps_5 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_7 vps_7 vbp vps_6 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_8 vps_8 vbp vps_7 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_9 vps_9 vbp vps_8 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_10 vps_10 vbp vps_9 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_11 vps_11 vbp vps_10 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_12 vps_12 vbp vps_11 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_13 vps_13 vbp vps_12 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_14 vps_14 vbp vps_13 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_15 vps_15 vbp vps_14 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_16 vps_16 vbp vps_15 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_17 vps_17 vbp vps_16 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_18 vps_18 vbp vps_17 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_19 vps_19 vbp vps_18 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_20 vps_20 vbp vps_19 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_21 vps_21 vbp vps_20 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_22 vps_22 vbp vps_21 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_23 vps_23 vbp vps_22 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_24 vps_24 vbp vps_23 vdd sg13_lv_pmos w=2u l=8u
-XMvps_source_25 vps vbp vps_24 vdd sg13_lv_pmos w=2u l=8u
-XMvps vps vps vss vss sg13_lv_nmos w=1u l=10u $ interface diode, 10 nA
+XMvbn vbn vbn vss vss sg13_lv_nmos w=1u l=8u $ local diode, 250 nA; the cores make their own
 
 * Make vcm as the difference of a long diode in moderate inversion and a wide follower in weak
 * inversion. Their thresholds cancel and the rest rises with temperature, which keeps the
@@ -65,18 +24,37 @@ XMvcm_diode_1 vcm_gate vcm_gate vcm_diode_1 vss sg13_lv_nmos w=1u l=10u $ four s
 XMvcm_diode_2 vcm_diode_1 vcm_gate vcm_diode_2 vss sg13_lv_nmos w=1u l=10u
 XMvcm_diode_3 vcm_diode_2 vcm_gate vcm_diode_3 vss sg13_lv_nmos w=1u l=10u
 XMvcm_diode_4 vcm_diode_3 vcm_gate vss vss sg13_lv_nmos w=1u l=10u
-XMvcm_follower vdd vcm_gate vcm vss sg13_lv_nmos w=40u l=4u ng=5 $ weak inversion
-XMvcm_sink_a vcm vbn vcm_mid vss sg13_lv_nmos w=1u l=8u $ two stacked vbn copies, 125 nA
-XMvcm_sink_b vcm_mid vbn vss vss sg13_lv_nmos w=1u l=8u
+
+* Run the vcm follower at 625 nA, about 54 kOhm, so that the charge Cf_p and Ctd return when a
+* channel settles moves vcm under 1 mV. Five times the width keeps its density and so vcm's level.
+XMvcm_follower vdd vcm_gate vcm vss sg13_lv_nmos w=200u l=4u ng=25 $ weak inversion, 25 nA/sq as before
+XMvcm_sink_a vcm vbn vcm_mid vss sg13_lv_nmos w=5u l=8u ng=5 $ ten vbn copies stacked in two, 625 nA
+XMvcm_sink_b vcm_mid vbn vss vss sg13_lv_nmos w=5u l=8u ng=5
 XCvcm_a vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF, absorbs the test-plate and input-short charge
 XCvcm_b vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF
+
+* Make vpre, the precharge reference, with a copy of the vcm generator of its own gate, so that the
+* charge of a settling channel's input nodes lands here and never on vcm. It matches vcm within the
+* two chains' mismatch, a few mV.
+XMvpre_source_a vpre_gate_top vbp vdd vdd sg13_lv_pmos w=2u l=8u $ two stacked vbp copies, 125 nA
+XMvpre_source_b vpre_gate vbp vpre_gate_top vdd sg13_lv_pmos w=2u l=8u
+XMvpre_diode_1 vpre_gate vpre_gate vpre_diode_1 vss sg13_lv_nmos w=1u l=10u $ as the vcm diodes
+XMvpre_diode_2 vpre_diode_1 vpre_gate vpre_diode_2 vss sg13_lv_nmos w=1u l=10u
+XMvpre_diode_3 vpre_diode_2 vpre_gate vpre_diode_3 vss sg13_lv_nmos w=1u l=10u
+XMvpre_diode_4 vpre_diode_3 vpre_gate vss vss sg13_lv_nmos w=1u l=10u
+
+* Run the vpre follower as the vcm one. At power-up an array precharges eight input nodes, about
+* 90 pF, and at 125 nA vpre was still 5 mV low when the 100 us settle ended at fast.
+XMvpre_follower vdd vpre_gate vpre vss sg13_lv_nmos w=200u l=4u ng=25 $ vcm's follower, 625 nA
+XMvpre_sink_a vpre vbn vpre_mid vss sg13_lv_nmos w=5u l=8u ng=5 $ ten vbn copies stacked in two, 625 nA
+XMvpre_sink_b vpre_mid vbn vss vss sg13_lv_nmos w=5u l=8u ng=5
+XCvpre_a vpre vss cap_cmim w=57.7u l=57.7u $ 5 pF, takes a settling channel's input-node charge
+XCvpre_b vpre vss cap_cmim w=57.7u l=57.7u $ 5 pF
 
 * add wire loads
 XCw_iref iref vss cparasitic c=10f
 XCw_vbp vbp vss cparasitic c=20f
-XCw_vbn vbn vss cparasitic c=20f
-XCw_vbpc vbpc vss cparasitic c=10f
-XCw_vbnc vbnc vss cparasitic c=10f
-XCw_vps vps vss cparasitic c=10f
+XCw_vbn vbn vss cparasitic c=10f
 XCw_vcm_gate vcm_gate vss cparasitic c=5f
+XCw_vpre_gate vpre_gate vss cparasitic c=5f
 .ends jerlo_bias

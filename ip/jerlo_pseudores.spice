@@ -1,5 +1,5 @@
 * Jerlo pseudo-resistor
-.subckt jerlo_pseudores a b vps vcm pre vdd vss
+.subckt jerlo_pseudores a b vps vpre pre vdd vss
 
 * build the series pair, three devices a side, wells on the midpoint
 XMa1 a gate side_a1 mid sg13_hv_pmos w=0.3u l=10u $ narrow and long: femtoampere channel, small junctions on a and b
@@ -9,9 +9,9 @@ XMb1 quiet gate side_b1 mid sg13_hv_pmos w=0.3u l=10u
 XMb2 side_b1 gate side_b2 mid sg13_hv_pmos w=0.3u l=10u
 XMb3 side_b2 gate mid mid sg13_hv_pmos w=0.3u l=10u
 
-* Reset the midpoint to vcm during the precharge. The wells hold charge that would otherwise
+* Reset the midpoint to vpre during the precharge. The wells hold charge that would otherwise
 * drain into the input node for seconds after an overload.
-XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakage stays far below the chain's femtoamperes
+XMreset mid pre vpre vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakage stays far below the chain's femtoamperes
 
 * Join b to the chain through a link that passes only picoamperes either way, its off current and
 * XMlink_p's gate leakage. The ADC's sampling capacitor kicks OUT by up to about 0.6 V for about
@@ -20,7 +20,7 @@ XMreset mid pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ thick oxide: its off leakag
 XMlink_n quiet quiet link vss sg13_lv_nmos w=0.3u l=10u $ long against DIBL: rising b passes 14 pA at tt, 1.5 pA at slow, 0.27 nA at fast
 XMlink_p link quiet b vdd sg13_lv_pmos w=4u l=0.13u $ falling b passes 1.4 pA at tt, 0.09 pA at slow, 65 pA at fast
 XCquiet quiet vss jerlo_mim w=25.8u l=25.8u $ 1.0 pF: a 20 us kick moves it 5 mV at fast
-XMquiet_reset quiet pre vcm vss sg13_hv_nmos w=0.3u l=0.5u $ start the link from vcm after every precharge
+XMquiet_reset quiet pre vpre vss sg13_hv_nmos w=0.3u l=0.5u $ start the link from vpre after every precharge
 
 * follow the midpoint and shift down to the gate
 XMfollow vss mid follow follow sg13_hv_pmos w=0.3u l=1u $ 100 times the density of XMshift, so the pair runs 100 times below the replica

@@ -1,5 +1,5 @@
 * Jerlo settle control
-.subckt jerlo_settle_ctl vdd vss settle short vps vbp pre pre_n hold hold_n
+.subckt jerlo_settle_ctl vdd vss settle short vps vbn pre pre_n hold hold_n
 
 * buffer the inputs
 XPsettle settle_n settle vdd vdd sg13_lv_pmos w=0.5u l=2u $ thick-oxide NMOS throughout: a thin-oxide one leaks 2 to 7 nA at fast
@@ -71,6 +71,30 @@ XNpre_n pre_n pre_x vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPpre pre pre_n vdd vdd sg13_lv_pmos w=1u l=0.5u
 XNpre pre pre_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 
+* Make the timer's and the detector's PMOS bias here from the core's vbn, a diode of ten
+* stacked vbp-diode units at 25 nA. On the shared vbp line the detector's swing and the start
+* source's switching moved the other channels of an array by up to 10 mV.
+XNlocal_1 vbp_local vbn local_n1 vss sg13_lv_nmos w=1u l=8u $ ten stacked vbn copies, 25 nA
+XNlocal_2 local_n1 vbn local_n2 vss sg13_lv_nmos w=1u l=8u
+XNlocal_3 local_n2 vbn local_n3 vss sg13_lv_nmos w=1u l=8u
+XNlocal_4 local_n3 vbn local_n4 vss sg13_lv_nmos w=1u l=8u
+XNlocal_5 local_n4 vbn local_n5 vss sg13_lv_nmos w=1u l=8u
+XNlocal_6 local_n5 vbn local_n6 vss sg13_lv_nmos w=1u l=8u
+XNlocal_7 local_n6 vbn local_n7 vss sg13_lv_nmos w=1u l=8u
+XNlocal_8 local_n7 vbn local_n8 vss sg13_lv_nmos w=1u l=8u
+XNlocal_9 local_n8 vbn local_n9 vss sg13_lv_nmos w=1u l=8u
+XNlocal_10 local_n9 vbn vss vss sg13_lv_nmos w=1u l=8u
+XPlocal_1 local_p1 vbp_local vdd vdd sg13_lv_pmos w=2u l=8u $ ten stacked 2u/8u: the vbp diode's density
+XPlocal_2 local_p2 vbp_local local_p1 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_3 local_p3 vbp_local local_p2 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_4 local_p4 vbp_local local_p3 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_5 local_p5 vbp_local local_p4 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_6 local_p6 vbp_local local_p5 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_7 local_p7 vbp_local local_p6 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_8 local_p8 vbp_local local_p7 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_9 local_p9 vbp_local local_p8 vdd sg13_lv_pmos w=2u l=8u
+XPlocal_10 vbp_local vbp_local local_p9 vdd sg13_lv_pmos w=2u l=8u
+
 * Time the hold after pre falls. While pre is high the timer is held at the gate voltage of
 * XMstart carrying 250 nA. After pre falls it is discharged at about 2 nA, and the detector
 * XNdetect, loaded by about 10 nA, lets timer_1 rise once the timer is below the gate voltage at
@@ -79,7 +103,7 @@ XNpre pre pre_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 * follows neither VDD nor the process corner. It rises with absolute temperature, as R_hold does,
 * and with the MIM corner, as Cf does, so the hold tracks R_hold Cf: 4.3 to 5.8 times it over
 * the crossings (make crossings).
-XMstart_src start_src vbp vdd vdd sg13_lv_pmos w=2u l=8u $ copy of the vbp diode: 250 nA while pre is high, charges the timer in about 20 us
+XMstart_src start_src vbp_local vdd vdd sg13_lv_pmos w=2u l=8u $ ten times the local diode: 250 nA while pre is high, charges the timer in about 20 us
 XMstart_en start pre_n start_src vdd sg13_lv_pmos w=1u l=0.5u
 XMstart start start vss vss sg13_hv_nmos w=8u l=1u ng=2 $ 31 nA/sq, about 100 times the detector's density
 XMstart_tie start pre_n vss vss sg13_hv_nmos w=0.3u l=0.5u $ defines the start node while pre is low
@@ -92,11 +116,11 @@ XMhold_sink_d timer_mid_c vps vss vss sg13_lv_nmos w=1u l=16u
 XCtimer_a timer vss jerlo_mim w=53u l=53u $ 4.2 pF
 XCtimer_b timer vss jerlo_mim w=53u l=53u $ 4.2 pF: the hold is 0.55 to 0.86 ms over the corners and crossings
 
-* Detect the end of the ramp. The load is two long vbp copies: 0.15 um wide copies spread 7 to
+* Detect the end of the ramp. The load is two long vbp_local copies: 0.15 um wide copies spread 7 to
 * 14 nA between ss and ff, and their log moved the trip point by 20 mV.
 XNdetect timer_1 timer vss vss sg13_hv_nmos w=32u l=1u ng=4 $ trips at 0.33 nA/sq
-XPdetect_a detect_mid vbp vdd vdd sg13_lv_pmos w=1u l=50u $ about 10.6 nA, within 3 % over the corners
-XPdetect_b timer_1 vbp detect_mid vdd sg13_lv_pmos w=1u l=50u
+XPdetect_a detect_mid vbp_local vdd vdd sg13_lv_pmos w=1u l=50u $ about 10.6 nA, within 3 % over the corners
+XPdetect_b timer_1 vbp_local detect_mid vdd sg13_lv_pmos w=1u l=50u
 XCtimer_1 timer_1 vss jerlo_mim w=3.6u l=3.6u $ 20 fF
 * Latch the detector once its output passes the next inverter, but not while pre is high, so
 * that XNdetect resets it against its load alone.
@@ -126,6 +150,7 @@ XCw_short_buf short_buf vss cparasitic c=3f
 XCw_rise rise vss cparasitic c=5f
 XCw_fall fall vss cparasitic c=5f
 XCw_timer timer vss cparasitic c=5f
+XCw_vbp_local vbp_local vss cparasitic c=5f
 XCw_pre_x pre_x vss cparasitic c=2f
 XCw_pre pre vss cparasitic c=5f
 XCw_pre_n pre_n vss cparasitic c=5f

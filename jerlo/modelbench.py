@@ -15,7 +15,7 @@ from jerlo import measure, model, netlist
 from jerlo.measure import MeasureError
 
 CHANNEL = Path("ip/jerlo_channel.spice")
-TOP = "jerlo_channel_open"
+TOP = "jerlo_channel_core"
 INPUT_NODE = "ninn"
 DECKS = {  # folder: (deck, run as a block)
     "mim": ("benches/model_mim.sp", True),
@@ -234,7 +234,7 @@ def noise_error_pct(model_rms, channel_rms):
 
 
 def _cells_view(path):
-    extracted = re.findall(r"(?m)^\*\s*(\w+), extracted by Magic\s*$", Path(path).read_text())
+    extracted = re.findall(r"(?m)^\*\s*(\w+), extracted by (?:Magic|the project)\s*$", Path(path).read_text())
     return f"extracted {', '.join(extracted)}, other blocks schematic" if extracted else "every block schematic"
 
 

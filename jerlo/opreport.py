@@ -69,7 +69,7 @@ def reported_devices(flat):
 def write_deck(path):
     """Write the op-report deck, which prints each reported device's quantities."""
     design = netlist.read(sorted((ROOT / "ip").glob("*.spice")))
-    flat = netlist.flatten(design, "jerlo_channel_open", PREFIX)
+    flat = netlist.flatten(design, "jerlo_channel_core", PREFIX)
     fixture = (ROOT / "benches" / "op.sp").read_text()
     body = fixture[fixture.index("\n") + 1:fixture.index(".control")]
     lines = ["Jerlo operating-point report",
@@ -77,7 +77,8 @@ def write_deck(path):
              body.rstrip(), "",
              "* hold path alone and enabled, both ends at its own distributor's VCM, for R_hold",
              "Iref_hold vdd iref_hold 250n",
-             "Xbias_hold vdd 0 iref_hold vbp_hold vbpc_hold vbn_hold vbnc_hold vps_hold vcm_hold jerlo_bias",
+             "Xbias_hold vdd 0 iref_hold vbp_hold vbpc_hold vbn_hold vbnc_hold vps_hold vcm_hold vpre_hold jerlo_bias1",
+             ".include benches/bias_one_core.spice",
              "Vhold_b hold_b vcm_hold dc 0 ac 1",
              "Vhold_on hold_on 0 {vdd}",
              "Vhold_off hold_off 0 0",
@@ -133,7 +134,7 @@ def node_load(flat, devices, node):
 
 def report(devices, nodes, vdd):
     design = netlist.read(sorted((ROOT / "ip").glob("*.spice")))
-    flat = netlist.flatten(design, "jerlo_channel_open", PREFIX)
+    flat = netlist.flatten(design, "jerlo_channel_core", PREFIX)
     miller = next(params for path, model, _, params in flat if path == PREFIX + MILLER)
     for role in (INPUT, INPUT_INVERTING, TAIL, STAGE2, OUTPUT_NMOS, FEEDFORWARD):
         if role not in devices:

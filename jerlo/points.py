@@ -25,7 +25,7 @@ REFERENCE_DESIGN = 10e-9
 
 NODES = {"vdd": "vdd", "vcm": "vcm", "out": "out", "ninp": "xdut.xcore.ninp",
          "ninn": "xdut.xcore.ninn", "tail": "xdut.xcore.xota.tail"}
-CURRENTS = {"vbp": "xdut.xcore.xbias.xmvbp", "reference_p": "xdut.xcore.xrps_p.xnref",
+CURRENTS = {"vbp": "xdut.xbias.xmvbp", "reference_p": "xdut.xcore.xrps_p.xnref",
             "reference_n": "xdut.xcore.xrps_n.xnref"}
 
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.I)

@@ -489,13 +489,227 @@ def seq_cosim(folder, args):
             "inj_delay_ms": (inj_rise - pulse_fall) * 1e3}
 
 
-BENCHES = {"op": op, "ac": ac, "noise": noise, "sampled_noise": sampled_noise, "input_range": input_range,
+ARRAY_CHANNELS = 4
+GAIN_TARGET_DB = 40.0
+CROSSTALK_HZ = (10.0, 50.0)
+
+
+def array_ac(folder, args):
+    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    gains, crosstalk = [], []
+    for driven in range(ARRAY_CHANNELS):
+        table = _ac_table(folder, f"array_ac_{driven}.dat", outs)
+        freq = table["frequency"]
+        responses = [_complex(table, out) for out in outs]
+        gains.append(measure.gain_db(freq, responses[driven], GAIN_REFERENCE_HZ))
+
+        # the quiet channels against the driven one, at each frequency
+        for hz in CROSSTALK_HZ:
+            own = measure.gain_db(freq, responses[driven], hz)
+            crosstalk += [measure.gain_db(freq, responses[other], hz) - own
+                          for other in range(ARRAY_CHANNELS) if other != driven]
+    if not all(math.isfinite(value) for value in gains + crosstalk):
+        raise MeasureError("a channel's response is zero or not a number")
+    worst = max(gains, key=lambda gain: abs(gain - GAIN_TARGET_DB))
+    return {"gain_worst_db": worst, "gain_spread_db": max(gains) - min(gains), "crosstalk_db": max(crosstalk),
+            **{f"gain{channel}_db": gain for channel, gain in enumerate(gains)}}
+
+
+ARRAY_RAIL_SWING = 0.2
+ARRAY_RAIL_HEADROOM = 0.15
+ARRAY_AFTER_HOLD = 200e-6
+# Read each slot 2 us before it ends: its gate starts to open 0.5 us before the slot ends, and
+# until then OUT and the ADC's capacitor are one node, so this is the level that the ADC samples.
+MUX_READ_EARLY = 2e-6
+
+
+def _signed_worst(values):
+    values = np.asarray(values, dtype=float).ravel()
+    return float(values[np.argmax(np.abs(values))])
+
+
+def array_settle(folder, args):
+    hold = "v(xdut.xcore0.hold)"
+    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    table = measure.read_table(folder / "array_settle.dat", ["time", "v(vcm)", hold, *outs])
+    time, vcm = table["time"], table["v(vcm)"]
+    if not time[0] < args.step_at < args.release < time[-1]:
+        raise MeasureError(f"the step at {args.step_at:g} s and the release at {args.release:g} s do not lie in order"
+                           f" inside the record {time[0]:g} to {time[-1]:g} s")
+
+    # check that the step railed OUT0 before settle0
+    railing = (time > args.step_at) & (time < args.release)
+    swing = float(np.max(np.abs(table["v(out0)"] - vcm)[railing])) if railing.any() else 0.0
+    if swing < ARRAY_RAIL_SWING:
+        raise MeasureError(f"OUT0 moved at most {swing * 1e3:.3g} mV from VCM after the step, so channel 0 never railed")
+
+    # find where channel 0's hold lets go
+    high = measure.value_before(time, table[hold], args.release)
+    if high < 0.5:
+        raise MeasureError(f"channel 0's hold is at {high:.3g} V when settle0 falls, so it was never asserted")
+    hold_end = measure.crossing(time, table[hold], high / 2, rising=False, start=args.release)
+    judged_to = hold_end + ARRAY_AFTER_HOLD
+    if time[-1] < judged_to:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, less than {ARRAY_AFTER_HOLD * 1e6:g} us after the hold at"
+                           f" {hold_end:g} s")
+
+    # compare each quiet OUT with its level just before the step
+    judged = (time >= args.step_at) & (time <= judged_to)
+    changes = {}
+    for channel in range(1, ARRAY_CHANNELS):
+        offset = table[f"v(out{channel})"] - vcm
+        changes[channel] = _signed_worst(offset[judged] - measure.value_before(time, offset, args.step_at))
+    return {"isolation_mv": max(abs(change) for change in changes.values()) * 1e3,
+            **{f"change{channel}_mv": change * 1e3 for channel, change in changes.items()},
+            "out0_swing_mv": swing * 1e3, "hold_us": (hold_end - args.release) * 1e6}
+
+
+def array_mux(folder, args):
+    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    table = measure.read_table(folder / "array_mux.dat", ["time", "v(vcm)", "v(vdd)", "v(sample)", *outs])
+    time = table["time"]
+    if args.rounds < 2:
+        raise MeasureError(f"{args.rounds} rounds show no trend; give at least two")
+    last = args.kick_at + ARRAY_CHANNELS * args.rounds * args.slot - MUX_READ_EARLY
+    if time[-1] < last:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the last slot's reading at {last:g} s")
+    offsets = [table[out] - table["v(vcm)"] for out in outs]
+    before = args.kick_at - MUX_READ_EARLY
+
+    # check that OUT0 sits at its upper rail before the first slot
+    headroom = measure.value_before(time, table["v(vdd)"] - table["v(out0)"], before)
+    if headroom > ARRAY_RAIL_HEADROOM:
+        raise MeasureError(f"OUT0 sits {headroom * 1e3:.3g} mV below VDD before the first slot, so channel 0 is not"
+                           " overloaded")
+
+    # check that the capacitor carried OUT0's level on to out1
+    arrival = measure.value_before(time, table["v(sample)"] - table["v(out1)"], args.kick_at + args.slot)
+    if arrival < measure.value_before(time, offsets[0], before) / 2:
+        raise MeasureError(f"the capacitor reached out1 only {arrival * 1e3:.3g} mV above it, so it never sampled OUT0")
+
+    # read every idle channel at the end of each of its slots, against its level before the first
+    idle = range(1, ARRAY_CHANNELS)
+    references = [measure.value_before(time, offsets[channel], before) for channel in idle]
+    deviations = np.array([[measure.value_before(time, offsets[channel],
+                                                 args.kick_at + (ARRAY_CHANNELS * turn + channel + 1) * args.slot
+                                                 - MUX_READ_EARLY) - reference
+                            for channel, reference in zip(idle, references)] for turn in range(args.rounds)])
+    return {"deviation_mv": _signed_worst(deviations) * 1e3,
+            "first_round_mv": _signed_worst(deviations[0]) * 1e3, "last_round_mv": _signed_worst(deviations[-1]) * 1e3,
+            "last_step_uv": _signed_worst(deviations[-1] - deviations[-2]) * 1e6,
+            **{f"rest{channel}_mv": reference * 1e3 for channel, reference in zip(idle, references)},
+            "out0_headroom_mv": headroom * 1e3, "arrival_mv": arrival * 1e3}
+
+
+def _array_outs():
+    return [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+
+
+def _worst(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
+
+
+def array_op(folder, args):
+    diodes = [f"vbn{channel}" for channel in range(ARRAY_CHANNELS)]
+    table = measure.read_table(folder / "array_op.dat", ["time", "i(vdd)", "v(vcm)", *_array_outs(), *diodes])
+    time = table["time"]
+    window = (time[-1] / 2, time[-1])
+    idd = -measure.average(time, table["i(vdd)"], *window)
+    if idd <= 0:
+        raise MeasureError(f"the supply delivers {idd:.3g} A, so the bench is wired wrong")
+
+    # check that every core draws its own vbn current
+    vcm = measure.average(time, table["v(vcm)"], *window)
+    figures = {"idd_ua": idd * 1e6, "vcm_v": vcm}
+    for channel, diode in enumerate(diodes):
+        current = measure.average(time, table[diode], *window)
+        if current <= 0:
+            raise MeasureError(f"core {channel}'s vbn diode carries {current:.3g} A, so the core is not biased")
+        figures[f"vbn{channel}_na"] = current * 1e9
+    offsets = [measure.average(time, table[out], *window) - vcm for out in _array_outs()]
+    figures["out_offset_worst_mv"] = _worst(offsets) * 1e3
+    return figures
+
+
+ARRAY_BIAS_LINES = ("vbn", "vps")
+START_LEVEL_V = 0.05
+
+
+def array_startup(folder, args):
+    channels = range(ARRAY_CHANNELS)
+    biases = ["vbp"] + [f"{line}{channel}" for channel in channels for line in ARRAY_BIAS_LINES]
+    waves = {f"out{channel}": f"v(out{channel})" for channel in channels}
+    waves.update({"vcm": "v(vcm)", "idd": "i(vdd)", **{bias: bias for bias in biases}})
+    table = measure.read_table(folder / "array_startup.dat",
+                               ["time", "v(vdd)", *waves.values(), *[f"{name}_final" for name in waves]])
+    time = table["time"]
+
+    # check that the run starts from 0 V
+    for vector in ["v(vdd)", "v(vcm)", *_array_outs()]:
+        if abs(table[vector][0]) > START_LEVEL_V:
+            raise MeasureError(f"{vector} starts at {table[vector][0]:.3g} V, so the run did not start from 0 V")
+
+    # time each waveform into its band around the final operating point
+    times = {}
+    for name, vector in waves.items():
+        final = float(table[f"{name}_final"][0])
+        if name.startswith("out"):
+            tolerance = 10e-3
+        elif final == 0:
+            raise MeasureError(f"the final value of {name} is zero, so the circuit is not biased")
+        else:
+            tolerance = 0.02 * abs(final)
+        try:
+            times[name] = measure.settle_time(time, table[vector], final, tolerance)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+    figures = {"settle_us": max(times.values()) * 1e6, "out_us": max(times[f"out{c}"] for c in channels) * 1e6,
+               "vcm_us": times["vcm"] * 1e6, "idd_us": times["idd"] * 1e6, "vbp_us": times["vbp"] * 1e6}
+    for channel in channels:
+        figures[f"out{channel}_us"] = times[f"out{channel}"] * 1e6
+        figures[f"bias{channel}_us"] = max(times[f"{line}{channel}"] for line in ARRAY_BIAS_LINES) * 1e6
+    return figures
+
+
+def array_tstep(folder, args):
+    settles = [f"v(settle{channel})" for channel in range(ARRAY_CHANNELS)]
+    table = measure.read_table(folder / "array_tstep.dat",
+                               ["time", *_array_outs(), "v(vcm)", "v(vtest)", "v(vdd)", "v(inj)", *settles])
+    time = table["time"]
+
+    # find the sequencer's first inj edge at half the supply
+    half = _half_supply(table)
+    edge = measure.crossing(time, table["v(inj)"], half, rising=True)
+
+    # judge each channel's OUT against VCM, after its own settle was released
+    errors, offsets, releases = [], [], []
+    figures = {}
+    for channel, settle in enumerate(settles):
+        falls = [at for at in measure.crossings(time, table[settle], half, rising=False) if at < edge]
+        if not falls:
+            raise MeasureError(f"settle{channel} never fell before the first inj edge at {edge * 1e3:.4g} ms")
+        single = {"time": time, "v(out)": table[f"v(out{channel})"], "v(vcm)": table["v(vcm)"],
+                  "v(vtest)": table["v(vtest)"]}
+        step = _step_figures(single, edge, args.delay, args.ratio)
+        errors.append(step["err_pct"])
+        offsets.append(step["out_offset_mv"])
+        releases.append(edge - falls[-1])
+        figures[f"err{channel}_pct"] = step["err_pct"]
+    figures.update({"err_pct": _worst(errors), "out_offset_mv": max(offsets),
+                    "tester_step_mv": step["tester_step_mv"], "inj_edge_ms": edge * 1e3,
+                    "release_to_edge_ms": min(releases) * 1e3})
+    return figures
+
+
+BENCHES = {"op": op, "ac": ac, "array_ac": array_ac, "array_op": array_op, "array_startup": array_startup, "array_tstep": array_tstep, "noise": noise, "sampled_noise": sampled_noise, "input_range": input_range,
            "loop": loop, "cmrr": cmrr, "psrr": psrr, "tstep": tstep, "tstep_logic": tstep_logic, "tran": tran, "pulse": pulse, "startup": startup,
            "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "offset": offset, "mux_kick": mux_kick, "distortion": distortion, "peak": peak,
            "settle_ctl": settle_ctl,
            "follower": follower, "follower_off": follower_off, "seq_cells": seq_cells,
-           "seq_cosim": seq_cosim}
+           "seq_cosim": seq_cosim, "array_settle": array_settle, "array_mux": array_mux}
 
 
 def main(argv=None):
@@ -521,6 +735,8 @@ def main(argv=None):
     parser.add_argument("--enable-at", type=float, default=10e-6, help="follower: time of the en edge, s")
     parser.add_argument("--load-at", type=float, default=150e-6, help="follower: time the OTA load starts sourcing, s")
     parser.add_argument("--sink-at", type=float, default=250e-6, help="follower: time the OTA load turns to sinking, s")
+    parser.add_argument("--slot", type=float, default=125e-6, help="array_mux: time each OUT holds the ADC's capacitor, s")
+    parser.add_argument("--rounds", type=int, default=8, help="array_mux: rounds of the four slots")
     args = parser.parse_args(argv)
     folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if folder is None:

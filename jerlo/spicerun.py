@@ -9,6 +9,15 @@ import sys
 from pathlib import Path
 
 CHANNEL = "ip/jerlo_channel.spice"
+TOPS = ("ip/jerlo_array4.spice",)
+ARRAY_START = "benches/array_start.sp"
+ARRAY_CHANNELS = 4
+
+# The array's cores and taps are the channel's core and tap, numbered, and so are its per-channel
+# nodes; the shared distributor keeps its names.
+CHANNEL_COPIES = [re.compile(pattern, re.I) for pattern in (
+    r"^xdut\.(xcore)\.", r"^xdut\.(xtap)\.", r"^xdut\.(vbp)$", r"^(out|inp|inn|settle|inp_src|inn_src|settle_src)$")]
+EXTRACTED = re.compile(r"(?m)^\*\s*(\w+), extracted by (?:Magic|the project)\s*$")
 CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
 FAILURES = re.compile(r"Transient op|Timestep too small|^\s*Error\b|simulation\(s\) aborted|interrupted", re.I | re.M)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -40,11 +49,14 @@ OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 # minutes there, so that limit comes last.
 RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + tuple(
     ("method=trap", factor) for factor in (0.1, 0.14, 0.5, 0.2, 0.35, 0.06))
-# A deck that measures neither ringing nor a supply current may try the trapezoidal method
-# right after its first stop (--trap-early): in the short_drop deck at fast every gear try stopped
-# at the same edge, and twelve of them cost about twelve minutes.
-TRAP_EARLY = RETRIES[:1] + tuple(retry for retry in RETRIES if retry[0]) + tuple(
-    retry for retry in RETRIES[1:] if not retry[0])
+# A deck that measures neither ringing nor a supply current may take the trapezoidal method early
+# (--trap-early). In the short_drop deck at slow only gear at 0.2 of the step passed, at typical
+# the trapezoidal method passed at 0.1, and at fast, where every gear try stopped, it passed only
+# at 0.06. Those three come right after the first stop, and the other tries keep their order.
+FIRST_PASSES = ((None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
+TRAP_EARLY = RETRIES[:1] + FIRST_PASSES + tuple(
+    retry for retry in RETRIES[1:] if retry[0] and retry not in FIRST_PASSES) + tuple(
+    retry for retry in RETRIES[1:] if not retry[0] and retry not in FIRST_PASSES)
 STOP_TIME = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
@@ -63,6 +75,10 @@ def compose(deck, header, netlist, root):
         raise RunError(f"the deck does not include {CHANNEL}")
     files = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(root) / CHANNEL}"']
     body = include.sub(lambda match: "\n".join(files), body, count=1)
+
+    # point the levels above the channel at the project
+    for top in TOPS:
+        body = re.sub(rf"(?im)^\.include\s+{re.escape(top)}\s*$", lambda match: f'.include "{Path(root) / top}"', body)
     return lines[0] + "\n" + body + ("\n" if not body.endswith("\n") else "")
 
 
@@ -171,8 +187,8 @@ def solve_op(folder, deck, start="", name="op"):
     for tolerance in OP_TOLERANCES:
         for shunt in SHUNTS:
             try:
-                shunted = newton(folder, ahead_of_control(deck, start + f".option gshunt={shunt}\n"),
-                                 tolerance, f"{name}_shunted")
+                shunted = shunted_newton(folder, ahead_of_control(deck, start + f".option gshunt={shunt}\n"),
+                                         tolerance, f"{name}_shunted")
                 point = newton(folder, ahead_of_control(deck, initial_state(shunted, deck, ".nodeset")),
                                tolerance, name)
             except RunError as error:
@@ -184,6 +200,18 @@ def solve_op(folder, deck, start="", name="op"):
                   file=sys.stderr)
             return point, tolerance
     raise RunError(f"{name}: " + "; ".join(failures))
+
+
+def shunted_newton(folder, deck, tolerance, name):
+    """The shunted point, by source stepping alone first and then by ngspice's whole sequence.
+
+    From 0 V Newton and both gmin-stepping methods fail on these decks before source stepping
+    finds the point, which in the array costs about three times the source stepping itself.
+    """
+    try:
+        return newton(folder, with_option(deck, "gminsteps=0"), tolerance, name)
+    except RunError:
+        return newton(folder, deck, tolerance, name)
 
 
 def newton(folder, deck, tolerance, name):
@@ -215,7 +243,7 @@ def nominal(deck, header):
 def schematic(deck, netlist, root):
     """The deck with each cell that signoff extracted put back as its schematic, or None."""
     text = Path(netlist).read_text()
-    cells = re.findall(r"(?m)^\*\s*(\w+), extracted by Magic\s*$", text)
+    cells = re.findall(EXTRACTED, text)
     if not cells:
         return None
     for cell in cells:
@@ -227,21 +255,49 @@ def schematic(deck, netlist, root):
         if not body or not pattern.search(text):
             raise RunError(f"no subcircuit {cell} in {source} or in {netlist}")
         text = pattern.sub(lambda match: body.group(0), text, count=1)
-        text = text.replace(f"* {cell}, extracted by Magic", f"* {cell}, schematic in place of its extraction")
+        text = re.sub(rf"(?m)^\*\s*{cell}, extracted by (Magic|the project)\s*$",
+                      f"* {cell}, schematic in place of its extraction", text)
     path = Path(netlist).with_name("cells_schematic.spice")
     path.write_text("* the sign-off cells with every extracted cell as its schematic\n" + text)
     return deck.replace(f'.include "{netlist}"', f'.include "{path}"')
 
 
+def tiled(point, channels=ARRAY_CHANNELS):
+    """A channel's operating point (.ic lines) repeated on each core of the array, with the array's node names."""
+    lines = []
+    for line in point.splitlines():
+        match = IC_LINE.match(line.strip())
+        if not match:
+            continue
+        node, value = match.groups()
+        for copy in CHANNEL_COPIES:
+            if copy.match(node):
+                names = [copy.sub(lambda found: found.group(0).replace(found.group(1), f"{found.group(1)}{channel}"), node)
+                         for channel in range(channels)]
+                break
+        else:
+            names = [node]
+        lines += [f".ic v({name}) = {value}" for name in names]
+    if not lines:
+        raise RunError("the channel's operating point holds no node to tile")
+    return "\n".join(lines) + "\n"
+
+
 def operating_point(folder, deck, header, netlist, root):
     """The operating point by Newton, started from the schematic's point and, for a mismatch sample,
-    from its corner's nominal point."""
+    from its corner's nominal point. An array starts from a channel's point on every core."""
     start = ""
     plain = nominal(deck, header)
     first = plain if plain is not None else deck
+    if re.search(rf"(?im)^\.include\s+\"[^\"]*{re.escape(TOPS[0])}\"\s*$", deck):
+        channel = compose((Path(root) / ARRAY_START).read_text(), header, netlist, root)
+        channel = nominal(channel, header) or channel
+        channel = schematic(channel, netlist, root) or channel
+        point, _ = solve_op(folder, channel, name="channel")
+        start = initial_state(tiled(point), deck, ".nodeset")
     drawn = schematic(first, netlist, root)
     if drawn is not None:
-        point, _ = solve_op(folder, drawn, name="schematic")
+        point, _ = solve_op(folder, drawn, start, name="schematic")
         start = initial_state(point, deck, ".nodeset")
     if plain is not None:
         point, _ = solve_op(folder, plain, start, name="nominal")

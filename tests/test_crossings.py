@@ -66,7 +66,7 @@ def channel_cells(channel):
     """Every block that the channel instantiates."""
     names = {word for line in channel.splitlines() if line.startswith("X") for word in line.split()[1:]
              if word.startswith("jerlo_")}
-    return sorted(names - {"jerlo_channel_open"})
+    return sorted(names - {"jerlo_channel_open", "jerlo_channel_core"})
 
 
 def test_figures_known():

@@ -23,7 +23,7 @@ def design():
 
 
 def test_every_block_is_there(design):
-    for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_ota", "jerlo_bias", "jerlo_pseudores",
+    for name in ["jerlo_channel", "jerlo_channel_open", "jerlo_channel_core", "jerlo_ota", "jerlo_bias", "jerlo_bias_tap", "jerlo_bias_diodes", "jerlo_pseudores",
                  "jerlo_settle", "jerlo_settle_ctl", "jerlo_follower", "jerlo_hold", "jerlo_inject", "jerlo_mim",
                  "jerlo_seq"]:
         assert name in design
@@ -38,7 +38,7 @@ def test_only_kit_devices_and_own_cells(design):
 
 
 def test_input_nodes_see_thick_oxide_only(design):
-    assert netlist.thin_oxide_faults(design, "jerlo_channel_open", {"ninp", "ninn"}) == []
+    assert netlist.thin_oxide_faults(design, "jerlo_channel_core", {"ninp", "ninn"}) == []
 
 
 def test_oversized_mim_is_found():
@@ -50,7 +50,7 @@ def test_oversized_mim_is_found():
 
 
 def test_input_nodes_carry_eight_mim_cells(design):
-    flat = netlist.flatten(design, "jerlo_channel_open")
+    flat = netlist.flatten(design, "jerlo_channel_core")
     on_inputs = [(path, model) for path, model, nodes, _ in flat
                  if model in netlist.MIM_MODELS and {"ninp", "ninn"} & set(nodes)]
     print(f"{len(on_inputs)} capacitors on ninp and ninn")
@@ -103,7 +103,7 @@ def test_mim_values_at_typical():
 
 
 def test_gain_capacitor_ratio_is_100(design):
-    flat = netlist.flatten(design, "jerlo_channel_open")
+    flat = netlist.flatten(design, "jerlo_channel_core")
     cin = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CELL and set(n) == {"ninn", "inn"})
     cf = sum(netlist.mim_capacitance(p, m) for _, m, n, p in flat if m == netlist.MIM_CELL and set(n) == {"ninn", "out"})
     assert cin / cf == pytest.approx(100, rel=1e-3)

@@ -48,6 +48,363 @@ def test_ac_figures(tmp_path):
     assert figures["f_high_hz"] == pytest.approx(18e3, rel=0.01)
 
 
+def array_ac_files(path, gains_db, leak_db):
+    # each driven channel at its gain, the others a fixed level below at 10 Hz and 6 dB higher at 50 Hz
+    freq = np.array([10.0, 20.0, 30.0, 40.0, 50.0])
+    for driven, gain in enumerate(gains_db):
+        columns = {"frequency": freq}
+        for channel in range(4):
+            level = gain if channel == driven else gain + leak_db[channel] + 6 * np.log2(freq / 10) / np.log2(5)
+            magnitude = 10 ** (np.full_like(freq, level) / 20) if np.ndim(level) == 0 else 10 ** (level / 20)
+            response = magnitude * np.exp(-1j * freq / 1e4)
+            columns[f"real(v(out{channel}))"] = response.real
+            columns[f"imag(v(out{channel}))"] = response.imag
+        write_table(path / f"array_ac_{driven}.dat", columns)
+
+
+def test_array_ac_figures(tmp_path):
+    array_ac_files(tmp_path, [40.0, 40.2, 39.9, 39.7], [-160, -150, -100, -170])
+    figures = post.array_ac(tmp_path, arguments())
+    print(figures)
+    assert figures["gain0_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["gain_worst_db"] == pytest.approx(39.7, abs=1e-6)
+    assert figures["gain_spread_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["crosstalk_db"] == pytest.approx(-94.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gains, worst", [([40.3, 40.0, 40.0, 39.8], 40.3), ([39.8, 40.0, 40.0, 40.3], 40.3),
+                                          ([40.1, 39.6, 40.0, 40.0], 39.6), ([40.0, 40.0, 39.6, 40.1], 39.6)])
+def test_array_ac_worst_gain_either_order(tmp_path, gains, worst):
+    array_ac_files(tmp_path, gains, [-160] * 4)
+    assert post.array_ac(tmp_path, arguments())["gain_worst_db"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_array_ac_missing_channel_fails(tmp_path):
+    array_ac_files(tmp_path, [40.0] * 4, [-160] * 4)
+    (tmp_path / "array_ac_2.dat").unlink()
+    with pytest.raises(MeasureError, match="array_ac_2.dat"):
+        post.array_ac(tmp_path, arguments())
+
+
+def test_array_ac_garbled_file_fails(tmp_path):
+    array_ac_files(tmp_path, [40.0] * 4, [-160] * 4)
+    (tmp_path / "array_ac_1.dat").write_text(" frequency real(v(out0))\n 10 abc\n")
+    with pytest.raises(MeasureError):
+        post.array_ac(tmp_path, arguments())
+
+
+def array_op_files(path, offsets_mv=(1.0, -3.0, 2.0, 0.5), idd=-20.5e-6, vbn=(250e-9,) * 4):
+    # the supply draws 30 uA over the first 150 us, which the average must leave out
+    time = np.linspace(0, 400e-6, 201)
+    columns = {"time": time, "i(Vdd)": np.where(time < 150e-6, -30e-6, idd), "v(vcm)": np.full_like(time, 0.27)}
+    for channel, offset in enumerate(offsets_mv):
+        columns[f"v(out{channel})"] = np.full_like(time, 0.27 + offset * 1e-3)
+    for channel, current in enumerate(vbn):
+        columns[f"vbn{channel}"] = np.full_like(time, current)
+    write_table(path / "array_op.dat", columns)
+
+
+def test_array_op_known(tmp_path):
+    array_op_files(tmp_path)
+    figures = post.array_op(tmp_path, arguments())
+    assert figures["idd_ua"] == pytest.approx(20.5, rel=1e-3)
+    assert figures["vbn2_na"] == pytest.approx(250, rel=1e-6)
+    assert figures["out_offset_worst_mv"] == pytest.approx(-3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets, worst", [((4.0, -1.0, 0.0, 2.0), 4.0), ((2.0, 0.0, -1.0, 4.0), 4.0),
+                                            ((-4.0, 1.0, 0.0, 2.0), -4.0), ((2.0, 0.0, 1.0, -4.0), -4.0)])
+def test_array_op_worst_offset_either_order(tmp_path, offsets, worst):
+    array_op_files(tmp_path, offsets_mv=offsets)
+    assert post.array_op(tmp_path, arguments())["out_offset_worst_mv"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_array_op_wrong_sign_fails(tmp_path):
+    array_op_files(tmp_path, idd=20.5e-6)
+    with pytest.raises(MeasureError, match="wired wrong"):
+        post.array_op(tmp_path, arguments())
+
+
+def test_array_op_unbiased_core_fails(tmp_path):
+    array_op_files(tmp_path, vbn=(250e-9, 250e-9, 0.0, 250e-9))
+    with pytest.raises(MeasureError, match="core 2"):
+        post.array_op(tmp_path, arguments())
+
+
+def test_array_op_missing_column_fails(tmp_path):
+    array_op_files(tmp_path, vbn=(250e-9,) * 3)
+    with pytest.raises(MeasureError, match="vbn3"):
+        post.array_op(tmp_path, arguments())
+
+
+def array_startup_files(path, taus=None, stuck=None, start=0.0, vps_final=10e-9):
+    # every waveform rises from 0 V as 1 - exp(-t / tau) towards its final value
+    time = np.linspace(0, 2e-3, 20001)
+    finals = {"vcm": 0.27, "idd": -20.5e-6, "vbp": -260e-9}
+    for channel in range(4):
+        finals.update({f"out{channel}": 0.272, f"vbn{channel}": 260e-9, f"vps{channel}": vps_final})
+    taus = {name: 20e-6 for name in finals} | (taus or {})
+    columns = {"time": time, "v(vdd)": np.where(time < 10e-6, 1.2 * time / 10e-6, 1.2)}
+    for name, final in finals.items():
+        wave = final * (1 - np.exp(-time / taus[name])) + start
+        if name == stuck:
+            wave = np.full_like(time, 0.9 * final)
+        vector = {"vcm": "v(vcm)", "idd": "i(Vdd)"}.get(name, f"v({name})" if name.startswith("out") else name)
+        columns[vector] = wave
+    columns.update({f"{name}_final": np.full_like(time, final) for name, final in finals.items()})
+    write_table(path / "array_startup.dat", columns)
+
+
+def test_array_startup_takes_the_slowest(tmp_path):
+    array_startup_files(tmp_path, {"out1": 100e-6, "vbn2": 150e-6, "vbp": 60e-6})
+    figures = post.array_startup(tmp_path, arguments())
+    assert figures["settle_us"] == pytest.approx(150 * math.log(50), rel=0.01)
+    assert figures["bias2_us"] == pytest.approx(150 * math.log(50), rel=0.01)
+    assert figures["out_us"] == pytest.approx(100 * math.log(27.2), rel=0.01)
+    assert figures["out1_us"] == pytest.approx(100 * math.log(27.2), rel=0.01)
+    assert figures["vbp_us"] == pytest.approx(60 * math.log(50), rel=0.01)
+    assert figures["bias0_us"] == pytest.approx(20 * math.log(50), rel=0.01)
+
+
+@pytest.mark.parametrize("slow, other", [("vps0", "vps3"), ("vps3", "vps0"), ("out0", "out3"), ("out3", "out0")])
+def test_array_startup_slowest_either_channel(tmp_path, slow, other):
+    array_startup_files(tmp_path, {slow: 200e-6, other: 100e-6})
+    tolerance = 10e-3 / 0.272 if slow.startswith("out") else 0.02
+    assert post.array_startup(tmp_path, arguments())["settle_us"] == pytest.approx(
+        200 * math.log(1 / tolerance), rel=0.01)
+
+
+def test_array_startup_stuck_bias_fails(tmp_path):
+    array_startup_files(tmp_path, stuck="vbn1")
+    with pytest.raises(MeasureError, match="vbn1: the waveform ends"):
+        post.array_startup(tmp_path, arguments())
+
+
+def test_array_startup_not_from_zero_fails(tmp_path):
+    array_startup_files(tmp_path, start=0.1)
+    with pytest.raises(MeasureError, match="0 V"):
+        post.array_startup(tmp_path, arguments())
+
+
+def test_array_startup_unbiased_line_fails(tmp_path):
+    array_startup_files(tmp_path, vps_final=0.0)
+    with pytest.raises(MeasureError, match="not biased"):
+        post.array_startup(tmp_path, arguments())
+
+
+def test_array_startup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.array_startup(tmp_path, arguments())
+
+
+def array_tstep_files(path, errors_pct=(0.5, -1.2, 0.3, 0.8), release=0.6005e-3, stuck=None, edge=4.7005e-3,
+                      vdd=1.2, vcm=0.27):
+    time = np.linspace(0, 6.8e-3, 6801)
+    columns = {"time": time, "v(vcm)": np.full_like(time, vcm), "v(vtest)": np.full_like(time, 0.38),
+               "v(vdd)": np.full_like(time, vdd), "v(inj)": np.where(time < edge, 0.0, vdd)}
+    for channel, error in enumerate(errors_pct):
+        step = -(0.38 - vcm) * (1 + error / 100)
+        columns[f"v(out{channel})"] = np.where(time < edge, vcm + 0.001 * channel, vcm + 0.001 * channel + step)
+        end = 6.0e-3 if channel == stuck else release + 1e-6 * channel
+        columns[f"v(settle{channel})"] = np.where((time > 50e-6) & (time < end), vdd, 0.0)
+    write_table(path / "array_tstep.dat", columns)
+
+
+def test_array_tstep_known(tmp_path):
+    array_tstep_files(tmp_path)
+    figures = post.array_tstep(tmp_path, arguments(edge=None))
+    assert figures["err_pct"] == pytest.approx(-1.2, abs=1e-6)
+    assert figures["err3_pct"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["tester_step_mv"] == pytest.approx(110, rel=1e-6)
+    assert figures["out_offset_mv"] == pytest.approx(3, rel=1e-6)
+    assert figures["inj_edge_ms"] == pytest.approx(4.7, abs=1e-3)
+    assert figures["release_to_edge_ms"] == pytest.approx(4.097, abs=2e-3)
+
+
+@pytest.mark.parametrize("errors, worst", [((3.0, -1.0, 0.0, 0.0), 3.0), ((0.0, 0.0, -1.0, 3.0), 3.0),
+                                           ((-3.0, 1.0, 0.0, 0.0), -3.0), ((0.0, 0.0, 1.0, -3.0), -3.0)])
+def test_array_tstep_worst_either_order(tmp_path, errors, worst):
+    array_tstep_files(tmp_path, errors_pct=errors)
+    assert post.array_tstep(tmp_path, arguments(edge=None))["err_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_array_tstep_step_of_the_wrong_sign(tmp_path):
+    array_tstep_files(tmp_path, errors_pct=(0.0, -200.0, 0.0, 0.0))
+    assert post.array_tstep(tmp_path, arguments(edge=None))["err_pct"] == pytest.approx(-200, rel=1e-6)
+
+
+def test_array_tstep_with_one_settle_held_fails(tmp_path):
+    array_tstep_files(tmp_path, stuck=2)
+    with pytest.raises(MeasureError, match="settle2 never fell"):
+        post.array_tstep(tmp_path, arguments(edge=None))
+
+
+def test_array_tstep_without_an_inj_edge_fails(tmp_path):
+    array_tstep_files(tmp_path, edge=7e-3)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        post.array_tstep(tmp_path, arguments(edge=None))
+
+
+def test_array_tstep_garbled_file_fails(tmp_path):
+    array_tstep_files(tmp_path)
+    lines = (tmp_path / "array_tstep.dat").read_text().splitlines()
+    (tmp_path / "array_tstep.dat").write_text("\n".join(lines[:100] + [lines[100][:40]] + lines[101:]) + "\n")
+    with pytest.raises(MeasureError, match="fields"):
+        post.array_tstep(tmp_path, arguments(edge=None))
+
+
+SETTLE = dict(step_at=50e-6, release=350e-6)
+
+
+def settle_record(path, bumps, hold_end=1.0e-3, end=1.7e-3, swing=-0.28, columns=None):
+    """OUT1 to OUT3 at rest with one 20 us bump each, OUT0 railed between the step and settle0."""
+    time = np.linspace(0, end, int(end / 0.5e-6) + 1)
+    vcm = np.full_like(time, 0.28)
+    table = {"time": time, "v(vcm)": vcm,
+             "v(out0)": vcm + np.where((time > 60e-6) & (time < 250e-6), swing, 0.0),
+             "v(xdut.xcore0.hold)": np.where((time > 250e-6) & (time < hold_end), 1.2, 0.0)}
+    for channel in range(1, 4):
+        at, size = bumps.get(channel, (1e-3, 0.0))
+        table[f"v(out{channel})"] = vcm + 1e-3 * channel + np.where(np.abs(time - at) < 10e-6, size, 0.0)
+    write_table(path / "array_settle.dat", {name: table[name] for name in (columns or table)})
+
+
+def test_array_settle_known(tmp_path):
+    settle_record(tmp_path, {1: (300e-6, 0.4e-3), 2: (900e-6, -0.7e-3), 3: (1.5e-3, 5e-3)})
+    figures = post.array_settle(tmp_path, arguments(**SETTLE))
+    assert figures["isolation_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["change1_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["change2_mv"] == pytest.approx(-0.7, abs=1e-6)
+    assert figures["change3_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["hold_us"] == pytest.approx(650, abs=1)
+    assert figures["out0_swing_mv"] == pytest.approx(280, abs=1e-6)
+
+
+def test_array_settle_ignores_what_comes_before_the_step(tmp_path):
+    settle_record(tmp_path, {1: (20e-6, 3e-3), 3: (1.1e-3, -0.2e-3)})
+    figures = post.array_settle(tmp_path, arguments(**SETTLE))
+    assert figures["isolation_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["change3_mv"] == pytest.approx(-0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("bumps", [{1: (400e-6, -1.3e-3), 3: (700e-6, 0.6e-3)},
+                                   {1: (400e-6, 0.6e-3), 3: (700e-6, -1.3e-3)}])
+def test_array_settle_worst_channel_either_order(tmp_path, bumps):
+    settle_record(tmp_path, bumps)
+    assert post.array_settle(tmp_path, arguments(**SETTLE))["isolation_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_array_settle_without_the_hold_falling_fails(tmp_path):
+    settle_record(tmp_path, {}, hold_end=2e-3)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        post.array_settle(tmp_path, arguments(**SETTLE))
+
+
+def test_array_settle_ending_too_soon_after_the_hold_fails(tmp_path):
+    settle_record(tmp_path, {}, hold_end=1.6e-3)
+    with pytest.raises(MeasureError, match="after the hold"):
+        post.array_settle(tmp_path, arguments(**SETTLE))
+
+
+def test_array_settle_without_a_railed_out0_fails(tmp_path):
+    settle_record(tmp_path, {}, swing=0.05)
+    with pytest.raises(MeasureError, match="never railed"):
+        post.array_settle(tmp_path, arguments(**SETTLE))
+
+
+def test_array_settle_without_the_hold_column_fails(tmp_path):
+    settle_record(tmp_path, {}, columns=["time", "v(vcm)", "v(out0)", "v(out1)", "v(out2)", "v(out3)"])
+    with pytest.raises(MeasureError, match="hold"):
+        post.array_settle(tmp_path, arguments(**SETTLE))
+
+
+def test_array_settle_garbled_record_fails(tmp_path):
+    (tmp_path / "array_settle.dat").write_text(" time v(vcm) v(out0)\n 0 0.28 nan\n 1e-6 0.28 0.28\n")
+    with pytest.raises(MeasureError):
+        post.array_settle(tmp_path, arguments(**SETTLE))
+
+
+MUX = dict(kick_at=300e-6, slot=125e-6, rounds=8)
+
+
+def mux_record(path, per_visit, rounds=8, headroom=0.05, carried=True, columns=None):
+    """Each idle OUT kicked 0.5 V for 5 us as its gate closes, then left per_visit away for good."""
+    start, slot = MUX["kick_at"], MUX["slot"]
+    time = np.linspace(0, start + 4 * rounds * slot + 10e-6, int((start + 4 * rounds * slot + 10e-6) / 0.1e-6) + 1)
+    vcm = np.full_like(time, 0.28)
+    vdd = np.full_like(time, 1.2)
+    slot_index = np.floor((time - start) / slot)
+    outs = [vdd - headroom]
+    for channel in range(1, 4):
+        own = np.maximum(0, np.floor((slot_index - channel) / 4) + 1) * (slot_index >= channel)
+        within = time - start - slot_index * slot
+        kick = np.where((slot_index >= 0) & (slot_index % 4 == channel) & (within > 0.5e-6) & (within < 5.5e-6),
+                        0.5, 0.0)
+        outs.append(vcm + 2e-3 * channel + own * per_visit.get(channel, 0.0) + kick)
+
+    # the capacitor follows the OUT of its slot and holds it through the 1 us gap
+    holder = np.mod(np.floor((time - start - 0.5e-6) / slot), 4).astype(int)
+    sample = np.choose(holder, outs) if carried else outs[1]
+    table = {"time": time, "v(vcm)": vcm, "v(vdd)": vdd, "v(sample)": sample,
+             **{f"v(out{channel})": out for channel, out in enumerate(outs)}}
+    write_table(path / "array_mux.dat", {name: table[name] for name in (columns or table)})
+
+
+def test_array_mux_known(tmp_path):
+    mux_record(tmp_path, {1: 20e-6, 2: -50e-6, 3: 10e-6})
+    figures = post.array_mux(tmp_path, arguments(**MUX))
+    assert figures["deviation_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert figures["first_round_mv"] == pytest.approx(-0.05, abs=1e-6)
+    assert figures["last_round_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert figures["last_step_uv"] == pytest.approx(-50, abs=1e-3)
+    assert figures["rest2_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["out0_headroom_mv"] == pytest.approx(50, abs=1e-6)
+    assert figures["arrival_mv"] == pytest.approx(1200 - 50 - 280 - 2 - 0.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("per_visit, worst", [({1: 90e-6, 3: -30e-6}, 0.72), ({1: -30e-6, 3: 90e-6}, 0.72),
+                                              ({1: -90e-6, 3: 30e-6}, -0.72), ({1: 30e-6, 3: -90e-6}, -0.72)])
+def test_array_mux_worst_channel_either_order(tmp_path, per_visit, worst):
+    mux_record(tmp_path, per_visit)
+    assert post.array_mux(tmp_path, arguments(**MUX))["deviation_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_array_mux_short_record_fails(tmp_path):
+    mux_record(tmp_path, {1: 10e-6}, rounds=7)
+    with pytest.raises(MeasureError, match="before the last slot"):
+        post.array_mux(tmp_path, arguments(**MUX))
+
+
+def test_array_mux_without_an_overloaded_out0_fails(tmp_path):
+    mux_record(tmp_path, {1: 10e-6}, headroom=0.4)
+    with pytest.raises(MeasureError, match="not overloaded"):
+        post.array_mux(tmp_path, arguments(**MUX))
+
+
+def test_array_mux_capacitor_that_never_reaches_out0_fails(tmp_path):
+    mux_record(tmp_path, {1: 10e-6}, carried=False)
+    with pytest.raises(MeasureError, match="never sampled OUT0"):
+        post.array_mux(tmp_path, arguments(**MUX))
+
+
+def test_array_mux_single_round_fails(tmp_path):
+    mux_record(tmp_path, {1: 10e-6})
+    with pytest.raises(MeasureError, match="no trend"):
+        post.array_mux(tmp_path, arguments(**dict(MUX, rounds=1)))
+
+
+def test_array_mux_without_the_sample_column_fails(tmp_path):
+    mux_record(tmp_path, {}, columns=["time", "v(vcm)", "v(vdd)", "v(out0)", "v(out1)", "v(out2)", "v(out3)"])
+    with pytest.raises(MeasureError, match="v\\(sample\\)"):
+        post.array_mux(tmp_path, arguments(**MUX))
+
+
+def test_array_mux_garbled_record_fails(tmp_path):
+    (tmp_path / "array_mux.dat").write_text(" time v(vcm) v(vdd)\n 0 0.28 1.2\n 1e-6 0.28\n")
+    with pytest.raises(MeasureError, match="fields"):
+        post.array_mux(tmp_path, arguments(**MUX))
+
+
 def test_noise_missing_column_fails(tmp_path):
     freq = np.logspace(0, 2.3, 47)
     write_table(tmp_path / "noise.dat", {"frequency": freq, "onoise_spectrum": np.ones_like(freq)})

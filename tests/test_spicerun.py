@@ -25,6 +25,15 @@ def test_compose_puts_header_cells_and_channel_after_title(tmp_path):
     assert f'.include "{tmp_path / "ip/jerlo_channel.spice"}"' in lines
 
 
+def test_compose_points_the_array_top_at_the_project(tmp_path):
+    deck = DECK.replace(".include ip/jerlo_channel.spice", ".include ip/jerlo_channel.spice\n.include ip/jerlo_array4.spice")
+    lines = spicerun.compose(deck, "/run/header.spice", "/run/cells.spice", tmp_path).splitlines()
+    print("array deck includes:", [line for line in lines if line.startswith(".include")])
+    assert f'.include "{tmp_path / "ip/jerlo_array4.spice"}"' in lines
+    assert ".include ip/jerlo_array4.spice" not in lines
+    assert lines.index(f'.include "{tmp_path / "ip/jerlo_channel.spice"}"') < lines.index(f'.include "{tmp_path / "ip/jerlo_array4.spice"}"')
+
+
 def test_compose_refuses_deck_without_channel_or_title(tmp_path):
     with pytest.raises(RunError, match="does not include"):
         spicerun.compose("Title\nR1 a 0 1\n.end\n", "h", "n", tmp_path)
@@ -69,11 +78,12 @@ def test_retries_try_other_steps_before_the_trapezoidal_method():
     assert trap[:3] == [0.1, 0.14, 0.5]
 
 
-def test_trap_early_keeps_every_try_and_moves_the_trapezoidal_ones_second():
+def test_trap_early_keeps_every_try_and_moves_the_passing_ones_second():
     assert len(spicerun.TRAP_EARLY) == len(spicerun.RETRIES) and set(spicerun.TRAP_EARLY) == set(spicerun.RETRIES)
     assert spicerun.TRAP_EARLY[0] == (None, 1.0)
-    assert [option for option, _ in spicerun.TRAP_EARLY[1:7]] == ["method=trap"] * 6
-    assert all(option is None for option, _ in spicerun.TRAP_EARLY[7:])
+    assert spicerun.TRAP_EARLY[1:4] == ((None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
+    assert [option for option, _ in spicerun.TRAP_EARLY[4:8]] == ["method=trap"] * 4
+    assert all(option is None for option, _ in spicerun.TRAP_EARLY[8:])
 
 
 def test_run_retries_with_the_stop_time_and_gives_up_after_the_last(tmp_path, monkeypatch, capsys):
@@ -167,6 +177,17 @@ def test_schematic_puts_the_drawn_cell_back(tmp_path):
     assert "R1 x y 1k" in text and "C0 x y 1f" not in text and "R2 x 0 1" in text
 
 
+def test_schematic_puts_back_a_cell_extracted_by_the_project(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "cell_a.spice").write_text("* a\n.subckt cell_a x y\nR1 x y 1k\n.ends cell_a\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cell_a, extracted by the project\n.subckt cell_a x y\nX0 x y 0 0 sg13_lv_nmos w=2u l=1u ng=2\n.ends\n")
+    spicerun.schematic(f'title\n.include "{netlist}"\n.control\n.endc\n', netlist, tmp_path)
+    text = (tmp_path / "cells_schematic.spice").read_text()
+    assert "R1 x y 1k" in text and "ng=2" not in text
+    assert "* cell_a, schematic in place of its extraction" in text
+
+
 def test_schematic_of_a_netlist_with_nothing_extracted_is_none(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt cell_b x\nR2 x 0 1\n.ends cell_b\n")
@@ -190,3 +211,36 @@ def test_compose_block_refuses_channel_deck_and_missing_title():
         spicerun.compose_block("Title\n.include ip/jerlo_channel.spice\n.end\n", "h", "n")
     with pytest.raises(RunError):
         spicerun.compose_block("* no title\n.end\n", "h", "n")
+
+
+def test_shunted_point_tries_source_stepping_alone_first(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_newton(folder, deck, tolerance, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise RunError("no point")
+        return "point"
+
+    monkeypatch.setattr(spicerun, "newton", fake_newton)
+    assert spicerun.shunted_newton(tmp_path, "title\n.control\nop\n.endc\n", "3e-3", "op_shunted") == "point"
+    print(decks)
+    assert ".option gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+
+
+def test_channel_point_is_tiled_on_every_core():
+    point = ("* solution\n.ic v(vdd) = 1.2\n.ic v(out) = 0.28\n.ic v(xdut.vbp) = 0.7\n.ic v(vcm) = 0.27\n"
+             ".ic v(xdut.xcore.ninp) = 0.27\n.ic v(xdut.xtap.vbn_mid) = 0.9\n.ic v(xdut.xbias.vcm_gate) = 0.6\n")
+    tiled = spicerun.tiled(point)
+    print(tiled)
+    names = [line.split("(")[1].split(")")[0] for line in tiled.splitlines()]
+    assert names.count("vdd") == 1 and names.count("vcm") == 1 and names.count("xdut.xbias.vcm_gate") == 1
+    assert [f"out{k}" for k in range(4)] == [name for name in names if name.startswith("out")]
+    assert "xdut.vbp3" in names and "xdut.vbp" not in names
+    assert "xdut.xcore2.ninp" in names and "xdut.xtap0.vbn_mid" in names
+    assert ".ic v(xdut.xcore3.ninp) = 0.27" in tiled.splitlines()
+
+
+def test_nothing_to_tile_fails():
+    with pytest.raises(RunError, match="no node"):
+        spicerun.tiled("* nothing solved\n")

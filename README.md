@@ -126,10 +126,11 @@ deck then runs from the point as start values, and a transient deck from it as i
 conditions at the default tolerances. The startup deck, whose transient starts from 0 V (uic),
 gets the point as start values for its own operating point and an .ic line at 0 V for every
 node, because under uic ngspice would start each node from its start value. A run that ngspice stops with "timestep too small" is
-repeated with eleven other maximum steps, and last with the trapezoidal method at five maximum
+repeated with eleven other maximum steps, and last with the trapezoidal method at six maximum
 steps; each retry names the time of the stop. The short_drop and recovery decks, which measure
-neither ringing nor a supply current, try the trapezoidal steps right after the first stop
-(`--trap-early`). Any fallback to
+neither ringing nor a supply current, take the three tries that passed short_drop (gear at 0.2 of
+the maximum step, then the trapezoidal method at 0.1 and at 0.06) right after the first stop, and
+the other trapezoidal steps after those (`--trap-early`). Any fallback to
 ngspice's transient start fails the bench. Each run's command.log names the tolerance, the shunt
 and every retry.
 
