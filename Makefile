@@ -41,7 +41,7 @@ layout:
 # Magic returns each finger as a device, and the kit's wrapper expands every device, so the
 # channel and array benches simulate the merged netlist (signoff/jerlo.toml, extracted).
 extract: layout
-	$(SIGNOFF) extract $(CONFIG) jerlo_ota
+	$(SIGNOFF) extract signoff/ota.toml jerlo_ota
 	$(PYTHON) -m jerlo.merge_devices build/extracted/jerlo_ota.spice build/extracted/jerlo_ota_merged.spice
 
 # measure the latch-up and wide-line spacing rules on the drawn OTA

@@ -8,21 +8,23 @@ works from a bench reference current and also makes the input bias voltage VCM, 
 test-injection network lets a tester check gain with the electrodes disconnected. A test-mode
 sequencer in SystemVerilog on sg13g2_stdcell runs that check from the tester's clock, and a
 Python model of the channel covers the records that are too long for a transistor transient.
-The user guide is the Jerlo datasheet (doc/datasheet.md).
+Four channels on one bias distributor form the array, jerlo_array4, which a chip places under one
+multiplexed ADC (Four-channel array, below). The user guide is the Jerlo datasheet
+(doc/datasheet.md).
 
 ```
  INP ──┬── Cin_p 2x5p ──┬── ninp ─────────────────┐
        │                ├── Cf_p 100f ── VCM       │ +
    short to VCM         ├── Rps_p ──── VCM      [ OTA ] out ─┬── OUT ──┬── 120 pF (ADC)
-       │                ├── precharge ─ VCM        │ -    cm ─┘         │
+       │                ├── precharge ─ vpre       │ -    cm ─┘         │
        │                └── Ctd 100f ── dummy plate │                    │
  INN ──┼── Cin_n 2x5p ──┬── ninn ─────────────────┘                    │
    short to VCM         ├── Cf_n 100f ─────────────────────────────────┤
                         ├── Rps_n ─────────────────────────────────────┤
-                        ├── precharge ── VCM                           │
+                        ├── precharge ── vpre                          │
                         ├── hold path 1.5 GOhm (after pre) ────────────┘
                         └── Ctest 100f ── plate ── VCM (inj low) / VTEST (inj high)
- IREF ── bias distributor ── vbp vbpc vbn vbnc vps VCM
+ IREF ── bias distributor ── VCM, vpre, and one current ── core's vbp vbpc vbn vbnc vps
  VCM ── follower, while pre is high ── OUT
 ```
 
@@ -88,8 +90,10 @@ ivlng), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Icarus Verilog, OpenROAD-
 `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
-To set up, draw the OTA (every channel bench simulates it extracted) and run the whole channel in
-transient at typical, printing its gain:
+To set up, draw and extract the OTA and run the whole channel in transient at typical, printing
+its gain. Every channel and array bench simulates the OTA's extracted netlist, with the parallel
+fingers that Magic returns one by one merged into the schematic's multi-finger devices
+(`make extract`, jerlo/merge_devices.py):
 
 ```
 make demo
@@ -153,15 +157,18 @@ and every retry.
 | block | file | content |
 |---|---|---|
 | OTA | ip/jerlo_ota.spice | three-stage SMC OTA with Cm as cap_cmim, Cm's output plate on its own port, node 1 held on the mirror node while hold_n is low (pre_n in the channel) |
-| bias distributor | ip/jerlo_bias.spice | mirrors IREF into vbp, vbpc, vbn, vbnc, the 10 nA vps line and VCM |
-| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica, midpoint reset to VCM while pre is high; its far end reached through a link that passes at most about an off current, beside 1 pF |
-| precharge switch | ip/jerlo_settle.spice | thick-oxide NMOS to VCM, one cell on ninp and one on ninn, under 0.4 MOhm at the slow crossings |
+| bias distributor | ip/jerlo_bias.spice | makes VCM and vpre, the precharge reference matched to VCM, from IREF, both from followers at 625 nA |
+| bias tap | ip/jerlo_bias_tap.spice | the distributor's current for one core, 65 nA from four stacked IREF copies |
+| core bias | ip/jerlo_bias_diodes.spice | the core's own vbp diode, fed by its tap, and from it vbn, vbnc, vbpc and the 10 nA vps line |
+| pseudo-resistor | ip/jerlo_pseudores.spice | thick-oxide pair, gate bias referred to its midpoint through a follower and replica, midpoint reset to vpre while pre is high; its far end reached through a link that passes at most about an off current, beside 1 pF |
+| precharge switch | ip/jerlo_settle.spice | thick-oxide NMOS to vpre, one cell on ninp and one on ninn, under 0.4 MOhm at the slow crossings |
 | test injection | ip/jerlo_inject.spice | input shorting gates, Ctest, the Ctd dummy, non-overlapping plate switches |
 | input-node MIM | ip/jerlo_mim.spice | the kit's MIM core model with its area, perimeter and mismatch law, without the wrapper's plate resistor |
-| settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, without a clock, and stretches it into hold |
+| settle control | ip/jerlo_settle_ctl.spice | makes pre from settle and a pulse after every change of short, without a clock, and stretches it into hold; its timer's PMOS bias comes from a 25 nA diode of its own |
 | settle follower | ip/jerlo_follower.spice | drives OUT to VCM while pre is high, thick-oxide switch to OUT, inner nodes tied while off |
-| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.16 to 1.59 GOhm over the corners and crossings, biased from a vps replica, enabled by hold |
-| channel | ip/jerlo_channel.spice | Cin, Cf and the blocks above |
+| hold path | ip/jerlo_hold.spice | thick-oxide T from ninn to OUT of 1.16 to 1.59 GOhm over the corners and crossings, biased from a vps replica on vpre, enabled by hold |
+| channel | ip/jerlo_channel.spice | jerlo_channel_core (Cin, Cf and every block above but the distributor), and jerlo_channel, one core on a distributor and tap of its own |
+| four-channel array | ip/jerlo_array4.spice | one distributor, four taps and four cores, 52.5 pF more on VCM |
 | test-mode sequencer | rtl/jerlo_seq.sv | short, inj and its own settle pulse from the tester's clock; routed by the kit's OpenROAD flow (flow/run.sh) into ip/jerlo_seq.v and ip/jerlo_seq.spice, both generated by `make seq-netlist` |
 | channel model | jerlo/model.py | gain error, band edges, noise spectrum and test-mode step, with parameters from block benches at the same corner (jerlo/modelbench.py) |
 
@@ -176,12 +183,14 @@ shorting gates on the pads are thick-oxide too, because every thin-oxide size le
 ## Settling
 
 A pseudo-resistor moves its nodes only at femtoamperes, so the channel settles itself in two
-phases. While pre is high, a matched pair of thick-oxide NMOS switches (jerlo_settle) ties ninp
-and ninn to VCM, a switch in each pseudo-resistor ties its midpoint to VCM, the OTA holds node 1
-on its mirror node so its output stage idles, and the follower drives OUT to VCM. When pre
-falls, all of these open, and the hold path joins ninn to OUT for 0.55 to 0.86 ms. OUT then steps
-by about 117 times the OTA's offset plus the switches' uncancelled charge, and the hold path
-returns it to VCM with the time constant R_hold Cf, 0.13 to 0.16 ms.
+phases. vpre is a precharge reference of the distributor's own, matched to VCM within about 2 mV,
+so that the charge of a settling channel's input nodes never lands on the VCM that the other
+channels of an array share. While pre is high, a matched pair of thick-oxide NMOS switches
+(jerlo_settle) ties ninp and ninn to vpre, a switch in each pseudo-resistor ties its midpoint to
+vpre, the OTA holds node 1 on its mirror node so its output stage idles, and the follower drives
+OUT to VCM. When pre falls, all of these open, and the hold path joins ninn to OUT for 0.55 to
+0.86 ms. OUT then steps by about 117 times the OTA's offset plus the switches' uncancelled
+charge, and the hold path returns it to VCM with the time constant R_hold Cf, 0.13 to 0.16 ms.
 
 The settle control (jerlo_settle_ctl) raises pre while settle is high and for a pulse of about
 200 us after every edge of short, without a clock, and holds hold high while pre is high and
@@ -191,7 +200,8 @@ ramp is high. Once the detector has switched, a weak PMOS latches it and a weak 
 enable switch empties the ramp, so no current flows after the edge. The hold timer does not
 start at vdd: while pre is high its MIM ramp is held at the gate voltage of a thick-oxide NMOS
 carrying 250 nA, and after pre a stack of vps copies discharges it at about 2 nA until a second
-NMOS of the same type, loaded by about 10 nA from two long vbp copies, lets its drain rise. The
+NMOS of the same type, loaded by about 10 nA from two long copies of the control's own 25 nA
+PMOS diode, lets its drain rise. The
 swing is the difference of the two gate voltages, a few UT: it follows neither the supply nor
 the threshold, and rises with absolute temperature and with the MIM corner as R_hold Cf does. A
 new pre recharges the hold ramp, so the hold restarts.
@@ -199,8 +209,8 @@ new pre recharges the hold ramp, so the hold restarts.
 | port | direction | function |
 |---|---|---|
 | settle, short | logic input | settle request, input short |
-| vps | bias | 10 nA line of the distributor, gates only |
-| vbp | bias | 250 nA PMOS diode line of the distributor, gates only |
+| vps | bias | the core's 10 nA line, gates only |
+| vbn | bias | the core's 250 nA NMOS diode line, gates only; it feeds the control's own PMOS diode |
 | pre, pre_n | logic output | high while settle is high and for a pulse after each edge of short |
 | hold, hold_n | logic output | high while pre is high and for 0.55 to 0.86 ms after pre falls |
 
@@ -218,7 +228,7 @@ stage from OUT, so only that switch and a preamplifier gate touch OUT.
 | vcm | input | target voltage, gate only |
 | out | output | channel output |
 | en, en_n | logic input | enable and its complement |
-| vbn | bias | 250 nA NMOS diode line of the distributor |
+| vbn | bias | the core's 250 nA NMOS diode line |
 
 Block-bench figures, from `signoff sim signoff/jerlo.toml BENCH --corner C`; the settle
 control's rows come from `make settle-ctl` (doc/runs/settle_ctl.txt), whose last two runs take
@@ -304,7 +314,7 @@ well (25.7 kHz).
   moves, one device of the link sees a VGS of zero, so the link passes only picoamperes (14 pA at
   tt, 1.5 pA at slow and 0.27 nA at fast for a rise of 0.57 V, 1.4, 0.09 and 65 pA for a fall to
   0 V), and the chain's end moves by at most about 5 mV during a kick. Without it the chain's OUT-side devices filled its midpoint, which then
-  drained into ninn for seconds (Design failures, Channel). The chain's end is reset to VCM with
+  drained into ninn for seconds (Design failures, Channel). The chain's end is reset to vpre with
   the midpoint while pre is high.
 - The OTA's input trunks are drawn last, beside vss and each other. Beside the mirror node,
   which follows VDD, one input picked up 4.2 fF that the other lacked, which cost 10 dB of supply

@@ -55,9 +55,10 @@ a change of short they must be settled before the output is valid.
 
 ### Settle
 
-While settle is high, a matched pair of switches precharges both input nodes to VCM, the
-pseudo-resistors' midpoints are tied to VCM, the OTA's output stage idles and a follower of its
-own holds OUT at VCM. When settle falls, a weak hold path of 1.2 to 1.6 GOhm joins the inverting
+While settle is high, a matched pair of switches precharges both input nodes to vpre, a
+precharge reference matched to VCM within about 2 mV, the pseudo-resistors' midpoints are tied to
+vpre, the OTA's output stage idles and a follower of its own holds OUT at VCM. The precharge
+charge lands on vpre, so a settling channel leaves the VCM of the others alone. When settle falls, a weak hold path of 1.2 to 1.6 GOhm joins the inverting
 node to OUT for 0.55 to 0.86 ms and brings OUT back to VCM after the OTA's offset step. The
 channel also settles itself for about 0.2 ms after every edge of short, without a clock. Assert
 settle for at least 100 us after power-up; OUT is then within 10 mV of its final level 0.78
