@@ -47,13 +47,15 @@ OP_TOLERANCES = ("3e-3", "1e-3", "1e-2", "3e-4")
 # is tried at the step limits that passed first. With the link in the pseudo-resistors the same
 # deck at fast stopped at every one of those and passed at 0.06, which costs about seven CPU
 # minutes there, so that limit comes last.
-RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14)) + tuple(
+RETRIES = tuple((None, factor) for factor in (1.0, 0.8, 0.6, 1.4, 0.45, 0.3, 1.2, 0.7, 0.2, 0.5, 0.35, 0.14, 0.1)) + tuple(
     ("method=trap", factor) for factor in (0.1, 0.14, 0.5, 0.2, 0.35, 0.06))
 # A deck that measures neither ringing nor a supply current may take the trapezoidal method early
 # (--trap-early). In the short_drop deck at slow only gear at 0.2 of the step passed, at typical
 # the trapezoidal method passed at 0.1, and at fast, where every gear try stopped, it passed only
-# at 0.06. Those three come right after the first stop, and the other tries keep their order.
-FIRST_PASSES = ((None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
+# at 0.06. With the settle control biased from its own diode, every one of those stopped at slow,
+# and gear at 0.1 of the step passed at tt, slow and fast (about 70 s each). These come right
+# after the first stop, and the other tries keep their order.
+FIRST_PASSES = ((None, 0.1), (None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
 TRAP_EARLY = RETRIES[:1] + FIRST_PASSES + tuple(
     retry for retry in RETRIES[1:] if retry[0] and retry not in FIRST_PASSES) + tuple(
     retry for retry in RETRIES[1:] if not retry[0] and retry not in FIRST_PASSES)

@@ -72,7 +72,7 @@ def test_retries_try_other_steps_before_the_trapezoidal_method():
     gear = [factor for option, factor in spicerun.RETRIES if option is None]
     trap = [factor for option, factor in spicerun.RETRIES if option == "method=trap"]
     assert spicerun.RETRIES[0] == (None, 1.0)
-    assert len(set(gear)) == len(gear) == 12 and len(set(trap)) == len(trap) == 6
+    assert len(set(gear)) == len(gear) == 13 and len(set(trap)) == len(trap) == 6
     assert [option for option, _ in spicerun.RETRIES].index("method=trap") == len(gear)
     assert all(option in (None, "method=trap") for option, _ in spicerun.RETRIES)
     assert trap[:3] == [0.1, 0.14, 0.5]
@@ -81,9 +81,9 @@ def test_retries_try_other_steps_before_the_trapezoidal_method():
 def test_trap_early_keeps_every_try_and_moves_the_passing_ones_second():
     assert len(spicerun.TRAP_EARLY) == len(spicerun.RETRIES) and set(spicerun.TRAP_EARLY) == set(spicerun.RETRIES)
     assert spicerun.TRAP_EARLY[0] == (None, 1.0)
-    assert spicerun.TRAP_EARLY[1:4] == ((None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
-    assert [option for option, _ in spicerun.TRAP_EARLY[4:8]] == ["method=trap"] * 4
-    assert all(option is None for option, _ in spicerun.TRAP_EARLY[8:])
+    assert spicerun.TRAP_EARLY[1:5] == ((None, 0.1), (None, 0.2), ("method=trap", 0.1), ("method=trap", 0.06))
+    assert [option for option, _ in spicerun.TRAP_EARLY[5:9]] == ["method=trap"] * 4
+    assert all(option is None for option, _ in spicerun.TRAP_EARLY[9:])
 
 
 def test_run_retries_with_the_stop_time_and_gives_up_after_the_last(tmp_path, monkeypatch, capsys):
