@@ -216,7 +216,7 @@ op-points-report:
 	cat $(RUNS)/op_points.txt; \
 	exit $$status
 
-offci: op-report op-points hold-r settle-ctl pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw
+offci: op-report op-points hold-r settle-ctl pseudores-r recovery tstep-offset loop-settle distortion peak mim-draw array-settle array-mux array-startup array-tstep
 
 clean:
 	rm -rf build

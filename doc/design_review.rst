@@ -96,7 +96,9 @@ not been made yet says so.
      - The CI run's own time, printed by .ci/run: 1559 s on 8 cores in the clean-clone run of
        the corner work, 1400 s with the model, the sequencer and its flow, and 1983 s and 171
        CPU minutes with the kick and supply-rejection rows (the clean-clone run of the ADC-kick
-       landing), over the 30 minutes that CI aims at.
+       landing), over the 30 minutes that CI aims at. With the OTA's extracted fingers merged
+       and the array's rows added, 940 s and 86 CPU minutes (the clean-clone run of the array
+       landing).
    * - R12
      - A hard settle switch from ninn to OUT closes a unity-gain loop that the OTA is not
        compensated for, and a switch of 1 to 100 MOhm leaves almost no margin.

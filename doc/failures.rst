@@ -656,6 +656,17 @@ Every channel bench paid for the extracted OTA's 1077 fingers
    a transient bench ran three to five times faster (tstep 68 s to 29 s, mux_kick 265 s to
    55 s, signoff sim at tt).
 
+Merged fingers draw one length deviation a device (open)
+   With the fingers merged, the kit's mismatch wrapper draws one width and one length deviation
+   for each device instead of one a finger. The threshold term scales with the whole area and
+   is unchanged, but the length term no longer averages over the 96 fingers of the input pair,
+   so the mismatch samples are now pessimistic. In the clean-clone CI run the OTA's offset in
+   the operating point of tstep's sample 18 read 1.13 mV against 0.01 mV with Magic's fingers,
+   its release step 146 mV against 5 mV, and settle_recovery_mismatch 18.97 mV at worst against
+   8.87 mV (limit 20 mV); CMRR read 70.3 dB at worst against 70.9 dB. The nominal corners are
+   unchanged (as above). A netlist that keeps each finger's draw and still costs one device a
+   group would need a mismatch model of the project's own, and was not made.
+
 No operating point for the array at slow
    From 0 V Newton, both gmin-stepping methods and source stepping failed on the array at slow
    with every shunt and tolerance that spicerun tries, and ngspice fell back to its transient

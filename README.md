@@ -33,54 +33,123 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 ## Results
 
 The figures below come from `signoff run signoff/jerlo.toml` in the clean-clone CI run of this
-landing (`bash .ci/run`, 1983 s and 171 CPU minutes on 8 cores), with the OTA drawn and extracted (capacitance only)
-and every other block as its schematic with estimated wire loads. The CMRR and settle mismatch
-rows take 30 fixed mismatch seeds at typical, with the kit's MOS mismatch and the MIM mismatch of
-the eight input-node capacitors. A transient that ngspice stops with "timestep too small" is
-repeated with other maximum steps, and each run's command.log lists its tries. In that run 19
-of the 109 bench runs were repeated after such a stop (short_drop at fast passed only at the last
-trapezoidal step), and no operating point came from ngspice's transient start.
+landing (`bash .ci/run` on edc429f, 940 s and 86 CPU minutes on 8 cores), with the OTA drawn and
+extracted (capacitance only, its parallel fingers merged) and every other block as its
+schematic with estimated wire loads. The CMRR and settle mismatch rows take 30 fixed mismatch
+seeds at typical, with the kit's MOS mismatch and the MIM mismatch of the eight input-node
+capacitors. A transient that ngspice stops with "timestep too small" is repeated with other
+maximum steps, and each run's command.log lists its tries. In that run 22 of the 151 bench runs
+were repeated after such a stop, and no operating point came from ngspice's transient start.
+The run ends with SIGNOFF OPEN: every row below is met except the array's settle isolation at
+fast, which stands in signoff/pending (Four-channel array).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 40.001 dB | 40.003 dB | 40.005 dB |
-| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.64 uVrms | 2.99 uVrms |
-| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.6 / 82.9 deg | 72.2 / 82.3 deg | 67.6 / 83.3 deg |
-| supply current, IREF included (op) | at most 8 uA | 5.59 uA | | |
+| midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 40.001 dB | 40.002 dB | 40.005 dB |
+| input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.64 uVrms | 3.00 uVrms (2.996) |
+| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.0 / 83.1 deg | 71.6 / 82.4 deg | 67.0 / 83.5 deg |
+| supply current, IREF included (op) | at most 8 uA | 7.11 uA | | |
 | lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.039 Hz | 0.021 Hz | 0.079 Hz |
-| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.5 / 20.0 kHz | 24.6 / 19.2 kHz | 24.8 / 19.6 kHz |
-| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.9 to 75.6 dB | | |
-| test-mode step error at 2 ms, driven by the sequencer (tstep) | within 5 % | -0.07 % | -0.08 % | -0.17 % |
+| upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.4 / 19.8 kHz | 25.0 / 19.4 kHz | 24.1 / 19.0 kHz |
+| CMRR at 50 Hz, 30 mismatch samples (cmrr) | at least 46 dB | 70.3 to 74.6 dB | | |
+| test-mode step error at 2 ms, driven by the sequencer (tstep) | within 5 % | -0.07 % | -0.08 % | -0.13 % |
 | whole channel in transient (tran) | 40 dB within 0.5 dB | 39.998 dB | 40.002 dB | 40.002 dB |
-| ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 1 / 1 | 2 / 1 |
-| start-up from 0 V (startup) | at most 1000 us | 808 us | 783 us | 837 us |
-| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.83 mV | 0.84 mV | 1.04 mV |
-| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.16 to 8.87 mV | | |
-| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.88 mV | 0.80 mV | 1.03 mV |
-| supply rejection at 50 Hz (psrr, own row) | at least 60 dB | 74.6 dB | 74.0 dB | 75.2 dB |
-| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V / 0 V (mux_kick, own row) | within 2 uV | +0.07 / +0.20 uV | +0.21 / -0.09 uV | +0.62 / -0.48 uV |
-| the same with the capacitor at OUT's own level, what the bench resolves (mux_kick, own row) | within 0.5 uV | -0.41 uV | | |
-| model's 1 to 200 Hz noise against .noise (model, model view) | within 15 % | 1.14 % | 0.89 % | 1.68 % |
+| ringing peaks, 120 pF / 10 pF (pulse) | at most 4 | 2 / 1 | 2 / 1 | 2 / 1 |
+| start-up from 0 V (startup) | at most 1000 us | 790 us | 724 us | 824 us |
+| OUT against VCM 4 ms after settle on entering test mode (tstep, own row) | at most 20 mV | 0.89 mV | 0.82 mV | 1.04 mV |
+| the same over 30 mismatch samples at tt (own row) | at most 20 mV | 0.03 to 18.97 mV | | |
+| OUT against VCM 4.5 ms after short falls with no settle (short_drop, own row) | at most 20 mV | 0.89 mV | 0.82 mV | 1.11 mV |
+| supply rejection at 50 Hz (psrr, own row) | at least 60 dB | 74.5 dB | 74.0 dB | 74.5 dB |
+| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V / 0 V (mux_kick, own row) | within 2 uV | -0.03 / -0.06 uV | +0.07 / +0.05 uV | -0.60 / -0.38 uV |
+| the same with the capacitor at OUT's own level, what the bench resolves (mux_kick, own row) | within 0.5 uV | -0.005 uV | | |
+| model's 1 to 200 Hz noise against .noise (model, model view) | within 15 % | 1.09 % | 0.84 % | 1.61 % |
 | sequencer's self-checking bench, failed checks (seq) | 0 | 0 | | |
 | sequencer's outputs unknown after reset (seq) | 0 | 0 | | |
 | sequencer's worst setup / hold slack over the slow and fast Liberty, 5 % derate (flow) | at least 0 ns | 10.91 / 0.075 ns | | |
 | sequencer's routing violations (flow) | 0 | 0 | | |
 
 The supply current is a row at typical only, and the kick bench's null run runs in CI at typical
-only, as a check of the bench; `make mux-kick` records it at every corner (-0.41, +0.23 and
--0.24 uV). The sequencer's rows come from its command benches, which run once (the flow times
-its own slow and fast corners). Every row is met at every corner where it runs. The test-mode
-step runs the sequencer's routed netlist co-simulated on the kit's Verilog cells, with its
-output buffers and the whole channel in transistors. The run with the netlist itself in the
-kit's standard-cell transistors is out of reach (about 15 hours a corner, and it stops at clock
-edges), and stands in signoff/pending with its three attempts (Test-mode sequencer,
-Co-simulation).
+only, as a check of the bench. The sequencer's rows come from its command benches, which run
+once (the flow times its own slow and fast corners). The test-mode step runs the sequencer's
+routed netlist co-simulated on the kit's Verilog cells, with its output buffers and the whole
+channel in transistors. The run with the netlist itself in the kit's standard-cell transistors
+is out of reach (about 15 hours a corner, and it stops at clock edges), and stands in
+signoff/pending with its three attempts (Test-mode sequencer, Co-simulation).
+
+The settle mismatch row's worst sample rose from 8.87 mV on the previous landing to 18.97 mV.
+The merged OTA netlist draws one length deviation for each multi-finger device instead of one a
+finger, so its mismatch samples are pessimistic (Design failures, Four-channel array); the
+nominal figures of the merged and of Magic's netlist agree within 0.001 dB of gain and 0.03 % of
+noise at tt. The supply current grew from 5.59 uA by the precharge reference (0.75 uA), VCM's faster
+driver (0.5 uA) and the core's own bias lines.
 
 The kick bench reads OUT over 60 us before each of ten kicks, after 15 quiet periods in which
-the operating point settles, and takes the slope of those readings. Its resolution is about
-1 uV a kick at fast, because an operating point that Newton accepts at 3 mV still settles by a
-few uV a period (Design failures, Channel). The ADC itself must keep its capacitor on OUT for
-about 90 us (Jerlo datasheet, Integration notes).
+the operating point settles, and takes the slope of those readings. The ADC itself must keep its
+capacitor on OUT for about 90 us (Jerlo datasheet, Integration notes).
+
+## Four-channel array
+
+jerlo_array4 (ip/jerlo_array4.spice) holds four channel cores on one bias distributor, for a chip
+that reads four leads through one multiplexed ADC. The distributor makes VCM and vpre and hands
+each core one current through a tap of its own, from which the core makes vbp, vbn, vbnc, vbpc
+and vps. No bias voltage but VCM and vpre is shared, so an overloaded or settling channel moves
+only its own lines. The single channel is one core on a distributor and tap of its own, and keeps
+every row it has.
+
+```
+ IREF ── distributor ── VCM (62.5 pF in all), vpre
+             │
+             ├── tap 0 (65 nA) ── core 0: vbp vbn vbnc vbpc vps ── OTA, settle ── OUT0
+             ├── tap 1 ───────── core 1 ─────────────────────────────────────── OUT1
+             ├── tap 2 ───────── core 2 ─────────────────────────────────────── OUT2
+             └── tap 3 ───────── core 3 ─────────────────────────────────────── OUT3
+ INP0..3, INN0..3 ── their cores    short, inj, vtest ── all cores    settle0..3 ── one core each
+```
+
+| port | function |
+|---|---|
+| vdd, vss, iref, vtest | as the channel's |
+| vcm | the shared input bias, and the reference against which the ADC reads every OUT |
+| inp0..3, inn0..3, out0..3 | the four channels |
+| short, inj | shared, so a tester checks the four channels at once |
+| settle0..3 | one a channel, so the host settles the channel that was overloaded or lost a lead |
+
+The sequencer has one settle output. The array_tstep bench ORs it into each channel's settle
+with one sg13g2_or2_1 a channel, in transistors, beside the host's request for that channel.
+
+The array's rows are the project's own, in signoff/jerlo.toml, with 120 pF on every OUT unless
+the row switches it. The small-signal rows run in CI at every corner; each transient runs in CI
+at the corner where one recorded run of all three was worst, and its make target records the
+three corners under doc/runs.
+
+| row | limit | tt | slow | fast | in CI |
+|---|---|---|---|---|---|
+| each channel's gain at 10 Hz, the farthest from 40 dB (array_ac) | 40 dB within 0.5 dB | 40.001 dB | 40.002 dB | 40.005 dB | every corner |
+| crosstalk, quiet OUTs against the driven OUT at 10 and 50 Hz (array_ac) | at most -90 dB | -154.5 dB | -153.9 dB | -154.9 dB | every corner |
+| channel 0's input-referred noise, 1 to 200 Hz (array_noise) | at most 3 uVrms | 2.75 uVrms | 2.64 uVrms | 3.00 uVrms (2.996) | every corner |
+| spread of the four 10 Hz gains, 30 mismatch samples (array_ac) | at most 0.1 dB | 0.001 to 0.020 dB | | | tt samples |
+| supply current, IREF included (array_op) | at most 22 uA | 21.4 uA | | | tt |
+| largest change of OUT1..3 - VCM while channel 0 settles after a +300 / -300 mV step (array_settle) | at most 1 mV | 0.70 / 0.63 mV | 0.70 / 0.63 mV | 0.69 / 1.72 mV, not met | fast |
+| idle OUTs at their sampling instants, one 120 pF across the four OUTs, channel 0 railed (array_mux) | within 1 mV | 0.134 mV | 0.081 mV | 0.104 mV | tt |
+| start-up from 0 V with the 100 us settle, every OUT and core bias settled (array_startup) | at most 1000 us | 793 us | 719 us | 827 us | fast |
+| each channel's test-mode step error, driven by the sequencer (array_tstep) | within 5 % | -0.075 % | -0.076 % | -0.127 % | tt |
+
+The small-signal rows and the current come from the CI run above. The transient rows come from
+`make array-settle`, `make array-mux`, `make array-startup` and `make array-tstep`, each run at
+tt, slow and fast on this landing in the same view and recorded under doc/runs, and the CI run at
+the corner in the last column read the same figures (1.72 mV, 0.134 mV, 827 us and -0.075 %). The
+settle isolation at fast is open in signoff/pending: a pad 300 mV below vss turns on that
+channel's input shorting NMOS (VGS 0.30 V at 70 C), which draws 48 nA from VCM and moves it by 2
+mV faster than the other OUTs follow, for about 12 us. Three recorded attempts took the row from
+14.1 mV to that figure (Design failures, Four-channel array): a vbpc of each core's own, a PMOS
+bias of the settle control's own, and a vbp of each core's own with 52.5 pF more on VCM. The next
+step is a T-switch for the pad short, whose middle is held at vss while short is low.
+
+The array's bench costs stayed small because every bench simulates the OTA's extracted netlist
+with its parallel fingers merged (1077 fingers in 44 devices), which made a transient three to
+five times faster, and because an array deck starts its operating point from one channel's,
+copied onto each core (jerlo.spicerun). The planted fault tests/faults/array_crossed_input.patch
+wires core 1's non-inverting input to channel 0's pad, and array_crosstalk catches it.
 
 ## Setting up and running
 
@@ -237,11 +306,11 @@ landing; the follower is unchanged.
 
 | figure | tt | slow | fast | slow, 1.32 V | fast, 1.08 V |
 |---|---|---|---|---|---|
-| pre pulse after a rising / falling short edge, us | 204.5 / 204.5 | 212.6 / 212.6 | 187.7 / 187.7 | 248.6 / 248.6 | 153.0 / 153.0 |
-| hold after pre falls (settle, both pulses, restart), us | 683.4 to 683.4 | 663.5 to 663.6 | 708.7 to 709.1 | 639.4 to 639.5 | 720.8 to 720.9 |
+| pre pulse after a rising / falling short edge, us | 207.0 / 207.0 | 211.8 / 211.8 | 192.3 / 192.3 | 250.9 / 250.9 | 155.4 / 155.4 |
+| hold after pre falls (settle, both pulses, restart), us | 691.0 to 691.0 | 660.5 to 660.6 | 726.8 to 727.3 | 644.8 to 644.9 | 732.5 to 732.6 |
 | pre and hold at the operating point, uV | 0.30 and 0.06 | 0.07 and 0.004 | 2.7 and 1.7 | 0.10 and 0.006 | 3.0 and 2.4 |
-| idle current of the control, short low / high, nA | 3.15 / 3.11 | 0.54 / 0.52 | 21.3 / 21.2 | 1.28 / 1.27 | 8.70 / 8.64 |
-| pre after the 10 us power-up ramp, V | 1.163 | 1.032 | 1.268 | 1.275 | 1.050 |
+| idle current of the control with its 25 nA diode, short low / high, nA | 28.5 / 28.5 | 24.7 / 24.7 | 47.6 / 47.5 | 26.2 / 26.2 | 34.4 / 34.3 |
+| pre after the 10 us power-up ramp, V | 1.171 | 1.029 | 1.280 | 1.277 | 1.039 |
 
 | figure | tt | slow | fast | fast, 1.08 V |
 |---|---|---|---|---|
@@ -374,27 +443,32 @@ extracted OTA, and the results above are taken on it.
 ## Runs outside CI
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
-with `CORNER=tt`). The psrr, sampled-noise, input-range, mux-kick and pseudores-r rows were run on
-this landing, with the link in the pseudo-resistor and the OTA's input trunks beside vss; the
-pseudores-r bench now takes the current that arrives at the chain's other end, because b's own
-admittance includes the link's junctions to its well on vdd. The op-report, op-points, hold-r,
-settle-ctl, recovery, tstep-offset and peak rows were run on the previous landing, before the
-link, and were not run again; the hold path and the settle control are unchanged. The
-loop-settle, distortion and mim-draw rows were run at typical three landings ago, ahead of the
-two-phase settle. The ecg, noise-window, seq-gates, seq-cosim, seq-cells and plots rows were run
-on the previous landing.
+with `CORNER=tt`). The array-settle, array-mux, array-startup and array-tstep rows, and the psrr,
+sampled-noise, input-range, mux-kick and settle-ctl rows, were run on this landing, on the array
+and channel as committed, with the OTA's extracted netlist with its fingers merged. The
+pseudores-r row was run on the previous landing, with the link in the pseudo-resistor. The
+op-report, op-points, hold-r, recovery, tstep-offset and peak rows were run two landings ago,
+before the link, and were not run again. The loop-settle, distortion and mim-draw rows were run
+at typical four landings ago, ahead of the two-phase settle. The ecg, noise-window, seq-gates,
+seq-cosim, seq-cells and plots rows were run two landings ago. None of these was run again after
+this landing's changes to the distributor, the precharge reference and the settle control's
+bias, unless named above.
 
 | target | what it shows | result |
 |---|---|---|
 | op-report | gm, gds, gate current and capacitances by device; beta; go2/Cp2 against gm1/Cm and beta gm1/Cm; the inner pair; VCM and the input ceiling; Vos and the release step Vos/beta; R_hold of a hold path of its own | at tt on the schematic: beta 1/116, go2/Cp2 6.8 MHz against gm1/Cm 2.1 MHz and beta gm1/Cm 18 kHz, pair damping 7.0 (120 pF) and 2.2 (10 pF), ceiling margin 288 mV, Vos 0.053 mV and release step 6.2 mV (nominal, no mismatch), R_hold 1.37 GOhm |
 | op-points | the channel's Newton operating point at eleven points between the corners, judged by jerlo/points.py | Newton at every point; 7 of 11 pass the checker, the four at 70 C fail it (see the next section) |
 | hold-r | the hold path's resistance at zero bias | 1.37, 1.27, 1.48 GOhm at tt, slow, fast; 1.59 GOhm at fast and 1.08 V |
-| settle-ctl | the settle control's pulses, holds, levels and idle current | hold 683, 664 and 709 us at tt, slow and fast; 639 us at slow with 1.32 V and 721 us at fast with 1.08 V (table under Settling) |
+| settle-ctl | the settle control's pulses, holds, levels and idle current | hold 691, 661 and 727 us at tt, slow and fast; 645 us at slow with 1.32 V and 733 us at fast with 1.08 V (table under Settling) |
 | pseudores-r | one pseudo-resistor's R at zero bias, from the small-signal current through it | at tt 3.87e13 Ohm, 0.041 Hz with Cf |
-| psrr | supply rejection at 50 Hz and 1 kHz, a ripple on VDD that reaches IREF and every block, against the differential gain | 74.6, 74.0 and 75.2 dB at 50 Hz, 64.0, 64.0 and 63.8 dB at 1 kHz (tt, slow, fast) |
-| sampled-noise | OUT's noise from 1 Hz to 1 MHz with 120 pF, which the ADC samples, and that figure over the midband gain | 1150, 1031 and 1318 uVrms at OUT, 11.5, 10.3 and 13.2 uVrms at the input, 4.2, 3.9 and 4.4 times the 1 to 200 Hz figure |
-| input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.86 / -2.28 mV at tt, +7.95 / -2.04 mV at slow, +9.48 / -2.51 mV at fast |
-| mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V, VCM and OUT's own level (kick_mode 1, -1, 2 and 0) | drift a kick +0.07 / +0.20 / -0.60 / -0.41 uV at tt, +0.21 / -0.09 / -0.25 / +0.23 uV at slow, +0.62 / -0.48 / +1.30 / -0.24 uV at fast |
+| psrr | supply rejection at 50 Hz and 1 kHz, a ripple on VDD that reaches IREF and every block, against the differential gain | 74.5, 74.0 and 74.5 dB at 50 Hz, 64.0, 64.2 and 63.6 dB at 1 kHz (tt, slow, fast) |
+| sampled-noise | OUT's noise from 1 Hz to 1 MHz with 120 pF, which the ADC samples, and that figure over the midband gain | 1193, 1066 and 1372 uVrms at OUT, 11.9, 10.7 and 13.7 uVrms at the input, 4.3, 4.0 and 4.6 times the 1 to 200 Hz figure |
+| input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.86 / -2.24 mV at tt, +7.93 / -2.05 mV at slow, +9.47 / -2.54 mV at fast |
+| mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V, VCM and OUT's own level (kick_mode 1, -1, 2 and 0) | drift a kick -0.03 / -0.06 / +0.03 / -0.005 uV at tt, +0.07 / +0.05 / +0.0001 / -0.05 uV at slow, -0.60 / -0.38 / -0.06 / -0.02 uV at fast |
+| array-settle | array_settle at tt, slow and fast, a +300 and a -300 mV step on inp0 | largest change of OUT1..3 - VCM 0.70 / 0.63 mV at tt, 0.70 / 0.63 mV at slow, 0.69 / 1.72 mV at fast |
+| array-mux | array_mux at tt, slow and fast, eight rounds of 125 us slots | largest deviation at the sampling instants 0.134, 0.081 and 0.104 mV |
+| array-startup | array_startup at tt, slow and fast | 793, 719 and 827 us |
+| array-tstep | array_tstep at tt, slow and fast | worst step error -0.075, -0.076 and -0.127 % |
 | recovery | a 300 mV electrode step of either sign with a host settle pulse, to 1 s, one run a sign (`--at step_v`) | OUT from VCM 4 ms after release, +300 / -300 mV: -1.19 / +0.86 mV at tt, +0.75 / +0.85 mV at slow, -0.21 / +1.01 mV at fast; at 1 s +8.3 / -1.3, +7.9 / +14.5 and +13.3 / +5.6 mV, where OUT drifts to its resting point (6.4 mV above VCM at fast, from the input nodes' leakage); every run needed 1 to 3 retries after NaN stops |
 | tstep-offset | tstep with INP and INN 20 mV apart before short | at slow: -0.09 %, OUT 0.79 mV from VCM before the first inj edge |
 | loop-settle | the loop bench with settle asserted | 90.3 deg, 32 dB of loop gain at 10 Hz |

@@ -3,10 +3,11 @@
 Jerlo is a single-ended readout channel for ECG and EEG sensor chips on the IHP SG13G2 PDK. It
 amplifies the difference of two AC-coupled electrode inputs by 40 dB from below 0.1 Hz to above
 19 kHz, and its three-stage OTA with single-Miller-capacitor compensation drives the 120 pF
-sampling capacitor of a multiplexed ADC directly. The channel draws 5.6 uA from a 1.2 V supply,
+sampling capacitor of a multiplexed ADC directly. The channel draws 7.1 uA from a 1.2 V supply,
 its reference current included, and its input-referred noise is 2.6 to 3.0 uVrms from 1 to
 200 Hz. A test-injection network and a test-mode sequencer let a tester check gain and noise
-with the electrodes disconnected.
+with the electrodes disconnected. Four channels on one bias distributor form the array
+jerlo_array4, which draws 21.4 uA (Four-channel array).
 
 You supply the channel with 1.08 to 1.32 V, a 250 nA reference current and a test level, and
 you read OUT against the VCM port. Every figure in this datasheet names its bench, its view
@@ -90,28 +91,34 @@ with 120 pF on OUT unless stated. Min and max are taken over the three corners a
 typical corner. Mismatch figures come from 30 fixed seeds at typical, with the kit's MOS
 mismatch and the MIM mismatch of the eight input-node capacitors. Every channel figure was
 simulated with the OTA drawn and extracted (capacitance only) and every other block as its
-schematic with estimated wire loads. The figures come from `signoff run signoff/jerlo.toml` in
-the clean-clone CI run of this landing (`bash .ci/run`, 1983 s and 171 CPU minutes on 8 cores).
+schematic with estimated wire loads. The OTA's netlist is Magic's with its parallel fingers
+merged into multi-finger devices. The figures come from `signoff run signoff/jerlo.toml` in
+the clean-clone CI run of this landing (`bash .ci/run` on edc429f, 940 s and 86 CPU minutes on
+8 cores).
 
 | parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
 |---|---|---|---|---|---|---|---|
 | midband gain at 10 Hz | ac | 40.001 | 40.001 | 40.005 | | 39.5 to 40.5 | dB |
 | gain of a 10 Hz, 2 mVpp signal under 100 mVpp of 50 Hz common mode, transient | tran | 39.998 | 39.998 | 40.002 | | 39.5 to 40.5 | dB |
-| input-referred noise, 1 to 200 Hz | noise | 2.64 | 2.75 | 2.99 | | at most 6 (stretch 3) | uVrms |
-| loop-gain phase margin, 120 pF | loop | 67.6 | 69.6 | 72.2 | | at least 55 (stretch 60) | deg |
-| loop-gain phase margin, 10 pF | loop | 82.3 | 82.9 | 83.3 | | at least 55 (stretch 60) | deg |
-| ringing peaks after a step and an ADC kick, 120 pF / 10 pF | pulse | 1 / 1 | 2 / 1 | 2 / 1 | | at most 4 | |
-| supply current, IREF included | op | | 5.59 | | | at most 8 (typical only) | uA |
+| input-referred noise, 1 to 200 Hz | noise | 2.64 | 2.75 | 3.00 | | at most 6 (stretch 3) | uVrms |
+| loop-gain phase margin, 120 pF | loop | 67.0 | 69.0 | 71.6 | | at least 55 (stretch 60) | deg |
+| loop-gain phase margin, 10 pF | loop | 82.4 | 83.1 | 83.5 | | at least 55 (stretch 60) | deg |
+| ringing peaks after a step and an ADC kick, 120 pF / 10 pF | pulse | 2 / 1 | 2 / 1 | 2 / 1 | | at most 4 | |
+| supply current, IREF included | op | | 7.11 | | | at most 8 (typical only) | uA |
 | lower -3 dB edge | ac | 0.021 | 0.039 | 0.079 | | at most 1 | Hz |
-| upper -3 dB edge, 120 pF | ac | 24.6 | 25.5 | 25.5 | | at least 250 | kHz |
-| upper -3 dB edge, 10 pF | ac | 19.2 | 20.0 | 20.0 | | at least 250 | kHz |
-| CMRR at 50 Hz, untrimmed | cmrr | | | | 70.9 to 75.6 | at least 46 | dB |
-| supply rejection at 50 Hz | psrr | 74.0 | 74.6 | 75.2 | | at least 60 | dB |
-| test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.17 | -0.07 | -0.07 | | within 5 | % |
-| start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 783 | 808 | 837 | | at most 1000 | us |
-| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.83 | 0.83 | 1.04 | 0.16 to 8.87 | at most 20 | mV |
-| OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.80 | 0.88 | 1.03 | | at most 20 | mV |
-| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V and from 0 V | mux_kick | -0.48 | +0.07 / +0.20 | +0.62 | | within 2 | uV |
+| upper -3 dB edge, 120 pF | ac | 24.1 | 25.4 | 25.4 | | at least 250 | kHz |
+| upper -3 dB edge, 10 pF | ac | 19.0 | 19.8 | 19.8 | | at least 250 | kHz |
+| CMRR at 50 Hz, untrimmed | cmrr | | | | 70.3 to 74.6 | at least 46 | dB |
+| supply rejection at 50 Hz | psrr | 74.0 | 74.5 | 74.5 | | at least 60 | dB |
+| test-mode step error 2 ms after the inj edge, driven by the sequencer | tstep | -0.13 | -0.07 | -0.07 | | within 5 | % |
+| start-up from 0 V, OUT within 10 mV and the supply current within 2 % | startup | 724 | 790 | 824 | | at most 1000 | us |
+| OUT against VCM 4 ms after settle on entering test mode | tstep | 0.82 | 0.89 | 1.04 | 0.03 to 18.97 | at most 20 | mV |
+| OUT against VCM 4.5 ms after short falls with no settle pulse | short_drop | 0.82 | 0.89 | 1.11 | | at most 20 | mV |
+| OUT's drift a kick of the ADC's 120 pF from VCM + 0.6 V and from 0 V | mux_kick | -0.60 | -0.03 / -0.06 | +0.07 | | within 2 | uV |
+
+The mismatch samples draw one length deviation for each multi-finger device of the merged OTA
+netlist rather than one a finger, so they are pessimistic: the settle row's worst sample read
+8.87 mV with Magic's fingers on the previous landing.
 
 The OTA alone, from `signoff run signoff/ota.toml` on its extracted layout, has an
 open-loop gain at 10 Hz of 103.9 to 105.0 dB over the corners (at least 80 dB), no DRC error in
@@ -125,26 +132,26 @@ schematic. Each was run on this landing.
 
 | parameter | bench, target | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| supply rejection at 50 Hz, ripple on VDD and IREF against the differential gain | psrr, `make psrr` | 74.6 | 74.0 | 75.2 | dB |
-| supply rejection at 1 kHz | psrr, `make psrr` | 64.0 | 64.0 | 63.8 | dB |
-| OUT's noise from 1 Hz to 1 MHz, 120 pF, what the ADC samples | sampled_noise, `make sampled-noise` | 1150 | 1031 | 1318 | uVrms |
-| the same over the midband gain | sampled_noise | 11.5 | 10.3 | 13.2 | uVrms |
-| input-referred noise from 1 to 200 Hz, for comparison | sampled_noise | 2.75 | 2.64 | 2.99 | uVrms |
-| positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.86 | +7.95 | +9.48 | mV |
-| negative input range, incremental gain 1 % down | input_range | -2.28 | -2.04 | -2.51 | mV |
-| OUT at those two points | input_range | 1.160 / 0.047 | 1.047 / 0.049 | 1.258 / 0.063 | V |
-| OUT's drift a kick, capacitor from VCM + 0.6 V / 0 V | mux_kick, `make mux-kick` | +0.07 / +0.20 | +0.21 / -0.09 | +0.62 / -0.48 | uV |
-| the same, capacitor reset to VCM / at OUT's own level | mux_kick | -0.60 / -0.41 | -0.25 / +0.23 | +1.30 / -0.24 | uV |
+| supply rejection at 50 Hz, ripple on VDD and IREF against the differential gain | psrr, `make psrr` | 74.5 | 74.0 | 74.5 | dB |
+| supply rejection at 1 kHz | psrr, `make psrr` | 64.0 | 64.2 | 63.6 | dB |
+| OUT's noise from 1 Hz to 1 MHz, 120 pF, what the ADC samples | sampled_noise, `make sampled-noise` | 1193 | 1066 | 1372 | uVrms |
+| the same over the midband gain | sampled_noise | 11.9 | 10.7 | 13.7 | uVrms |
+| input-referred noise from 1 to 200 Hz, for comparison | sampled_noise | 2.75 | 2.64 | 3.00 | uVrms |
+| positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.86 | +7.93 | +9.47 | mV |
+| negative input range, incremental gain 1 % down | input_range | -2.24 | -2.05 | -2.54 | mV |
+| OUT at those two points | input_range | 1.161 / 0.052 | 1.046 / 0.049 | 1.259 / 0.061 | V |
+| OUT's drift a kick, capacitor from VCM + 0.6 V / 0 V | mux_kick, `make mux-kick` | -0.03 / -0.06 | +0.07 / +0.05 | -0.60 / -0.38 | uV |
+| the same, capacitor reset to VCM / at OUT's own level | mux_kick | +0.03 / -0.005 | +0.0001 / -0.05 | -0.06 / -0.02 | uV |
 
 The ADC samples every frequency up to the channel's upper band edge near 25 kHz, so the noise it
-sees is about 4 times the 1 to 200 Hz figure (3.9 to 4.4 over the corners). The input-referred
+sees is about 4 times the 1 to 200 Hz figure (4.0 to 4.6 over the corners). The input-referred
 density is flat at about 60 to 70 nV/sqrt(Hz) from 1 kHz to that edge, and most of OUT's noise
 lies above 2 kHz. Average or filter the samples digitally to the signal band, or expect about
-11 uVrms at the input per sample.
+11 to 14 uVrms at the input per sample.
 
 OUT rests at VCM, so the input range is short on the negative side. The ranges come from a
 staircase of 0.15 mV (rising) and 0.05 mV (falling) steps, 100 us each, read at the end of each
-step, and OUT is then 33 to 63 mV from either rail.
+step, and OUT is then 34 to 62 mV from either rail.
 
 The supply rejection at 50 Hz is set by VCM's own ripple, which reaches OUT with a gain of one
 through Cf_p and the pseudo-resistor on the non-inverting side. At 1 kHz node 1, which follows
@@ -168,6 +175,63 @@ channel's, because the OTA carries about 35 degrees of excess phase at that freq
 model bench also prints the edge of the closed loop around the OTA's measured gain (25.7 kHz at
 tt). The model's other figures come from `signoff sim signoff/jerlo.toml model` at each corner on
 this landing, and its noise agreement and the sequencer's figures from the CI run above.
+
+## Four-channel array
+
+jerlo_array4 places four channels on one bias distributor for a chip that reads four leads
+through one multiplexed ADC. Each channel works as the single channel does, and its OUT rests at
+the shared VCM.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | current input | 250 nA drawn from vdd, for all four channels |
+| vcm | analog output | the shared input bias, and the reference against which the ADC reads every OUT |
+| vtest | analog input | the tester's step level, for all four channels |
+| inp0..3, inn0..3 | analog input | the electrode pads of channels 0 to 3 |
+| out0..3 | analog output | the channel outputs, each resting at VCM |
+| short, inj | logic input | shared, so a tester checks the four channels at once |
+| settle0..3 | logic input | one a channel: settle the channel that was overloaded or lost a lead while the others record |
+
+The channels share IREF, VCM, vpre (the precharge reference), vtest, short and inj. The
+distributor hands each channel one current, from which the channel makes its own bias lines,
+so an overloaded or settling channel moves no bias line of another. To run test mode on the
+array, OR the sequencer's settle output into each settle input with one sg13g2_or2_1 a channel,
+beside the host's request for that channel; the sequencer's own settle_host input is then tied
+low.
+
+| parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
+|---|---|---|---|---|---|---|---|
+| each channel's gain at 10 Hz, the farthest from 40 dB | array_ac | 40.001 | 40.001 | 40.005 | | 39.5 to 40.5 | dB |
+| crosstalk, quiet OUTs against the driven OUT at 10 and 50 Hz | array_ac | -154.9 | -154.5 | -153.9 | | at most -90 | dB |
+| channel 0's input-referred noise, 1 to 200 Hz | array_noise | 2.64 | 2.75 | 3.00 | | at most 3 | uVrms |
+| spread of the four 10 Hz gains | array_ac | | | | 0.001 to 0.020 | at most 0.1 | dB |
+| supply current, IREF included | array_op | | 21.4 | | | at most 22 (typical only) | uA |
+| change of the other OUTs - VCM while one channel settles after a 300 mV step | array_settle | 0.63 | 0.70 | 1.72 | | at most 1 (not met at fast) | mV |
+| idle OUTs at their sampling instants under a shared, never reset 120 pF, one channel railed | array_mux | 0.081 | 0.134 | 0.134 | | within 1 | mV |
+| start-up from 0 V with the 100 us settle, every OUT and core bias settled | array_startup | 719 | 793 | 827 | | at most 1000 | us |
+| each channel's test-mode step error, driven by the sequencer through OR gates | array_tstep | -0.127 | -0.075 | -0.075 | | within 5 | % |
+
+The small-signal figures and the current come from the CI run named under Electrical
+characteristics. The transient figures come from `make array-settle`, `make array-mux`, `make
+array-startup` and `make array-tstep` at tt, slow and fast on this landing (doc/runs), in the same
+view; CI runs each at its worst corner (tt for the test step) and read the same figures.
+
+### Reading the four OUTs with one ADC
+
+The ADC may visit the four OUTs in turn with one sampling capacitor that it never resets, in
+slots of 125 us (2000 samples a second a channel). With channel 0 overloaded to its upper rail,
+the capacitor arrives on channel 1 about 0.9 V above it, and each idle channel still read within
+0.134 mV of its level before the first kick at the end of its slots, over eight rounds
+(array_mux, `make array-mux`). Keep each slot's capacitor on its OUT for at least 90 us before
+you sample, as for the single channel.
+
+When one channel settles after a 300 mV electrode step, the other channels' OUT - VCM moves by
+0.70 mV at tt and slow. At fast a pad 300 mV below vss turns on that channel's input shorting
+NMOS, which draws about 48 nA from VCM, and the other channels read up to 1.72 mV against VCM,
+above 1 mV for about 12 us after the step; that figure is over the array_settle_isolation row's 1 mV and is open
+in signoff/pending. A sample taken in those microseconds after an electrode step of that size at high
+temperature carries up to 1.7 mV (17 uV at the input) of error.
 
 ## Typical curves
 
@@ -209,16 +273,16 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
 
 - Drive iref with 250 nA from vdd. VCM follows the reference and the corner from 0.25 to 0.31 V,
   so take the test step's reference from the vcm port.
-- OUT can swing about 0.23 V below VCM, so an input more negative than about -2 mV (-2.04 mV at
+- OUT can swing about 0.23 V below VCM, so an input more negative than about -2 mV (-2.05 mV at
   slow) compresses and then clips until the pseudo-resistors recover; settle after an overload.
 - The ADC may switch its sampling capacitor onto OUT holding any level from 0 V to VCM + 0.6 V.
   Each such kick leaves OUT within the mux_kick_drift row's 2 uV of where it was, so you need no
   reset of the capacitor between channels. OUT takes time to pull the capacitor back, though.
-  From VCM + 0.6 V it is within 10 mV after 61 to 66 us and within 1 mV after 74 to 87 us over
-  the corners, and still 0.73 to 0.76 mV away after 89 us. From 0 V it is within 1 mV after 56
-  to 62 us (mux_kick bench, `make mux-kick`, the worst of ten kicks). Keep the capacitor on OUT
-  for at least 90 us before you sample, and expect up to about 0.8 mV (8 uV at the input) of
-  settling error after a neighbour's R wave at that time.
+  From VCM + 0.6 V it is within 10 mV after 63 to 66 us over the corners, and still 0.79 to
+  0.99 mV away after 89 us. From 0 V it is within 1 mV after 55 to 63 us (mux_kick bench, `make
+  mux-kick` on this landing, the worst of ten kicks). Keep the capacitor on OUT for at least
+  90 us before you sample, and expect up to about 1 mV (10 uV at the input) of settling error
+  after a neighbour's R wave at that time.
 - While short is high with the electrodes still attached, the shorting gates carry the
   electrodes' current into VCM, which moved VCM from 0.307 V to 0.122 V at fast with the
   electrodes 20 mV apart through 10 kOhm. Disconnect the electrodes, or expect VCM to move during
@@ -231,13 +295,13 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
 ## Verification status
 
 Every binding row of the specification is met at every corner, and every mismatch row over its
-30 seeds. So are the rows of the project's own for the ADC's kick (mux_kick_drift) and the supply
-rejection (psrr_50hz). These items are open and are listed in signoff/pending:
+30 seeds. So are the rows of the project's own for the ADC's kick (mux_kick_drift), the supply
+rejection (psrr_50hz) and the four-channel array, except the array's settle isolation at fast. These items are open and are listed in signoff/pending:
 
 | item | status |
 |---|---|
 | channel operating point at 70 C (op_points) | Newton at every point between the corners; at 70 C the input nodes sit up to 21.3 mV from their far ends against the checker's 10 mV, from junction leakage |
 | hold time at the cold crossings (hold_time_short) | 545 us at slow with bcs MIM and 583 us at slow with 1.32 V against 600 us, still 4.3 and 5.0 times R_hold Cf |
 | the test-mode bench with the sequencer in transistors (seq_transistors) | the tstep bench runs the routed netlist co-simulated on the kit's Verilog cells; the netlist in transistors costs about 15 h a corner and stops at clock edges |
-| the four-channel array (jerlo_array4) | not built yet |
+| the four-channel array's settle isolation at fast (array_settle_isolation) | 1.72 mV against 1 mV: a pad 300 mV below vss turns on its shorting NMOS, which draws 48 nA from VCM at 70 C; met at tt and slow (0.70 mV) |
 | the drawn input capacitor array (jerlo_caps) | not drawn yet |
