@@ -97,7 +97,7 @@ not been made yet says so.
        the corner work, 1400 s with the model, the sequencer and its flow, and 1983 s and 171
        CPU minutes with the kick and supply-rejection rows (the clean-clone run of the ADC-kick
        landing), over the 30 minutes that CI aims at. With the OTA's extracted fingers merged
-       and the array's rows added, 940 s and 86 CPU minutes (the clean-clone run of the array
+       and the array's rows added, 870 s and 79 CPU minutes (the clean-clone run of the array
        landing).
    * - R12
      - A hard settle switch from ninn to OUT closes a unity-gain loop that the OTA is not

@@ -33,7 +33,7 @@ OUT - VCM = (Cin/Cf)(V(INP) - V(INN)) in the passband, and the output rests at V
 ## Results
 
 The figures below come from `signoff run signoff/jerlo.toml` in the clean-clone CI run of this
-landing (`bash .ci/run` on edc429f, 940 s and 86 CPU minutes on 8 cores), with the OTA drawn and
+landing (`bash .ci/run` on c4e19a3, 870 s and 79 CPU minutes on 8 cores), with the OTA drawn and
 extracted (capacitance only, its parallel fingers merged) and every other block as its
 schematic with estimated wire loads. The CMRR and settle mismatch rows take 30 fixed mismatch
 seeds at typical, with the kit's MOS mismatch and the MIM mismatch of the eight input-node
@@ -189,23 +189,25 @@ signoff sim signoff/jerlo.toml loop --corner tt
 
 The input nodes ninp and ninn see about 1e-14 S through the pseudo-resistors, beside the gate
 resistance of the thick-oxide devices on them, and away from balance the pseudo-resistors carry
-less current than that round-off. Every channel bench therefore runs through jerlo/spicerun.py,
-which solves the operating point by Newton in runs of its own. It first solves with gshunt
-(1e-16 S from every node to ground, then 1e-14, 1e-15 and 1e-13 S in turn), and then with no
-shunt from that state as start values, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV
-are tried where Newton misses). A deck with the extracted OTA starts from the same solve on the
-schematic, and a mismatch sample starts from the nominal point of its corner. A small-signal
-deck then runs from the point as start values, and a transient deck from it as initial
-conditions at the default tolerances. The startup deck, whose transient starts from 0 V (uic),
-gets the point as start values for its own operating point and an .ic line at 0 V for every
-node, because under uic ngspice would start each node from its start value. A run that ngspice stops with "timestep too small" is
-repeated with eleven other maximum steps, and last with the trapezoidal method at six maximum
-steps; each retry names the time of the stop. The short_drop and recovery decks, which measure
-neither ringing nor a supply current, take the three tries that passed short_drop (gear at 0.2 of
-the maximum step, then the trapezoidal method at 0.1 and at 0.06) right after the first stop, and
-the other trapezoidal steps after those (`--trap-early`). Any fallback to
-ngspice's transient start fails the bench. Each run's command.log names the tolerance, the shunt
-and every retry.
+less current than that round-off. Every channel and array bench therefore runs through
+jerlo/spicerun.py, which solves the operating point by Newton in runs of its own. It first
+solves with gshunt (1e-16 S from every node to ground, then 1e-14, 1e-15 and 1e-13 S in turn),
+by source stepping alone and then by ngspice's whole sequence, and then with no shunt from that
+state as start values, accepted at 3 mV of node change (1 mV, 10 mV and 0.3 mV are tried where
+Newton misses). A deck with the extracted OTA starts from the same solve on the schematic, a
+mismatch sample from the nominal point of its corner, and an array deck from the point of one
+channel at rest (benches/array_start.sp) copied onto each of its cores. A small-signal deck then
+runs from the point as start values, and a transient deck from it as initial conditions at the
+default tolerances. The startup decks, whose transients start from 0 V (uic), get the point as
+start values for their own operating point and an .ic line at 0 V for every node, because under
+uic ngspice would start each node from its start value. A run that ngspice stops with "timestep
+too small" is repeated with twelve other maximum steps, and last with the trapezoidal method at
+six maximum steps; each retry names the time of the stop. The decks that measure neither
+ringing nor a supply current (short_drop, recovery, array_settle and array_mux) take the four
+tries that passed short_drop (gear at 0.1 and at 0.2 of the maximum step, then the trapezoidal
+method at 0.1 and at 0.06) right after the first stop, and the other trapezoidal steps after
+those (`--trap-early`). Any fallback to ngspice's transient start fails the bench. Each run's
+command.log names the tolerance, the shunt and every retry.
 
 ## Channel ports
 

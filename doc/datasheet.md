@@ -93,7 +93,7 @@ mismatch and the MIM mismatch of the eight input-node capacitors. Every channel 
 simulated with the OTA drawn and extracted (capacitance only) and every other block as its
 schematic with estimated wire loads. The OTA's netlist is Magic's with its parallel fingers
 merged into multi-finger devices. The figures come from `signoff run signoff/jerlo.toml` in
-the clean-clone CI run of this landing (`bash .ci/run` on edc429f, 940 s and 86 CPU minutes on
+the clean-clone CI run of this landing (`bash .ci/run` on c4e19a3, 870 s and 79 CPU minutes on
 8 cores).
 
 | parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
@@ -194,11 +194,10 @@ the shared VCM.
 | settle0..3 | logic input | one a channel: settle the channel that was overloaded or lost a lead while the others record |
 
 The channels share IREF, VCM, vpre (the precharge reference), vtest, short and inj. The
-distributor hands each channel one current, from which the channel makes its own bias lines,
-so an overloaded or settling channel moves no bias line of another. To run test mode on the
-array, OR the sequencer's settle output into each settle input with one sg13g2_or2_1 a channel,
-beside the host's request for that channel; the sequencer's own settle_host input is then tied
-low.
+distributor hands each channel one current, from which the channel makes its own bias lines, so
+an overloaded or settling channel moves no bias line of another. To run test mode on the array,
+OR the sequencer's settle output into each settle input with one sg13g2_or2_1 a channel, beside
+the host's request for that channel; the sequencer's own settle_host input is then tied low.
 
 | parameter | bench | min | typ | max | mismatch, 30 seeds | limit | unit |
 |---|---|---|---|---|---|---|---|
@@ -229,9 +228,9 @@ you sample, as for the single channel.
 When one channel settles after a 300 mV electrode step, the other channels' OUT - VCM moves by
 0.70 mV at tt and slow. At fast a pad 300 mV below vss turns on that channel's input shorting
 NMOS, which draws about 48 nA from VCM, and the other channels read up to 1.72 mV against VCM,
-above 1 mV for about 12 us after the step; that figure is over the array_settle_isolation row's 1 mV and is open
-in signoff/pending. A sample taken in those microseconds after an electrode step of that size at high
-temperature carries up to 1.7 mV (17 uV at the input) of error.
+above 1 mV for about 12 us after the step; that figure is over the array_settle_isolation row's
+1 mV and is open in signoff/pending. A sample taken in those microseconds after an electrode
+step of that size at high temperature carries up to 1.7 mV (17 uV at the input) of error.
 
 ## Typical curves
 
