@@ -1,8 +1,8 @@
-* Jerlo core bias diodes
+* Jerlo core bias
 .subckt jerlo_bias_diodes vdd vss vbp vbn vbnc vps vbpc
 
 * make the core's vbp from the tap's current
-XMvbp_a vbp vbp vbp_1 vdd sg13_lv_pmos w=2u l=8u $ four stacked 2u/8u: the distributor's vbp density at 62.5 nA
+XMvbp_a vbp vbp vbp_1 vdd sg13_lv_pmos w=2u l=8u $ four stacked 2u/8u: the distributor's vbp density at the tap's 65 nA
 XMvbp_b vbp_1 vbp vbp_2 vdd sg13_lv_pmos w=2u l=8u
 XMvbp_c vbp_2 vbp vbp_3 vdd sg13_lv_pmos w=2u l=8u
 XMvbp_d vbp_3 vbp vdd vdd sg13_lv_pmos w=2u l=8u
