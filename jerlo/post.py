@@ -24,13 +24,20 @@ def _ac_table(folder, name, vectors):
     return measure.read_table(folder / name, needed)
 
 
-def op(folder, args):
-    table = measure.read_table(folder / "op.dat", ["time", "v(out)", "v(vcm)", "i(vdd)"])
+def _settled_window(table):
+    """The second half of a transient from the operating point, and the supply current over it (A)."""
     time = table["time"]
     window = (time[-1] / 2, time[-1])
     idd = -measure.average(time, table["i(vdd)"], *window)
     if idd <= 0:
         raise MeasureError(f"the supply delivers {idd:.3g} A, so the bench is wired wrong")
+    return window, idd
+
+
+def op(folder, args):
+    table = measure.read_table(folder / "op.dat", ["time", "v(out)", "v(vcm)", "i(vdd)"])
+    time = table["time"]
+    window, idd = _settled_window(table)
     return {"idd_ua": idd * 1e6,
             "out_v": measure.average(time, table["v(out)"], *window),
             "vcm_v": measure.average(time, table["v(vcm)"], *window)}
@@ -494,8 +501,12 @@ GAIN_TARGET_DB = 40.0
 CROSSTALK_HZ = (10.0, 50.0)
 
 
+def _array_outs():
+    return [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+
+
 def array_ac(folder, args):
-    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    outs = _array_outs()
     gains, crosstalk = [], []
     for driven in range(ARRAY_CHANNELS):
         table = _ac_table(folder, f"array_ac_{driven}.dat", outs)
@@ -524,13 +535,14 @@ MUX_READ_EARLY = 2e-6
 
 
 def _signed_worst(values):
+    """The value farthest from zero, with its sign."""
     values = np.asarray(values, dtype=float).ravel()
     return float(values[np.argmax(np.abs(values))])
 
 
 def array_settle(folder, args):
     hold = "v(xdut.xcore0.hold)"
-    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    outs = _array_outs()
     table = measure.read_table(folder / "array_settle.dat", ["time", "v(vcm)", hold, *outs])
     time, vcm = table["time"], table["v(vcm)"]
     if not time[0] < args.step_at < args.release < time[-1]:
@@ -565,7 +577,7 @@ def array_settle(folder, args):
 
 
 def array_mux(folder, args):
-    outs = [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
+    outs = _array_outs()
     table = measure.read_table(folder / "array_mux.dat", ["time", "v(vcm)", "v(vdd)", "v(sample)", *outs])
     time = table["time"]
     if args.rounds < 2:
@@ -601,23 +613,11 @@ def array_mux(folder, args):
             "out0_headroom_mv": headroom * 1e3, "arrival_mv": arrival * 1e3}
 
 
-def _array_outs():
-    return [f"v(out{channel})" for channel in range(ARRAY_CHANNELS)]
-
-
-def _worst(values):
-    """The value farthest from zero, with its sign."""
-    return max(values, key=abs)
-
-
 def array_op(folder, args):
     diodes = [f"vbn{channel}" for channel in range(ARRAY_CHANNELS)]
     table = measure.read_table(folder / "array_op.dat", ["time", "i(vdd)", "v(vcm)", *_array_outs(), *diodes])
     time = table["time"]
-    window = (time[-1] / 2, time[-1])
-    idd = -measure.average(time, table["i(vdd)"], *window)
-    if idd <= 0:
-        raise MeasureError(f"the supply delivers {idd:.3g} A, so the bench is wired wrong")
+    window, idd = _settled_window(table)
 
     # check that every core draws its own vbn current
     vcm = measure.average(time, table["v(vcm)"], *window)
@@ -628,7 +628,7 @@ def array_op(folder, args):
             raise MeasureError(f"core {channel}'s vbn diode carries {current:.3g} A, so the core is not biased")
         figures[f"vbn{channel}_na"] = current * 1e9
     offsets = [measure.average(time, table[out], *window) - vcm for out in _array_outs()]
-    figures["out_offset_worst_mv"] = _worst(offsets) * 1e3
+    figures["out_offset_worst_mv"] = _signed_worst(offsets) * 1e3
     return figures
 
 
@@ -697,7 +697,7 @@ def array_tstep(folder, args):
         offsets.append(step["out_offset_mv"])
         releases.append(edge - falls[-1])
         figures[f"err{channel}_pct"] = step["err_pct"]
-    figures.update({"err_pct": _worst(errors), "out_offset_mv": max(offsets),
+    figures.update({"err_pct": _signed_worst(errors), "out_offset_mv": max(offsets),
                     "tester_step_mv": step["tester_step_mv"], "inj_edge_ms": edge * 1e3,
                     "release_to_edge_ms": min(releases) * 1e3})
     return figures
