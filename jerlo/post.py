@@ -121,6 +121,55 @@ def input_range(folder, args):
             "out_rest_v": outputs[0]}
 
 
+CM_SHIFT = 10e-3
+CM_READING = 100e-6
+CM_RAMP_MIN = 20e-3
+
+
+def cm_range(folder, args):
+    names = ["time", "v(out)", "v(vcm)", "v(inp)", "v(inn)", "v(settle)", "v(vdd)"]
+    table = measure.read_table(folder / "cm_range.dat", names)
+    time, ramp = table["time"], args.ramp_at
+    if not time[0] <= ramp - CM_READING or time[-1] <= ramp:
+        raise MeasureError(f"the record {time[0]:g} to {time[-1]:g} s does not hold the reading before the ramp at"
+                           f" {ramp:g} s and the ramp itself")
+
+    # check that a settle ended before the ramp
+    half = _half_supply(table)
+    releases = [at for at in measure.crossings(time, table["v(settle)"], half, rising=False) if at < ramp]
+    if not releases:
+        raise MeasureError(f"settle never fell before the ramp at {ramp:g} s")
+
+    # take OUT - VCM and the pads' common mode against their levels just before the ramp
+    offset = table["v(out)"] - table["v(vcm)"]
+    common = (table["v(inp)"] + table["v(inn)"]) / 2
+    rest = measure.average(time, offset, ramp - CM_READING, ramp)
+    moved = common - measure.average(time, common, ramp - CM_READING, ramp)
+    shift = offset - rest
+    ramping = time >= ramp
+    direction = np.sign(moved[-1])
+    if abs(moved[-1]) < CM_RAMP_MIN:
+        raise MeasureError(f"the pads' common mode moves by only {moved[-1] * 1e3:.3g} mV over the record")
+
+    # find where OUT - VCM first leaves its level by CM_SHIFT, and the common mode there
+    beyond = np.nonzero(ramping & (np.abs(shift) >= CM_SHIFT))[0]
+    if beyond.size == 0:
+        raise MeasureError(f"OUT - VCM stays within {CM_SHIFT * 1e3:g} mV of its level while the common mode moves"
+                           f" by {moved[-1] * 1e3:.4g} mV, so the ramp is too short to find the range")
+    first = int(beyond[0])
+    if not ramping[first - 1]:
+        raise MeasureError(f"OUT - VCM is already {shift[first] * 1e3:.3g} mV off when the ramp starts")
+    before, after = abs(shift[first - 1]), abs(shift[first])
+    fraction = (CM_SHIFT - before) / (after - before)
+    reached = moved[first - 1] + fraction * (moved[first] - moved[first - 1])
+    if np.sign(reached) != direction:
+        raise MeasureError(f"OUT - VCM leaves its level with the common mode at {reached * 1e3:.3g} mV, on the other"
+                           " side of its start from where the ramp goes")
+    side = "up" if direction > 0 else "down"
+    return {f"cm_{side}_mv": reached * 1e3, "out_shift_mv": shift[first] * 1e3, "rest_mv": rest * 1e3,
+            "ramp_mv": moved[-1] * 1e3, "release_to_ramp_ms": (ramp - releases[-1]) * 1e3}
+
+
 def loop(folder, args):
     vectors = ["v(out)", "i(vprobe)"]
     voltage = _ac_table(folder, "loop_voltage.dat", vectors)
@@ -703,7 +752,7 @@ def array_tstep(folder, args):
     return figures
 
 
-BENCHES = {"op": op, "ac": ac, "array_ac": array_ac, "array_op": array_op, "array_startup": array_startup, "array_tstep": array_tstep, "noise": noise, "sampled_noise": sampled_noise, "input_range": input_range,
+BENCHES = {"op": op, "ac": ac, "array_ac": array_ac, "array_op": array_op, "array_startup": array_startup, "array_tstep": array_tstep, "noise": noise, "sampled_noise": sampled_noise, "input_range": input_range, "cm_range": cm_range,
            "loop": loop, "cmrr": cmrr, "psrr": psrr, "tstep": tstep, "tstep_logic": tstep_logic, "tran": tran, "pulse": pulse, "startup": startup,
            "pseudores": pseudores, "hold": hold,
            "recovery": recovery, "offset": offset, "mux_kick": mux_kick, "distortion": distortion, "peak": peak,
@@ -732,6 +781,7 @@ def main(argv=None):
     parser.add_argument("--first-edge", type=float, default=100e-6, help="input_range: time of the first stair edge, s")
     parser.add_argument("--stair", type=float, default=100e-6, help="input_range: time between stair edges, s")
     parser.add_argument("--stairs", type=int, default=80, help="input_range: number of stairs")
+    parser.add_argument("--ramp-at", type=float, default=1.7e-3, help="cm_range: start of the common-mode ramp, s")
     parser.add_argument("--enable-at", type=float, default=10e-6, help="follower: time of the en edge, s")
     parser.add_argument("--load-at", type=float, default=150e-6, help="follower: time the OTA load starts sourcing, s")
     parser.add_argument("--sink-at", type=float, default=250e-6, help="follower: time the OTA load turns to sinking, s")

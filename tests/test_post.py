@@ -524,6 +524,100 @@ def test_input_range_missing_column_fails(tmp_path):
         post.input_range(tmp_path, arguments(first_edge=1e-4, stair=1e-4, stairs=80))
 
 
+CM_RAMP_AT = 1.7e-3
+
+
+def cm_record(path, cm_v, knee, gain=0.5, sign=1.0, settle=True, rest=1.5e-3, columns=None):
+    # both pads ramp by cm_v at 20 V/s from 1.7 ms, and OUT - VCM moves by gain times the common
+    # mode beyond knee, in the direction of sign; settle is high from 0.1 to 0.2 ms
+    time = np.linspace(0, CM_RAMP_AT + abs(cm_v) / 20 + 1e-3, 4001)
+    common = np.clip((time - CM_RAMP_AT) * 20, 0, abs(cm_v)) * np.sign(cm_v)
+    vcm = np.full_like(time, 0.27)
+    out = vcm + rest + sign * gain * np.maximum(0, np.abs(common) - abs(knee))
+    high = (time > 0.1e-3) & (time < 0.2e-3) if settle else np.zeros_like(time, dtype=bool)
+    table = {"time": time, "v(out)": out, "v(vcm)": vcm, "v(inp)": common, "v(inn)": common,
+             "v(settle)": np.where(high, 1.2, 0.0), "v(vdd)": np.full_like(time, 1.2)}
+    for name in columns or []:
+        del table[name]
+    write_table(path / "cm_range.dat", table)
+
+
+def test_cm_range_upward_known(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08, gain=0.5)
+    figures = post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+    assert figures["cm_up_mv"] == pytest.approx(100.0, abs=0.2)
+    assert figures["out_shift_mv"] == pytest.approx(10.0, abs=0.2)
+    assert figures["rest_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["ramp_mv"] == pytest.approx(300.0, abs=1e-3)
+    assert figures["release_to_ramp_ms"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_cm_range_downward_keeps_its_sign(tmp_path):
+    cm_record(tmp_path, -0.5, knee=0.33, gain=1.0)
+    figures = post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+    assert "cm_up_mv" not in figures
+    assert figures["cm_down_mv"] == pytest.approx(-340.0, abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_cm_range_either_way_out_moves(tmp_path, sign):
+    cm_record(tmp_path, 0.3, knee=0.12, gain=0.25, sign=sign)
+    figures = post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+    assert figures["cm_up_mv"] == pytest.approx(160.0, abs=0.2)
+    assert figures["out_shift_mv"] == pytest.approx(10.0 * sign, abs=0.2)
+
+
+def test_cm_range_reads_the_rest_before_the_ramp(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08, rest=-40e-3)
+    figures = post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+    assert figures["rest_mv"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["cm_up_mv"] == pytest.approx(100.0, abs=0.2)
+
+
+def test_cm_range_without_a_settle_fails(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08, settle=False)
+    with pytest.raises(MeasureError, match="settle never fell"):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
+def test_cm_range_ramp_too_short_fails(tmp_path):
+    cm_record(tmp_path, 0.05, knee=0.08)
+    with pytest.raises(MeasureError, match="too short"):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
+def test_cm_range_without_a_ramp_fails(tmp_path):
+    cm_record(tmp_path, 0.0, knee=0.08)
+    with pytest.raises(MeasureError, match="moves by only"):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
+def test_cm_range_ramp_outside_the_record_fails(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08)
+    with pytest.raises(MeasureError, match="does not hold"):
+        post.cm_range(tmp_path, arguments(ramp_at=1.0))
+
+
+def test_cm_range_missing_column_fails(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08, columns=["v(settle)"])
+    with pytest.raises(MeasureError, match="v\\(settle\\)"):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
+def test_cm_range_garbled_record_fails(tmp_path):
+    cm_record(tmp_path, 0.3, knee=0.08)
+    lines = (tmp_path / "cm_range.dat").read_text().splitlines()
+    lines[2000] = lines[2000].replace("e-0", "x-0", 1)
+    (tmp_path / "cm_range.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
+def test_cm_range_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.cm_range(tmp_path, arguments(ramp_at=CM_RAMP_AT))
+
+
 @pytest.mark.parametrize("common, expected", [(0.01, 100 / 0.02), (0.02, 100 / 0.04)])
 def test_cmrr_known(tmp_path, common, expected):
     freq = np.array([49.0, 50.0, 51.0])
