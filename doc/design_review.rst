@@ -354,3 +354,9 @@ A4 belongs to the drawn capacitor array and has not been run yet.
        fivefold.
      - The CI run's time in the README (Results) and the records of `make array-settle`,
        `make array-mux`, `make array-startup` and `make array-tstep` under doc/runs.
+   * - A6
+     - A capacitance on iref delays the bias past a 100 us power-up settle, so hold never
+       runs and OUT stays below VCM.
+     - misleads integration
+     - The datasheet asks for settle 100 us after supply and iref settle.
+     - Not simulated here.

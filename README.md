@@ -47,7 +47,7 @@ fast, which stands in signoff/pending (Four-channel array).
 |---|---|---|---|---|
 | midband gain at 10 Hz, 120 pF (ac) | 40 dB within 0.5 dB | 40.001 dB | 40.002 dB | 40.005 dB |
 | input-referred noise, 1 to 200 Hz (noise) | at most 6 uVrms, stretch 3 | 2.75 uVrms | 2.64 uVrms | 3.00 uVrms (2.996) |
-| phase margin, 120 pF / 10 pF (loop) | at least 55 deg, stretch 60 | 69.0 / 83.1 deg | 71.6 / 82.4 deg | 67.0 / 83.5 deg |
+| phase margin, 120 pF / 10 pF, opened at the OTA's output drains, so the loops through Cm and Cf are both open (loop) | at least 55 deg, stretch 60 | 69.0 / 83.1 deg | 71.6 / 82.4 deg | 67.0 / 83.5 deg |
 | supply current, IREF included (op) | at most 8 uA | 7.11 uA | | |
 | lower band edge, 120 pF and 10 pF (ac) | at most 1 Hz | 0.039 Hz | 0.021 Hz | 0.079 Hz |
 | upper band edge, 120 pF / 10 pF (ac) | at least 250 Hz | 25.4 / 19.8 kHz | 25.0 / 19.4 kHz | 24.1 / 19.0 kHz |
@@ -446,7 +446,7 @@ extracted OTA, and the results above are taken on it.
 
 These runs are make targets whose output is recorded under doc/runs (`make offci`, or one target
 with `CORNER=tt`). The array-settle, array-mux, array-startup and array-tstep rows, and the psrr,
-sampled-noise, input-range, mux-kick and settle-ctl rows, were run on this landing, on the array
+sampled-noise, input-range, cm-range, mux-kick and settle-ctl rows, were run on this landing, on the array
 and channel as committed, with the OTA's extracted netlist with its fingers merged. The
 pseudores-r row was run on the previous landing, with the link in the pseudo-resistor. The
 op-report, op-points, hold-r, recovery, tstep-offset and peak rows were run two landings ago,
@@ -466,6 +466,7 @@ bias, unless named above.
 | psrr | supply rejection at 50 Hz and 1 kHz, a ripple on VDD that reaches IREF and every block, against the differential gain | 74.5, 74.0 and 74.5 dB at 50 Hz, 64.0, 64.2 and 63.6 dB at 1 kHz (tt, slow, fast) |
 | sampled-noise | OUT's noise from 1 Hz to 1 MHz with 120 pF, which the ADC samples, and that figure over the midband gain | 1193, 1066 and 1372 uVrms at OUT, 11.9, 10.7 and 13.7 uVrms at the input, 4.3, 4.0 and 4.6 times the 1 to 200 Hz figure |
 | input-range | the differential input, each sign, at which the incremental gain has fallen 1 %, from a staircase transient | +8.86 / -2.24 mV at tt, +7.93 / -2.05 mV at slow, +9.47 / -2.54 mV at fast |
+| cm-range | the rise and the fall of both pads' common mode, ramped at 20 V/s 1.5 ms after a settle, at which OUT - VCM has moved 10 mV (`--at cm_v`) | +336.9 / -333.9 mV at tt, +199.6 / -361.7 mV at slow, +361.7 / -307.1 mV at fast |
 | mux-kick | the mux_kick bench with the capacitor recharged to VCM + 0.6 V, 0 V, VCM and OUT's own level (kick_mode 1, -1, 2 and 0) | drift a kick -0.03 / -0.06 / +0.03 / -0.005 uV at tt, +0.07 / +0.05 / +0.0001 / -0.05 uV at slow, -0.60 / -0.38 / -0.06 / -0.02 uV at fast |
 | array-settle | array_settle at tt, slow and fast, a +300 and a -300 mV step on inp0 | largest change of OUT1..3 - VCM 0.70 / 0.63 mV at tt, 0.70 / 0.63 mV at slow, 0.69 / 1.72 mV at fast |
 | array-mux | array_mux at tt, slow and fast, eight rounds of 125 us slots | largest deviation at the sampling instants 0.134, 0.081 and 0.104 mV |

@@ -61,10 +61,17 @@ precharge reference matched to VCM within about 2 mV, the pseudo-resistors' midp
 vpre, the OTA's output stage idles and a follower of its own holds OUT at VCM. The precharge
 charge lands on vpre, so a settling channel leaves the VCM of the others alone. When settle falls, a weak hold path of 1.2 to 1.6 GOhm joins the inverting
 node to OUT for 0.55 to 0.86 ms and brings OUT back to VCM after the OTA's offset step. The
-channel also settles itself for about 0.2 ms after every edge of short, without a clock. Assert
-settle for at least 100 us after power-up; OUT is then within 10 mV of its final level 0.78
-to 0.84 ms after the supply ramp (startup bench). Settle stays under your control in a product with no tester: the sequencer's settle output
-follows settle_host in reset and with its clock stopped.
+channel also settles itself for about 0.2 ms after every edge of short, without a clock.
+
+Hold settle for at least 100 us after the supply and the iref pin have settled. A capacitance on
+iref delays the bias by the time IREF needs to charge it. A settle that ends before the bias is
+up fails: the hold does not run, and OUT stays well below VCM until the next settle. The startup
+bench drives iref from a 250 nA source with no capacitance on the pin beyond its 10 fF wire load,
+ramps the supply over 10 us and releases settle 100 us after the ramp starts. OUT is then within
+10 mV and the supply current within 2 % of their final values 724 to 824 us after the ramp starts
+(start-up row under Electrical characteristics). Settle stays under your control in a product
+with no tester: the sequencer's settle output follows settle_host in reset and with its clock
+stopped.
 
 ### Test mode
 
@@ -101,8 +108,8 @@ the clean-clone CI run of this landing (`bash .ci/run` on c4e19a3, 870 s and 79 
 | midband gain at 10 Hz | ac | 40.001 | 40.001 | 40.005 | | 39.5 to 40.5 | dB |
 | gain of a 10 Hz, 2 mVpp signal under 100 mVpp of 50 Hz common mode, transient | tran | 39.998 | 39.998 | 40.002 | | 39.5 to 40.5 | dB |
 | input-referred noise, 1 to 200 Hz | noise | 2.64 | 2.75 | 3.00 | | at most 6 (stretch 3) | uVrms |
-| loop-gain phase margin, 120 pF | loop | 67.0 | 69.0 | 71.6 | | at least 55 (stretch 60) | deg |
-| loop-gain phase margin, 10 pF | loop | 82.4 | 83.1 | 83.5 | | at least 55 (stretch 60) | deg |
+| loop-gain phase margin, 120 pF, opened at the OTA's output drains, so the loops through Cm and Cf are both open | loop | 67.0 | 69.0 | 71.6 | | at least 55 (stretch 60) | deg |
+| loop-gain phase margin, 10 pF, opened at the OTA's output drains, so the loops through Cm and Cf are both open | loop | 82.4 | 83.1 | 83.5 | | at least 55 (stretch 60) | deg |
 | ringing peaks after a step and an ADC kick, 120 pF / 10 pF | pulse | 2 / 1 | 2 / 1 | 2 / 1 | | at most 4 | |
 | supply current, IREF included | op | | 7.11 | | | at most 8 (typical only) | uA |
 | lower -3 dB edge | ac | 0.021 | 0.039 | 0.079 | | at most 1 | Hz |
@@ -140,6 +147,8 @@ schematic. Each was run on this landing.
 | positive input range, incremental gain 1 % down | input_range, `make input-range` | +8.86 | +7.93 | +9.47 | mV |
 | negative input range, incremental gain 1 % down | input_range | -2.24 | -2.05 | -2.54 | mV |
 | OUT at those two points | input_range | 1.161 / 0.052 | 1.046 / 0.049 | 1.259 / 0.061 | V |
+| rise of the electrodes' common mode after a settle that moves OUT - VCM by 10 mV | cm_range, `make cm-range` | +336.9 | +199.6 | +361.7 | mV |
+| fall of the electrodes' common mode after a settle that moves OUT - VCM by 10 mV | cm_range | -333.9 | -361.7 | -307.1 | mV |
 | OUT's drift a kick, capacitor from VCM + 0.6 V / 0 V | mux_kick, `make mux-kick` | -0.03 / -0.06 | +0.07 / +0.05 | -0.60 / -0.38 | uV |
 | the same, capacitor reset to VCM / at OUT's own level | mux_kick | +0.03 / -0.005 | +0.0001 / -0.05 | -0.06 / -0.02 | uV |
 
@@ -152,6 +161,11 @@ lies above 2 kHz. Average or filter the samples digitally to the signal band, or
 OUT rests at VCM, so the input range is short on the negative side. The ranges come from a
 staircase of 0.15 mV (rising) and 0.05 mV (falling) steps, 100 us each, read at the end of each
 step, and OUT is then 34 to 62 mV from either rail.
+
+The common-mode range comes from both pads ramped together at 20 V/s, 1.5 ms after a 100 us
+settle, with OUT - VCM read against its level just before the ramp. OUT - VCM first follows the
+common mode by about 25 mV/V. At slow the shift then grows steeply above a rise of about 150 mV,
+and at fast VCM itself starts to fall once the pads are below about -0.25 V.
 
 The supply rejection at 50 Hz is set by VCM's own ripple, which reaches OUT with a gain of one
 through Cf_p and the pseudo-resistor on the non-inverting side. At 1 kHz node 1, which follows
@@ -272,6 +286,10 @@ noise-window`, doc/runs/noise_window.txt). Set a production limit with that spre
 
 - Drive iref with 250 nA from vdd. VCM follows the reference and the corner from 0.25 to 0.31 V,
   so take the test step's reference from the vcm port.
+- The inputs are AC-coupled, so a move of the electrodes' common mode after a settle reaches the
+  OTA's inputs almost whole. Keep it, peaks of any 50 Hz common mode included, within +199 /
+  -307 mV of its level at the last settle (cm_range bench, `make cm-range`, the worst of tt, slow
+  and fast). Beyond that OUT leaves VCM until the next settle.
 - OUT can swing about 0.23 V below VCM, so an input more negative than about -2 mV (-2.05 mV at
   slow) compresses and then clips until the pseudo-resistors recover; settle after an overload.
 - The ADC may switch its sampling capacitor onto OUT holding any level from 0 V to VCM + 0.6 V.
