@@ -5,7 +5,7 @@ Rdd vdd_src vdd 1
 Iref vdd iref 250n
 
 * both electrodes ramp together by cm_v at 20 V/s from 1.7 ms, 1.5 ms after settle falls;
-* cm_v comes from the run (make cm-range sets 0.3 V and -0.5 V)
+* cm_v comes from the run (make cm-range sets 0.5 V and -0.5 V)
 Vcm cm_src 0 dc 0 pwl(0 0 1.7m 0 {1.7e-3 + abs(cm_v) / 20} {cm_v})
 Rinp cm_src inp 10k noisy=0
 Rinn cm_src inn 10k noisy=0
