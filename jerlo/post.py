@@ -136,7 +136,7 @@ def cm_range(folder, args):
 
     # check that a settle ended before the ramp
     half = _half_supply(table)
-    releases = [at for at in measure.crossings(time, table["v(settle)"], half, rising=False) if at < ramp]
+    releases = _falls_before(time, table["v(settle)"], half, ramp)
     if not releases:
         raise MeasureError(f"settle never fell before the ramp at {ramp:g} s")
 
@@ -237,6 +237,11 @@ def _half_supply(table):
     return float(np.median(table["v(vdd)"])) / 2
 
 
+def _falls_before(time, settle, half, at):
+    """Every fall of a settle waveform through half the supply before a time, in order."""
+    return [fall for fall in measure.crossings(time, settle, half, rising=False) if fall < at]
+
+
 def tstep(folder, args):
     table = measure.read_table(folder / "tstep.dat", ["time", "v(out)", "v(vcm)", "v(vtest)"])
     return _step_figures(table, args.edge, args.delay, args.ratio)
@@ -250,7 +255,7 @@ def tstep_logic(folder, args):
     # find the sequencer's first inj edge and the settle release before it, at half the supply
     half = _half_supply(table)
     edge = measure.crossing(time, table["v(inj)"], half, rising=True)
-    releases = [at for at in measure.crossings(time, table["v(settle)"], half, rising=False) if at < edge]
+    releases = _falls_before(time, table["v(settle)"], half, edge)
     if not releases:
         raise MeasureError(f"settle never fell before the first inj edge at {edge * 1e3:.4g} ms")
     figures = _step_figures(table, edge, args.delay, args.ratio)
@@ -736,7 +741,7 @@ def array_tstep(folder, args):
     errors, offsets, releases = [], [], []
     figures = {}
     for channel, settle in enumerate(settles):
-        falls = [at for at in measure.crossings(time, table[settle], half, rising=False) if at < edge]
+        falls = _falls_before(time, table[settle], half, edge)
         if not falls:
             raise MeasureError(f"settle{channel} never fell before the first inj edge at {edge * 1e3:.4g} ms")
         single = {"time": time, "v(out)": table[f"v(out{channel})"], "v(vcm)": table["v(vcm)"],
