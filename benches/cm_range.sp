@@ -24,7 +24,9 @@ Xdut vdd 0 inp inn out vcm iref vtest short inj settle jerlo_channel
 Cload out 0 120p
 
 .include ip/jerlo_channel.spice
-.option method=gear reltol=1e-4
+* gmin 1e-18 S, as in the block benches that read the input nodes' femtoamperes, which only
+* the pseudo-resistors hold
+.option method=gear reltol=1e-4 gmin=1e-18
 .control
 set wr_singlescale
 set wr_vecnames

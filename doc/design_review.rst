@@ -360,3 +360,8 @@ A4 belongs to the drawn capacitor array and has not been run yet.
      - misleads integration
      - The datasheet asks for settle 100 us after supply and iref settle.
      - Not simulated here.
+   * - A7
+     - The cm_range deck ran at ngspice's default gmin, which could bias the input nodes.
+     - misleads integration
+     - The deck sets gmin to 1e-18 S.
+     - `make cm-range` then read the same figures, to five digits, as at the default.
